@@ -66,14 +66,12 @@ MACRO INV_1
         RECT 0.245 0.305 0.415 0.975 ;
         RECT 1.025 0.305 1.195 0.975 ;
         RECT 1.025 0.305 1.195 3.720 ;
-        RECT 1.025 0.810 1.285 1.780 ;
+        RECT 1.025 0.855 1.285 1.735 ;
         RECT 0.635 1.095 0.805 1.425 ;
         RECT 0.245 1.690 0.415 3.720 ;
         RECT 0.245 1.690 0.415 4.070 ;
         RECT 1.025 1.690 1.195 3.720 ;
         RECT 0.000 3.985 1.440 4.155 ;
-      LAYER met1 ;
-        RECT 1.085 0.790 1.315 1.800 ;
   END
 END INV_1
 

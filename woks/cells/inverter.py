@@ -65,8 +65,9 @@ def inv_1(rules, template):
     pin_y1 = template.met1_tracks(0, template.height)[4] + rules.via_size / 2 + rules.met1_via_enclosure
     drawing.add("li1", Box(drain_n.x0, drain_n.y0, drain_n.x1, drain_p.y1))
     y_x = template.mcon_offset + 2 * template.site_width
-    jog = drawing.add("li1", Box(drain_n.x0, pin_y0 + rules.met1_mcon_enclosure_end - 0.045,
-                                 y_x + rules.mcon_size / 2, pin_y1 - rules.met1_mcon_enclosure_end + 0.045))
+    inner_y0 = pin_y0 + rules.met1_mcon_enclosure_end
+    inner_y1 = pin_y1 - rules.met1_mcon_enclosure_end
+    jog = drawing.add("li1", Box(drain_n.x0, inner_y0, y_x + rules.mcon_size / 2, inner_y1))
     strap = ViaStack(rules, "li1", "met1", Box(y_x - rules.mcon_size / 2, jog.y0, jog.x1, jog.y1),
                      direction="y", draw_bottom=False)
     drawing.merge(strap)

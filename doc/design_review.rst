@@ -1,0 +1,92 @@
+===================
+WOKS design review
+===================
+
+The plan was reviewed before design work by reviewers who had no part in it, and the plan was fixed. The table in
+section 1 keeps each finding with the test or run that covers it in this repository. Section 2 holds cases of a
+second reading of the plan, and section 3 the faults found while the first cells were drawn, which changed the row
+template. "Not yet built" means that the part which carries the fix has not been drawn or written yet, and the item
+is on ``signoff/pending``.
+
+
+1 Review of the plan
+====================
+
+The findings of the first review are listed below.
+
+====  ==================================================================  ========  ====================================================================  ==================================================================
+No.   Failing case                                                        Severity  Fix                                                                   Covered by
+====  ==================================================================  ========  ====================================================================  ==================================================================
+R1    n diffusion 0.15 from a cell edge beside a TAP p tap 0.15 from      high      implants over the full width of every cell, TAP tap diffusion well    ``signoff run`` abutment and drc; ``woks.junction`` test row
+      its edge gives 0.30 against diff/tap.15b (0.37); TAP between                  inside its edges, hvntm kept 0.185 off the p tap, margins set for     INV_1, TAP, INV_1, FILL1, TAP, FILL4 in three flips through
+      hvntm cells leaves a 0.48 gap; the p tap beside a neighbour's                 every layer pair at every junction (``doc/template.rst``)              Magic full rules and the KLayout deck
+      p diffusion breaks diff/tap.20
+R2    no step draws npc, and neither deck reports it outside the core     high      npc rows in the rule table; the poly via stack draws npc 0.1 um       ``woks.checks.npc`` on every cell in ``make test``, with tests at
+                                                                                    around each poly licon                                                0.095 and 0.100 um and with no npc
+R3    gaps of whole sites in a routed row break nwell.2a, hvi.2a,         high      FILL1 and FILL4 drawn with the central cells; no clock tree in the    FILL1 and FILL4 in ``signoff run`` drc and abutment; routed check
+      hvntm.2 and nwell.8                                                           early block                                                           not yet built
+R4    the tutorial DRC script stays in drc(fast); lone devices fail       high      runner sets and checks drc(full), frames with contacted taps,         not yet built (rule study and Magic runner)
+      latch-up rules; Magic ignores drawn hvntm and npc; a Tcl error                stdin from /dev/null and the body in ``catch``. The junction test
+      hangs Magic                                                                   already runs Magic this way
+R5    ``[[rebuilt]]`` pairs files by name, and the plan's built and       medium    built views carry the committed names; the site LEF is written from   ``signoff run`` rebuilt over ``lef/*.lef``, site LEF included
+      committed names differed                                                      the template
+R6    7 x 7 constraint tables need about 70 minutes                       high      3 x 3 constraint tables, warm-started bisection, 10 ps step           not yet built (characteriser)
+R7    a whole-Qcrit margin sweep fills the sign-off time                  medium    gated bench keeps Qcrit and strikes at 2 Qcrit; margin study moves    not yet built (SEU bench)
+                                                                                    to the SEU document
+R8    a fault rebuilt through ``make`` characterises again; a generator   high      ``make gds`` rebuilds layouts alone; generator faults name their      ``signoff run`` faults: ``via_stack_no_cut`` builds with ``make gds``
+      fault without a build is never caught; a finger fault inside                  cell's item; the finger fault is planted at one call of two or more   and fails ``lvs:INV_1``; finger fault not yet built
+      ``Fet`` reaches every device                                                  fingers
+R9    one inverted clock drives the pass gates of a sensitive pair, so    high      every inner net is struck; each pass-gate pair has its own clock      not yet built (DLXDICE_1)
+      a strike on it writes both nodes                                              inverter
+R10   setup taken from Q's arrival misses a DICE whose written pair       medium    a constraint point passes only when Q and all four nodes hold the     not yet built (characteriser)
+      is pulled back                                                                new value and Q's delay pushes out by at most 10 %
+R11   with the strike polarity swapped nothing upsets, and the bound      medium    bracket shown at both ends, each storage strike must cross VDD/2,     not yet built (SEU bench)
+      passes as Qcrit                                                               Qcrit bounded to 10 to 200 fC and held against a hand estimate
+R12   the time budget summed to 60 minutes before characterisation and    high      budget recomputed with a 6-minute margin                              closing note of each landing, on two cores
+      faults were counted
+====  ==================================================================  ========  ====================================================================  ==================================================================
+
+
+2 Cases of the second reading
+=============================
+
+Three cases came from a second reading of the plan. None of them could be simulated yet, because the cells they
+concern are not drawn. Each rule below is part of the description of the part it concerns, and each case is on
+the pending list.
+
+====  ==================================================================  ========  ====================================================================  ==================================================================
+No.   Failing case                                                        Severity  Rule for the part                                                     Covered by
+====  ==================================================================  ========  ====================================================================  ==================================================================
+S1    a particle across the p drain of X1 and the n drain of X2 flips     high      all six pairs of DICE nodes are kept 2.0 um apart, n to p drains      not yet built (DLXDICE_1, separation check over six pairs)
+      both, and X3 and X4 regenerate the upset, yet only X1-X3 and                  included, and no single clock net may control the writes of any
+      X2-X4 are measured                                                            two nodes
+S2    one ratio per output hides a GATE-to-Q ratio outside 0.8 to 1.25    medium    the rise/fall bench measures every Liberty delay arc and side-input   not yet built (rise/fall bench)
+      behind a D-to-Q ratio of 1.0                                                  state of an output and prints the one farthest from 1 (r against 1/r)
+S3    X1 shorted to X3 behaves as a latch of double capacitance, so       high      the shorted pair of the fault is X1-X3, and storage nodes are also    not yet built (SEU bench and the node-short fault)
+      strikes at 2 Qcrit may all recover and the short go unseen                    struck at 3 Qcrit, with upsets of both counted in dice_upsets
+====  ==================================================================  ========  ====================================================================  ==================================================================
+
+
+3 Faults found while drawing the first cells
+============================================
+
+The first signoff runs of INV_1, TAP, FILL1 and FILL4 found the faults below in the template of the plan. Each was
+fixed in ``woks/template.toml`` and the cells, and the abutment check of ``signoff run signoff/woks.toml`` now passes
+with all four cells.
+
+====  ==================================================================  ========  ====================================================================  ==================================================================
+No.   Failing case                                                        Severity  Fix                                                                   Covered by
+====  ==================================================================  ========  ====================================================================  ==================================================================
+T1    n diffusion 0.15 above VGND puts gate ends 0.02 from the rail       high      n diffusion band from 0.235; p diffusion at most 3.835                ``signoff run`` abutment
+      line, 0.04 apart in rows that share VGND (poly.2)
+T2    a TAP with psdm at VGND and nsdm at VPWR meets a logic cell         high      TAP keeps the row's implants at both rails, with a psdm bump round    ``signoff run`` abutment
+      diagonally across a rail with nsdm and psdm corner to corner                  its p tap and an nsdm island round its n tap
+      (nsd.1, psd.1)
+T3    hvntm strips narrower than 0.7 um in TAP fail at a row end, and a   high      TAP of 5 sites with hvntm walls 0.7 wide and a floor 0.7 high round   ``signoff run`` drc and abutment
+      TAP without hvntm leaves FILL1 between two TAPs with hvntm 0.48                a notch that holds the p tap
+      wide (hvntm.1); a notch that reaches VGND leaves hvntm corner to
+      corner between TAPs of two rows (hvntm.2)
+T4    a TAP p tap less than 0.37 um above VGND lies too close to the n    medium    p tap from y = 0.885                                                  ``signoff run`` abutment
+      diffusion of the row below (diff/tap.15b), not only to its side
+      neighbours
+====  ==================================================================  ========  ====================================================================  ==================================================================

@@ -1,0 +1,143 @@
+=====================================
+WOKS row template ``woks3v3``
+=====================================
+
+The WOKS cells sit on a row 4.07 um high, which is 11 met1 pitches of 0.37 um, with a site 0.48 um wide. Every
+device is a thick-oxide ``sky130_fd_pr__nfet_g5v0d10v5`` or ``sky130_fd_pr__pfet_g5v0d10v5`` at L = 0.5 um. The
+numbers below are read by the generators from ``woks/template.toml``, and every layout rule behind them comes from
+``woks/rules.toml``. The generators refuse a template whose bands break the rules they were derived from.
+
+
+1 Row and site
+==============
+
+The row is described by the values below.
+
+=========================  ==============================================================
+Item                       Value
+=========================  ==============================================================
+Row height                 4.07 um, 11 met1 pitches of 0.37 um
+Site                       ``woks3v3``, 0.48 x 4.07 um, CLASS CORE, SYMMETRY Y
+Cell width                 a whole number of sites
+Power pins                 VPWR, VGND (met1 rails), VPB (nwell), VNB (substrate)
+Boundary                   layer 235/4 over the cell outline
+=========================  ==============================================================
+
+Rows are flipped in turn, so that neighbouring rows share a VGND or a VPWR rail. Every cell is drawn so that it
+abuts itself and every other cell on both sides and across both rails.
+
+
+2 Rails and tracks
+==================
+
+Both rails are drawn in every cell over its full width. The rail mcons sit on the same lattice in every cell, so
+the contacts of two rows that share a rail coincide.
+
+=========================  ==============================================================
+Item                       Value
+=========================  ==============================================================
+met1 rail                  0.48 um wide, centred on y = 0 (VGND) and y = 4.07 (VPWR)
+li1 rail                   0.17 um wide, centred on the same lines
+Rail mcons                 0.17 um, at x = 0.24 + 0.48 k on each rail
+li1 tracks                 vertical, pitch 0.48, offset 0.24
+met1 tracks                horizontal, pitch 0.37, offset 0.185
+met2 tracks                vertical, pitch 0.48, offset 0.24
+met3, met4, met5 pitch     0.74, 0.96, 3.33
+Signal pins                met1, 0.26 um wide, centred on x = 0.24 + 0.48 k, covering via access on three met1 tracks
+=========================  ==============================================================
+
+
+3 Device bands and margins
+==========================
+
+Each margin below was set against every layer pair that meets at a junction, in the row, across a shared rail,
+beside TAP and at a row end. The table gives the band edges of a logic cell and the rule each one holds.
+
+==========================  ========  ==================================================================
+Edge                        y (um)    Reason
+==========================  ========  ==================================================================
+n diffusion bottom          0.235     gate ends 0.105 from the rail line, so gates of two rows are 0.21 apart (poly.2)
+n diffusion top             0.985     0.34 below nwell (diff/tap.9)
+nwell bottom                1.325     HV nwells of two rows 2.65 apart across VGND (nwell.8)
+p diffusion bottom          1.655     0.33 inside nwell (diff/tap.17)
+p diffusion top, at most    3.835     gate ends 0.105 from the VPWR line (poly.2)
+Non-rail li1, at least      0.255     0.17 clear of the li1 rail (li.3)
+Non-rail met1, at least     0.38      0.14 clear of the met1 rail (met1.2)
+==========================  ========  ==================================================================
+
+Diffusion keeps at least 0.15 um (half of diff/tap.15a) from the side edges of a logic cell. The poly contact of a
+gate that runs through both devices fits the 0.67 um gap between the bands, 0.19 um above the n diffusion
+(licon.14) and 0.235 um below the p diffusion (licon.9).
+
+The layers that cover whole cells are listed below. Each one spans the full cell width, so abutted cells merge.
+
+==========  =================================  ===============================================================
+Layer       y (um)                             Note
+==========  =================================  ===============================================================
+nwell       1.325 to 4.26                      past the VPWR line, so the wells of two flipped rows merge
+hvi         -0.24 to 4.31                      over the whole outline and both rails
+nsdm        0 to 1.325                         the n half, in every logic, fill and tap cell
+psdm        1.325 to 4.07                      the p half, in every logic, fill and tap cell
+hvntm       0 to 1.17                          0.185 past the n diffusion (hvntm.3), touching the VGND line
+npc         0.1 around every poly licon        drawn by the poly via stack (licon.15)
+==========  =================================  ===============================================================
+
+Every cell keeps nsdm at the VGND line and psdm at the VPWR line, the TAP included. A tap cell with the opposite
+implant at a rail line puts nsdm and psdm corner to corner across the rail wherever it sits diagonally to a logic
+cell, which breaks nsd.1 and psd.1 in the abutment check.
+
+
+4 Tap cell
+==========
+
+TAP ties the nwell to VPWR and the substrate to VGND. Logic cells hold no taps. TAP is 5 sites (2.40 um) wide, and
+the block flow places one at most 25 um apart along each row. Its figures are given below.
+
+=================================  =============================================================
+Item                               Value
+=================================  =============================================================
+p tap                              0.885 to 1.515 (x), 0.885 to 1.135 (y)
+n tap                              0.885 to 1.515 (x), 2.00 to 3.40 (y)
+hvntm                              a floor 0.70 high over the full width, and side strips 0.70 wide up to 1.17
+psdm around the p tap              a bump of the psdm half, 0.125 past the tap, down to y = 0.76
+nsdm around the n tap              an island 0.125 past the tap, 0.55 inside the psdm half
+=================================  =============================================================
+
+The width follows from hvntm. The p tap must stay 0.185 um from hvntm (hvntm.4), yet hvntm has a width and spacing
+of 0.7 um (hvntm.1, hvntm.2) and every other cell carries it up to 1.17 um. The tap therefore sits in a notch of
+hvntm with walls 0.7 um wide on both sides and a floor 0.7 um high below. The walls keep a TAP at a row end, two
+TAPs side by side and a FILL1 between two TAPs clean. The floor covers the VGND line, so that TAPs in two rows that
+share VGND can sit at any offset. A notch that reached the VGND line left hvntm corner to corner between such TAPs.
+
+The p tap lies 1.035 um from the p diffusion of a neighbour (diff/tap.20 asks 0.76) and at least 0.885 um from its
+n diffusion (diff/tap.15b asks 0.37). Cells at a row end need a TAP or a fill cell beyond them, because their p
+diffusion lies 0.185 um from the cell edge and nwell must reach 0.33 um past it (diff/tap.17).
+
+
+5 Cells
+=======
+
+The cells drawn so far are listed below. Areas are the ``CELL.area_um2`` figures of ``signoff run
+signoff/woks.toml``.
+
+=======  =====  ============  ==================================================================
+Cell     Sites  Area (um2)    Content
+=======  =====  ============  ==================================================================
+INV_1    3      5.86          nfet W 0.75, pfet W 2.10, L 0.50, one gate through both devices
+TAP      5      9.77          p and n taps, no devices
+FILL1    1      1.95          rails, wells, implants and hvntm only
+FILL4    4      7.81          rails, wells, implants and hvntm only
+=======  =====  ============  ==================================================================
+
+INV_1 starts from the schematic ratio of 2.8 (Wp = 2.1 um for Wn = 0.75 um). The ngspice sizing study that fixes the
+ratio for the g5v0d10v5 devices at 3.3 V has not been run yet.
+
+INV_1 is drawn from the primitives, not placed and routed by lclayout. The reason is given in section 6.
+
+
+6 lclayout
+==========
+
+The specification names lclayout for the combinational cells. lclayout 0.0.18 installs from PyPI on this machine,
+but it has not yet given an INV_1 in this template that passes sign-off, so INV_1 falls back to the primitives and
+the lclayout cell stays on the pending list.

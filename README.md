@@ -1,0 +1,45 @@
+# WOKS
+
+WOKS is a Python package that draws SKY130 thick-oxide device primitives (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`,
+substrate and well taps, via stacks) and builds from them a library of soft-error-hardened 3.3 V standard cells on a
+4.07 um row. The row, its site `woks3v3` and the rule table behind every dimension are described in
+`doc/template.rst`. The first cells are INV_1, TAP, FILL1 and FILL4. The DICE latch and flip-flop, the majority
+voter and the remaining cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
+
+## 1 Use
+
+On a fresh machine two commands are needed.
+
+    make         # build every cell's GDS and LEF into build/
+    make test    # unit tests, own layout checks, signoff run, then the pending list
+
+`.ci/run` installs the Python packages into `.venv` and calls `make test`. It is what CI runs.
+
+## 2 Tools
+
+The build needs Python 3.11 with gdstk, klayout and numpy, and the SKY130A process kit under `$PDK_ROOT`. The checks
+need Magic, Netgen, KLayout and ngspice, and the sign-off command `signoff`.
+
+`signoff` is the project's sign-off. It is installed on the machine and configured by `signoff/woks.toml`, which
+includes the locked limits in `signoff/woks.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed
+off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list, and is not signed off.
+
+The placer lclayout, which the specification names for the combinational cells, installs from PyPI
+(`pip install ".[lclayout]"`). INV_1 is drawn from the primitives instead, for the reason given in
+`doc/template.rst`.
+
+## 3 Repository
+
+The table lists where things are.
+
+| Path              | Contents                                                           |
+|-------------------|--------------------------------------------------------------------|
+| `woks/`           | rule table, primitives, template, LEF writer, own checks           |
+| `woks/cells/`     | cell generators                                                    |
+| `cdl/`            | schematics, written by hand                                        |
+| `lef/`            | committed LEF, rebuilt and compared by sign-off                    |
+| `verilog/`        | functional models                                                  |
+| `benches/`        | SPICE benches                                                      |
+| `signoff/`        | sign-off configuration, locked limits, pending list                |
+| `doc/`            | row template and the design review table                           |
+| `tests/`          | unit tests, own test inputs in `cases/`, planted faults in `faults/` |
