@@ -70,9 +70,9 @@ S3    X1 shorted to X3 behaves as a latch of double capacitance, so       high  
 3 Faults found while drawing the first cells
 ============================================
 
-The first signoff runs of INV_1, TAP, FILL1 and FILL4 found the faults below in the template of the plan. Each was
-fixed in ``woks/template.toml`` and the cells, and the abutment check of ``signoff run signoff/woks.toml`` now passes
-with all four cells.
+The first signoff runs and the junction test row of INV_1, TAP, FILL1 and FILL4 found the faults below in the
+template of the plan. Each was fixed in ``woks/template.toml`` and the cells. The drc and abutment checks of
+``signoff run signoff/woks.toml`` and the junction test row now pass with all four cells.
 
 ====  ==================================================================  ========  ====================================================================  ==================================================================
 No.   Failing case                                                        Severity  Fix                                                                   Covered by
@@ -89,4 +89,7 @@ T3    hvntm strips narrower than 0.7 um in TAP fail at a row end, and a   high  
 T4    a TAP p tap less than 0.37 um above VGND lies too close to the n    medium    p tap from y = 0.885                                                  ``signoff run`` abutment
       diffusion of the row below (diff/tap.15b), not only to its side
       neighbours
+T5    INV_1 at a row end has p diffusion 0.185 um inside the end of    medium    nwell and hvi reach 0.19 um past both side edges of every cell        ``woks.junction`` test row, which starts with INV_1
+      its nwell, against 0.33 (diff/tap.17); the pairwise abutment
+      check never leaves a row end open
 ====  ==================================================================  ========  ====================================================================  ==================================================================

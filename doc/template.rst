@@ -70,6 +70,8 @@ gate that runs through both devices fits the 0.67 um gap between the bands, 0.19
 (licon.14) and 0.235 um below the p diffusion (licon.9).
 
 The layers that cover whole cells are listed below. Each one spans the full cell width, so abutted cells merge.
+nwell and hvi also reach 0.19 um past both side edges. A cell at a row end then still has nwell 0.33 um beyond its p
+diffusion (diff/tap.17), and hvi covers all of that nwell (nwell.9).
 
 ==========  =================================  ===============================================================
 Layer       y (um)                             Note
@@ -110,8 +112,7 @@ TAPs side by side and a FILL1 between two TAPs clean. The floor covers the VGND 
 share VGND can sit at any offset. A notch that reached the VGND line left hvntm corner to corner between such TAPs.
 
 The p tap lies 1.035 um from the p diffusion of a neighbour (diff/tap.20 asks 0.76) and at least 0.885 um from its
-n diffusion (diff/tap.15b asks 0.37). Cells at a row end need a TAP or a fill cell beyond them, because their p
-diffusion lies 0.185 um from the cell edge and nwell must reach 0.33 um past it (diff/tap.17).
+n diffusion (diff/tap.15b asks 0.37).
 
 
 5 Cells

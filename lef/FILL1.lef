@@ -31,7 +31,7 @@ MACRO FILL1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.325 0.480 4.260 ;
+        RECT -0.190 1.325 0.670 4.260 ;
     END
   END VPB
   PIN VPWR

@@ -31,7 +31,7 @@ MACRO FILL4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.325 1.920 4.260 ;
+        RECT -0.190 1.325 2.110 4.260 ;
     END
   END VPB
   PIN VPWR

@@ -39,7 +39,7 @@ MACRO INV_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.325 1.440 4.260 ;
+        RECT -0.190 1.325 1.630 4.260 ;
     END
   END VPB
   PIN VPWR

@@ -83,6 +83,8 @@ def check(template):
         raise TemplateError("side margin would break diff/tap.15a between abutted cells")
     if bands["ndiff_bottom"] - rules.poly_gate_extension < rules.poly_spacing / 2 - 1e-9:
         raise TemplateError("gate ends of rows that share VGND would break poly.2")
+    if bands["side_margin"] + template.side_overhang < rules.nwell_pdiff_enclosure - 1e-9:
+        raise TemplateError("p diffusion of a cell at a row end would break diff/tap.17")
     if 2 * bands["nwell_bottom"] < rules.hv_nwell_spacing - 1e-9:
         raise TemplateError("nwells of rows that share VGND would break nwell.8")
 
@@ -114,8 +116,10 @@ def frame(template, width, kind="logic"):
         drawing.label("met1", name, template.mcon_offset, y)
 
     # wells and marker
-    drawing.add("nwell", Box(0, template.nwell_bottom, width, template.nwell_top))
-    drawing.add("hvi", Box(0, template.hvi_bottom, width, template.hvi_top))
+    # nwell and hvi reach past the side edges, so a cell at a row end still encloses its p diffusion
+    overhang = template.side_overhang
+    drawing.add("nwell", Box(-overhang, template.nwell_bottom, width + overhang, template.nwell_top))
+    drawing.add("hvi", Box(-overhang, template.hvi_bottom, width + overhang, template.hvi_top))
     if kind == "logic":
         drawing.label("nwell", "VPB", width / 2, (template.nwell_bottom + height) / 2)
         drawing.label("pwell", "VNB", width / 2, template.nwell_bottom / 2)
