@@ -6,11 +6,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 CELLS   := INV_1 TAP FILL1 FILL4
-SOURCES := $(wildcard woks/*.py woks/*.toml woks/cells/*.py)
+SOURCES := $(wildcard woks/*.py woks/*.toml woks/cells/*.py cells/placements/*.json)
+PLACED  := INV_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef) build/lef/woks3v3.lef
 
-.PHONY: all gds lef views unit checks signoff test clean
+.PHONY: all gds lef placements views unit checks signoff test clean
 
 all: gds lef
 
@@ -27,10 +28,18 @@ build/lef/.stamp: $(SOURCES)
 	$(PYTHON) -m woks.build lef $(CELLS)
 	touch $@
 
+# ---- lclayout placements ---------------------------------------------------------------------------------------
+
+# Cells are built from the committed placements, so that a build needs no lclayout. This target runs lclayout
+# again into build/placements, which sign-off compares with the committed files.
+placements:
+	$(PYTHON) -m woks.cells.lclayout $(PLACED) --out build/placements
+
 # ---- committed views -------------------------------------------------------------------------------------------
 
-views: lef
+views: lef placements
 	cp $(LEF) lef/
+	cp $(PLACED:%=build/placements/%.json) cells/placements/
 
 # ---- tests -----------------------------------------------------------------------------------------------------
 
@@ -41,7 +50,7 @@ checks: gds
 	$(PYTHON) -m woks.checks.npc $(GDS)
 	$(PYTHON) -m woks.junction --gds build/gds --out build/junction
 
-signoff: all
+signoff: all placements
 	$(SIGNOFF) run signoff/woks.toml
 
 test: all unit checks signoff

@@ -93,3 +93,31 @@ T5    INV_1 at a row end has p diffusion 0.185 um inside the end of    medium   
       its nwell, against 0.33 (diff/tap.17); the pairwise abutment
       check never leaves a row end open
 ====  ==================================================================  ========  ====================================================================  ==================================================================
+
+
+4 Review of the row template
+============================
+
+The row template of ``doc/template.rst`` changed the plan, so it was reviewed in the same way by a reviewer who had
+no part in it, with the requirements, the template and the generated cells. The reviewer built arrangements of the
+cells and ran them through Magic's full rules and the KLayout deck. The faults found are listed below.
+
+====  ==================================================================  ========  ====================================================================  ==================================================================
+No.   Failing case                                                        Severity  Fix or reason for none                                                Covered by
+====  ==================================================================  ========  ====================================================================  ==================================================================
+V1    TAPs at a 25 um pitch from the left of a row leave the cells        medium    the block flow must place a TAP at both ends of every row as well     not yet built (routed block); on the pending list
+      before the right row end 22.6 um from a tap contact, against the              as at most 25 um apart
+      15 um reach of LU.2 and LU.3 (Magic)
+V2    a via on the outer tracks of a 1.0 um pin gets 0.055 um of met1     medium    pins end 0.16 um past their outer tracks, leaving 0.085 um (via.5a)   pin placement in ``woks/cells/placed.py``; ``tests/test_placed.py``
+      at the pin end, against 0.085 (via.5a)
+V3    INV_1 cells of two rows that share VGND, meeting corner to          medium    none yet: the n diffusion of two rows lies 0.47 um apart across VGND  not yet built (routed block); on the pending list
+      corner, give Magic's regenerated HVNTM a notch 0.695 um wide                  and poly.2 keeps it from moving closer. The band is set again with
+      against 0.70 (hvntm.2). The drawn hvntm is continuous and the                 the sizing study, before the routed block
+      KLayout deck is clean
+V4    a latch column with two gates on different nets, both contacted     low       split gates in one column take contacts staggered sideways by at      not yet built (DLXDICE_1); on the pending list
+      in the 0.67 um gap, cannot meet poly.2 and licon.9 together                   least the pad width plus 0.21 um
+====  ==================================================================  ========  ====================================================================  ==================================================================
+
+The reviewer also ran every site offset of INV_1 and TAP diagonally across both rails (144 cases), every
+three-cell sequence of INV_1, TAP and FILL1 in every mirror, and three random blocks of seven rows through the
+KLayout deck, with no finding there beyond V3.

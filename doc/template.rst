@@ -43,7 +43,8 @@ li1 tracks                 vertical, pitch 0.48, offset 0.24
 met1 tracks                horizontal, pitch 0.37, offset 0.185
 met2 tracks                vertical, pitch 0.48, offset 0.24
 met3, met4, met5 pitch     0.74, 0.96, 3.33
-Signal pins                met1, 0.26 um wide, centred on x = 0.24 + 0.48 k, covering via access on three met1 tracks
+Signal pins                met1, 0.26 um wide, centred on x = 0.24 + 0.48 k, up to three met1 tracks long
+Pin ends                   0.16 um past the outer tracks, room for a via with via.5a's 0.085 um
 =========================  ==============================================================
 
 
@@ -131,14 +132,27 @@ FILL4    4      7.81          rails, wells, implants and hvntm only
 =======  =====  ============  ==================================================================
 
 INV_1 starts from the schematic ratio of 2.8 (Wp = 2.1 um for Wn = 0.75 um). The ngspice sizing study that fixes the
-ratio for the g5v0d10v5 devices at 3.3 V has not been run yet.
-
-INV_1 is drawn from the primitives, not placed and routed by lclayout. The reason is given in section 6.
+ratio for the g5v0d10v5 devices at 3.3 V has not been run yet. TAP, FILL1 and FILL4 are drawn from the primitives.
 
 
-6 lclayout
-==========
+6 Combinational cells from lclayout
+===================================
 
-The specification names lclayout for the combinational cells. lclayout 0.0.18 installs from PyPI on this machine,
-but it has not yet given an INV_1 in this template that passes sign-off, so INV_1 falls back to the primitives and
-the lclayout cell stays on the pending list.
+INV_1 is placed and routed by lclayout 0.0.18 with the project's technology file ``woks/lclayout_tech.py``, which
+takes its values from the rule table and the template. lclayout's metal1, via1 and metal2 stand for li1, mcon and
+met1. Its result is kept in ``cells/placements/INV_1.json``, which ``make placements`` writes again into
+``build/placements`` for sign-off to compare. The cell is then completed from that file by ``woks/cells/placed.py``.
+The completion step adds the frame of section 2 and 3 and npc round the poly contact, and it makes two changes to
+lclayout's result:
+
+* lclayout puts one licon on each source and drain. Each one is replaced by a column of as many licons as fit in
+  the diffusion under it, as long as the li1 over the column keeps 0.17 um from the other nets.
+* lclayout leaves each pin as a small met1 pad on its via. Each pin is drawn again on the nearest pin track, up to
+  three met1 tracks long and clear of the other pins.
+
+The technology file works round three limits of lclayout 0.0.18 with klayout 0.30. The file has no ``__file__``
+when lclayout loads it, diffusion has to be a routing layer for lclayout to find source and drain terminals, and
+notch filling is kept to poly, li1 and met1 because klayout refuses lclayout's call on the other layers. li1 is
+routed at 0.21 um spacing, because lclayout compares the spacing of two contact pads only on one layer and put
+a gate pad 0.14 um from a drain pad. lclayout places differently from run to run unless ``PYTHONHASHSEED`` is
+fixed, so the runner sets it to 0.

@@ -14,7 +14,8 @@ MACRO INV_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.590 0.795 0.850 1.795 ;
+        RECT 0.590 1.135 0.850 2.195 ;
+        RECT 0.575 1.150 0.865 1.440 ;
     END
   END A
   PIN VGND
@@ -56,21 +57,31 @@ MACRO INV_1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.070 0.795 1.330 1.795 ;
+        RECT 0.110 0.395 0.370 1.455 ;
+        RECT 0.185 0.410 0.475 0.700 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 1.440 0.085 ;
-        RECT 0.245 0.000 0.415 0.975 ;
-        RECT 0.245 0.305 0.415 0.975 ;
-        RECT 1.025 0.305 1.195 0.975 ;
-        RECT 1.025 0.305 1.195 3.720 ;
-        RECT 1.025 0.855 1.285 1.735 ;
-        RECT 0.635 1.095 0.805 1.425 ;
-        RECT 0.245 1.690 0.415 3.720 ;
-        RECT 0.245 1.690 0.415 4.070 ;
-        RECT 1.025 1.690 1.195 3.720 ;
+        RECT 0.945 0.085 1.025 0.215 ;
+        RECT 1.025 0.085 1.195 0.215 ;
+        RECT 1.195 0.085 1.275 0.215 ;
+        RECT 0.945 0.215 1.275 0.545 ;
+        RECT 0.245 0.275 0.415 0.945 ;
+        RECT 1.025 0.275 1.195 0.945 ;
+        RECT 0.165 0.390 0.495 0.470 ;
+        RECT 0.155 0.470 0.495 0.720 ;
+        RECT 0.155 0.720 0.325 1.715 ;
+        RECT 0.555 1.130 0.885 1.460 ;
+        RECT 0.155 1.715 0.495 1.965 ;
+        RECT 0.245 1.770 0.415 3.800 ;
+        RECT 1.025 1.770 1.195 3.800 ;
+        RECT 0.165 1.965 0.495 2.045 ;
+        RECT 0.945 3.525 1.275 3.855 ;
+        RECT 0.945 3.855 1.025 3.985 ;
+        RECT 1.025 3.855 1.195 3.985 ;
+        RECT 1.195 3.855 1.275 3.985 ;
         RECT 0.000 3.985 1.440 4.155 ;
   END
 END INV_1

@@ -122,6 +122,7 @@ class Drawing:
     labels:    list = field(default_factory=list)
     terminals: dict = field(default_factory=dict)
     pins:      list = field(default_factory=list)
+    polygons:  dict = field(default_factory=dict)
 
     def add(self, layer, box):
         if layer not in LAYERS:
@@ -131,6 +132,11 @@ class Drawing:
 
     def rect(self, layer, x0, y0, x1, y1):
         return self.add(layer, Box(x0, y0, x1, y1))
+
+    def polygon(self, layer, points):
+        if layer not in LAYERS:
+            raise KeyError(f"unknown layer {layer}")
+        self.polygons.setdefault(layer, []).append(tuple((snap(x), snap(y)) for x, y in points))
 
     def label(self, layer, text, x, y):
         self.labels.append(Label(layer, text, snap(x), snap(y)))
@@ -156,6 +162,9 @@ class Drawing:
         for layer, boxes in other.shapes.items():
             for box in boxes:
                 self.add(layer, box.moved(dx, dy))
+        for layer, polygons in other.polygons.items():
+            for points in polygons:
+                self.polygon(layer, [(x + dx, y + dy) for x, y in points])
         for label in other.labels:
             self.labels.append(Label(label.layer, label.text, snap(label.x + dx), snap(label.y + dy)))
         for name, terminal in other.terminals.items():
@@ -171,6 +180,10 @@ class Drawing:
             number, datatype = LAYERS[layer]
             for box in boxes:
                 cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=number, datatype=datatype))
+        for layer, polygons in sorted(self.polygons.items()):
+            number, datatype = LAYERS[layer]
+            for points in polygons:
+                cell.add(gdstk.Polygon(points, layer=number, datatype=datatype))
         for pin in self.pins:
             number, datatype = PINS[pin.layer]
             box = pin.box

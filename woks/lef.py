@@ -20,6 +20,19 @@ def _rect(box):
     return f"RECT {_number(box.x0)} {_number(box.y0)} {_number(box.x1)} {_number(box.y1)} ;"
 
 
+def _rectangles(polygons):
+    """Manhattan polygons cut into rectangles for RECT statements."""
+    import klayout.db as kdb
+
+    boxes = []
+    for points in polygons:
+        polygon = kdb.Polygon([kdb.Point(round(x * 1000), round(y * 1000)) for x, y in points])
+        for piece in polygon.decompose_trapezoids():
+            bbox = piece.bbox()
+            boxes.append(Box(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000))
+    return boxes
+
+
 def site_text(template):
     return (HEADER + f"\nSITE {template.site}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
             f"  SIZE {_number(template.site_width)} BY {_number(template.height)} ;\nEND {template.site}\n"
@@ -58,8 +71,8 @@ def cell_text(name, drawing, template):
     pin_boxes = [box for pin in drawing.pins for box in [pin.box] if pin.layer == "met1"]
     obstructions = []
     for layer in ("li1", "met1"):
-        boxes = [box for box in drawing.boxes(layer)
-                 if layer != "met1" or not any(pin.contains(box) for pin in pin_boxes)]
+        boxes = drawing.boxes(layer) + _rectangles(drawing.polygons.get(layer, []))
+        boxes = [box for box in boxes if layer != "met1" or not any(pin.contains(box) for pin in pin_boxes)]
         if boxes:
             obstructions.append(f"      LAYER {layer} ;")
             obstructions += [f"        {_rect(box)}" for box in sorted(set(boxes), key=lambda b: (b.y0, b.x0, b.y1, b.x1))]

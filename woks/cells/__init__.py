@@ -2,11 +2,11 @@
 # __init__.py                           cell generators by name
 # ---------------------------------------------------------------------------------------------------------------
 
-from .inverter import inv_1
+from .placed import placed_cell
 from .tap import fill, tap
 
 GENERATORS = {
-    "INV_1": inv_1,
+    "INV_1": lambda rules, template: placed_cell("INV_1", rules, template),
     "TAP":   tap,
     "FILL1": lambda rules, template: fill(rules, template, 1),
     "FILL4": lambda rules, template: fill(rules, template, 4),

@@ -24,9 +24,9 @@ need Magic, Netgen, KLayout and ngspice, and the sign-off command `signoff`.
 includes the locked limits in `signoff/woks.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed
 off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list, and is not signed off.
 
-The placer lclayout, which the specification names for the combinational cells, installs from PyPI
-(`pip install ".[lclayout]"`). INV_1 is drawn from the primitives instead, for the reason given in
-`doc/template.rst`.
+The placer lclayout places and routes the combinational cells (`pip install ".[lclayout]"`). Its results are
+committed in `cells/placements/`, so `make` needs no lclayout, while `make test` runs it again and sign-off compares
+the two.
 
 ## 3 Repository
 
@@ -35,7 +35,8 @@ The table lists where things are.
 | Path              | Contents                                                           |
 |-------------------|--------------------------------------------------------------------|
 | `woks/`           | rule table, primitives, template, LEF writer, own checks           |
-| `woks/cells/`     | cell generators                                                    |
+| `woks/cells/`     | cell generators, lclayout runner and completion step               |
+| `cells/`          | lclayout netlists and placements                                   |
 | `cdl/`            | schematics, written by hand                                        |
 | `lef/`            | committed LEF, rebuilt and compared by sign-off                    |
 | `verilog/`        | functional models                                                  |
