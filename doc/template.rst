@@ -154,5 +154,10 @@ The technology file works round three limits of lclayout 0.0.18 with klayout 0.3
 when lclayout loads it, diffusion has to be a routing layer for lclayout to find source and drain terminals, and
 notch filling is kept to poly, li1 and met1 because klayout refuses lclayout's call on the other layers. li1 is
 routed at 0.21 um spacing, because lclayout compares the spacing of two contact pads only on one layer and put
-a gate pad 0.14 um from a drain pad. lclayout places differently from run to run unless ``PYTHONHASHSEED`` is
-fixed, so the runner sets it to 0.
+a gate pad 0.14 um from a drain pad.
+
+lclayout's result is repeatable only with a fixed hash seed and a fixed transistor placement. The runner sets
+``PYTHONHASHSEED`` to 0, and it keeps lclayout's own placement file beside the routed result
+(``cells/placements/INV_1.place.json``) and reads it back on every later run. In 10 runs of
+``python -m woks.cells.lclayout INV_1`` without that file, made while six busy loops held the other cores, one
+came out mirrored with Y on the right. In 14 runs with the file under the same load, all results were equal.

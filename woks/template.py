@@ -85,8 +85,12 @@ def check(template):
         raise TemplateError("gate ends of rows that share VGND would break poly.2")
     if bands["side_margin"] + template.side_overhang < rules.nwell_pdiff_enclosure - 1e-9:
         raise TemplateError("p diffusion of a cell at a row end would break diff/tap.17")
+    if template.height - bands["pdiff_top"] - rules.poly_gate_extension < rules.poly_spacing / 2 - 1e-9:
+        raise TemplateError("gate ends of rows that share VPWR would break poly.2")
     if 2 * bands["nwell_bottom"] < rules.hv_nwell_spacing - 1e-9:
         raise TemplateError("nwells of rows that share VGND would break nwell.8")
+    if template.hvntm_top - bands["ndiff_top"] < rules.hvntm_ndiff_enclosure - 1e-9:
+        raise TemplateError("hvntm ends closer to the n diffusion band than hvntm.3 allows")
 
 
 # ---- frame -----------------------------------------------------------------------------------------------------

@@ -16,7 +16,8 @@ import gdstk
 WOKS    = Path(__file__).resolve().parents[1]
 ROOT    = WOKS.parent
 TECH    = WOKS / "lclayout_tech.py"
-SOURCES = ROOT / "cells" / "lclayout"
+SOURCES    = ROOT / "cells" / "lclayout"
+PLACEMENTS = ROOT / "cells" / "placements"
 TIMEOUT = 600
 
 # ---- lclayout output layers ------------------------------------------------------------------------------------
@@ -40,7 +41,7 @@ class LclayoutError(RuntimeError):
     pass
 
 
-def run(cell, netlist, out_dir, log):
+def run(cell, netlist, out_dir, log, placement_file=None):
     program = os.environ.get("LCLAYOUT") or shutil.which("lclayout")
     if not program:
         raise LclayoutError("lclayout is not installed (pip install '.[lclayout]')")
@@ -49,11 +50,15 @@ def run(cell, netlist, out_dir, log):
     environment = dict(os.environ, PYTHONHASHSEED="0")
     command = [program, "--cell", cell, "--netlist", str(netlist), "--tech", str(TECH),
                "--output-dir", str(out_dir), "--log", str(log)]
+    if placement_file:
+        command += ["--placement-file", str(placement_file)]
     try:
         result = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
                                 text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired as error:
         raise LclayoutError(f"lclayout did not finish {cell} in {TIMEOUT} s") from error
+    except OSError as error:
+        raise LclayoutError(f"lclayout cannot start: {error}") from error
     output = Path(out_dir) / f"{cell}.gds"
     if result.returncode != 0 or not output.is_file():
         tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
@@ -85,12 +90,24 @@ def placement(cell, gds_path):
             "width": width, "pins": dict(sorted(labels.items())), "shapes": shapes}
 
 
-def write(cell, out_dir):
+def write(cell, out_dir, committed=PLACEMENTS):
+    """Route `cell` into out_dir/CELL.json, on the committed transistor placement where there is one.
+
+    lclayout's placer gives a mirrored placement now and then when the machine is busy, so the placement is
+    computed once, kept as CELL.place.json beside the routed result, and read back on every later run.
+    """
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as scratch:
-        gds_path = run(cell, SOURCES / f"{cell}.sp", scratch, Path(scratch) / "lclayout.log")
+        placement_file = Path(scratch) / f"{cell}.place.json"
+        kept = Path(committed) / f"{cell}.place.json"
+        if kept.is_file():
+            shutil.copyfile(kept, placement_file)
+        gds_path = run(cell, SOURCES / f"{cell}.sp", scratch, Path(scratch) / "lclayout.log", placement_file)
         data = placement(cell, gds_path)
+        if not placement_file.is_file():
+            raise LclayoutError(f"lclayout wrote no placement file for {cell}")
+        shutil.copyfile(placement_file, out_dir / f"{cell}.place.json")
     path = out_dir / f"{cell}.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path
