@@ -93,8 +93,10 @@ cell, which breaks nsd.1 and psd.1 in the abutment check.
 4 Tap cell
 ==========
 
-TAP ties the nwell to VPWR and the substrate to VGND. Logic cells hold no taps. TAP is 5 sites (2.40 um) wide, and
-the block flow places one at most 25 um apart along each row. Its figures are given below.
+TAP ties the nwell to VPWR and the substrate to VGND. Logic cells hold no taps. TAP is 5 sites (2.40 um) wide. The
+block flow must place one at both ends of every row and at most 25 um apart between them, because a tap contact
+reaches about 16 um across a TAP and the cells beyond it (LU.2 and LU.3 allow 15 um from any diffusion). Its
+figures are given below.
 
 =================================  =============================================================
 Item                               Value

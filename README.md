@@ -13,7 +13,9 @@ On a fresh machine two commands are needed.
     make         # build every cell's GDS and LEF into build/
     make test    # unit tests, own layout checks, signoff run, then the pending list
 
-`.ci/run` installs the Python packages into `.venv` and calls `make test`. It is what CI runs.
+`.ci/run` installs the Python packages into `.venv` and calls `make test`. It is what CI runs. After a change to a
+cell, `make views` copies the rebuilt LEF and lclayout placements over the committed ones, which sign-off compares
+with fresh builds.
 
 ## 2 Tools
 
