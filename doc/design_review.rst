@@ -14,37 +14,75 @@ is on ``signoff/pending``.
 
 The findings of the first review are listed below.
 
-====  ==================================================================  ========  ====================================================================  ==================================================================
-No.   Failing case                                                        Severity  Fix                                                                   Covered by
-====  ==================================================================  ========  ====================================================================  ==================================================================
-R1    n diffusion 0.15 from a cell edge beside a TAP p tap 0.15 from      high      implants over the full width of every cell, TAP tap diffusion well    ``signoff run`` abutment and drc; ``woks.junction`` test row
-      its edge gives 0.30 against diff/tap.15b (0.37); TAP between                  inside its edges, hvntm kept 0.185 off the p tap, margins set for     INV_1, TAP, INV_1, FILL1, TAP, FILL4 in three flips through
-      hvntm cells leaves a 0.48 gap; the p tap beside a neighbour's                 every layer pair at every junction (``doc/template.rst``)              Magic full rules and the KLayout deck
-      p diffusion breaks diff/tap.20
-R2    no step draws npc, and neither deck reports it outside the core     high      npc rows in the rule table; the poly via stack draws npc 0.1 um       ``woks.checks.npc`` on every cell in ``make test``, with tests at
-                                                                                    around each poly licon                                                0.095 and 0.100 um and with no npc
-R3    gaps of whole sites in a routed row break nwell.2a, hvi.2a,         high      FILL1 and FILL4 drawn with the central cells; no clock tree in the    FILL1 and FILL4 in ``signoff run`` drc and abutment; routed check
-      hvntm.2 and nwell.8                                                           early block                                                           not yet built
-R4    the tutorial DRC script stays in drc(fast); lone devices fail       high      runner sets and checks drc(full), frames with contacted taps,         not yet built (rule study and Magic runner)
-      latch-up rules; Magic ignores drawn hvntm and npc; a Tcl error                stdin from /dev/null and the body in ``catch``. The junction test
-      hangs Magic                                                                   already runs Magic this way
-R5    ``[[rebuilt]]`` pairs files by name, and the plan's built and       medium    built views carry the committed names; the site LEF is written from   ``signoff run`` rebuilt over ``lef/*.lef``, site LEF included
-      committed names differed                                                      the template
-R6    7 x 7 constraint tables need about 70 minutes                       high      3 x 3 constraint tables, warm-started bisection, 10 ps step           not yet built (characteriser)
-R7    a whole-Qcrit margin sweep fills the sign-off time                  medium    gated bench keeps Qcrit and strikes at 2 Qcrit; margin study moves    not yet built (SEU bench)
-                                                                                    to the SEU document
-R8    a fault rebuilt through ``make`` characterises again; a generator   high      ``make gds`` rebuilds layouts alone; generator faults name their      ``signoff run`` faults: ``via_stack_no_cut`` builds with ``make gds``
-      fault without a build is never caught; a finger fault inside                  cell's item; the finger fault is planted at one call of two or more   and fails ``lvs:INV_1``; finger fault not yet built
-      ``Fet`` reaches every device                                                  fingers
-R9    one inverted clock drives the pass gates of a sensitive pair, so    high      every inner net is struck; each pass-gate pair has its own clock      not yet built (DLXDICE_1)
-      a strike on it writes both nodes                                              inverter
-R10   setup taken from Q's arrival misses a DICE whose written pair       medium    a constraint point passes only when Q and all four nodes hold the     not yet built (characteriser)
-      is pulled back                                                                new value and Q's delay pushes out by at most 10 %
-R11   with the strike polarity swapped nothing upsets, and the bound      medium    bracket shown at both ends, each storage strike must cross VDD/2,     not yet built (SEU bench)
-      passes as Qcrit                                                               Qcrit bounded to 10 to 200 fC and held against a hand estimate
-R12   the time budget summed to 60 minutes before characterisation and    high      budget recomputed with a 6-minute margin                              closing note of each landing, on two cores
-      faults were counted
-====  ==================================================================  ========  ====================================================================  ==================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - n diffusion 0.15 from a cell edge beside a TAP p tap 0.15 from its edge gives 0.30 against diff/tap.15b (0.37); TAP between hvntm cells leaves a 0.48 gap; the p tap beside a neighbour's p diffusion breaks diff/tap.20
+     - high
+     - implants over the full width of every cell, TAP tap diffusion well inside its edges, hvntm kept 0.185 off the p tap, margins set for every layer pair at every junction (``doc/template.rst``)
+     - ``signoff run`` abutment and drc; ``woks.junction`` test row INV_1, TAP, INV_1, FILL1, TAP, FILL4 in three flips through Magic full rules and the KLayout deck
+   * - R2
+     - no step draws npc, and neither deck reports it outside the core
+     - high
+     - npc rows in the rule table; the poly via stack draws npc 0.1 um around each poly licon
+     - ``woks.checks.npc`` on every cell in ``make test``, with tests at 0.095 and 0.100 um and with no npc
+   * - R3
+     - gaps of whole sites in a routed row break nwell.2a, hvi.2a, hvntm.2 and nwell.8
+     - high
+     - FILL1 and FILL4 drawn with the central cells; no clock tree in the early block
+     - FILL1 and FILL4 in ``signoff run`` drc and abutment; routed check not yet built
+   * - R4
+     - the tutorial DRC script stays in drc(fast); lone devices fail latch-up rules; Magic ignores drawn hvntm and npc; a Tcl error hangs Magic
+     - high
+     - runner sets and checks drc(full), frames with contacted taps, stdin from /dev/null and the body in ``catch``. The junction test already runs Magic this way
+     - not yet built (rule study and Magic runner)
+   * - R5
+     - ``[[rebuilt]]`` pairs files by name, and the plan's built and committed names differed
+     - medium
+     - built views carry the committed names; the site LEF is written from the template
+     - ``signoff run`` rebuilt over ``lef/*.lef``, site LEF included
+   * - R6
+     - 7 x 7 constraint tables need about 70 minutes
+     - high
+     - 3 x 3 constraint tables, warm-started bisection, 10 ps step
+     - not yet built (characteriser)
+   * - R7
+     - a whole-Qcrit margin sweep fills the sign-off time
+     - medium
+     - gated bench keeps Qcrit and strikes at 2 Qcrit; margin study moves to the SEU document
+     - not yet built (SEU bench)
+   * - R8
+     - a fault rebuilt through ``make`` characterises again; a generator fault without a build is never caught; a finger fault inside ``Fet`` reaches every device
+     - high
+     - ``make gds`` rebuilds layouts alone; generator faults name their cell's item; the finger fault is planted at one call of two or more fingers
+     - ``signoff run`` faults: ``via_stack_no_cut`` builds with ``make gds`` and fails ``lvs:INV_1``; finger fault not yet built
+   * - R9
+     - one inverted clock drives the pass gates of a sensitive pair, so a strike on it writes both nodes
+     - high
+     - every inner net is struck; each pass-gate pair has its own clock inverter
+     - not yet built (DLXDICE_1)
+   * - R10
+     - setup taken from Q's arrival misses a DICE whose written pair is pulled back
+     - medium
+     - a constraint point passes only when Q and all four nodes hold the new value and Q's delay pushes out by at most 10 %
+     - not yet built (characteriser)
+   * - R11
+     - with the strike polarity swapped nothing upsets, and the bound passes as Qcrit
+     - medium
+     - bracket shown at both ends, each storage strike must cross VDD/2, Qcrit bounded to 10 to 200 fC and held against a hand estimate
+     - not yet built (SEU bench)
+   * - R12
+     - the time budget summed to 60 minutes before characterisation and faults were counted
+     - high
+     - budget recomputed with a 6-minute margin
+     - closing note of each landing, on two cores
 
 
 2 Cases of the second reading
@@ -54,17 +92,30 @@ Three cases came from a second reading of the plan. None of them could be simula
 concern are not drawn. Each rule below is part of the description of the part it concerns, and each case is on
 the pending list.
 
-====  ==================================================================  ========  ====================================================================  ==================================================================
-No.   Failing case                                                        Severity  Rule for the part                                                     Covered by
-====  ==================================================================  ========  ====================================================================  ==================================================================
-S1    a particle across the p drain of X1 and the n drain of X2 flips     high      all six pairs of DICE nodes are kept 2.0 um apart, n to p drains      not yet built (DLXDICE_1, separation check over six pairs)
-      both, and X3 and X4 regenerate the upset, yet only X1-X3 and                  included, and no single clock net may control the writes of any
-      X2-X4 are measured                                                            two nodes
-S2    one ratio per output hides a GATE-to-Q ratio outside 0.8 to 1.25    medium    the rise/fall bench measures every Liberty delay arc and side-input   not yet built (rise/fall bench)
-      behind a D-to-Q ratio of 1.0                                                  state of an output and prints the one farthest from 1 (r against 1/r)
-S3    X1 shorted to X3 behaves as a latch of double capacitance, so       high      the shorted pair of the fault is X1-X3, and storage nodes are also    not yet built (SEU bench and the node-short fault)
-      strikes at 2 Qcrit may all recover and the short go unseen                    struck at 3 Qcrit, with upsets of both counted in dice_upsets
-====  ==================================================================  ========  ====================================================================  ==================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - a particle across the p drain of X1 and the n drain of X2 flips both, and X3 and X4 regenerate the upset, yet only X1-X3 and X2-X4 are measured
+     - high
+     - all six pairs of DICE nodes are kept 2.0 um apart, n to p drains included, and no single clock net may control the writes of any two nodes
+     - not yet built (DLXDICE_1, separation check over six pairs)
+   * - S2
+     - one ratio per output hides a GATE-to-Q ratio outside 0.8 to 1.25 behind a D-to-Q ratio of 1.0
+     - medium
+     - the rise/fall bench measures every Liberty delay arc and side-input state of an output and prints the one farthest from 1 (r against 1/r)
+     - not yet built (rise/fall bench)
+   * - S3
+     - X1 shorted to X3 behaves as a latch of double capacitance, so strikes at 2 Qcrit may all recover and the short go unseen
+     - high
+     - the shorted pair of the fault is X1-X3, and storage nodes are also struck at 3 Qcrit, with upsets of both counted in dice_upsets
+     - not yet built (SEU bench and the node-short fault)
 
 
 3 Faults found while drawing the first cells
@@ -74,25 +125,40 @@ The first signoff runs and the junction test row of INV_1, TAP, FILL1 and FILL4 
 template of the plan. Each was fixed in ``woks/template.toml`` and the cells. The drc and abutment checks of
 ``signoff run signoff/woks.toml`` and the junction test row now pass with all four cells.
 
-====  ==================================================================  ========  ====================================================================  ==================================================================
-No.   Failing case                                                        Severity  Fix                                                                   Covered by
-====  ==================================================================  ========  ====================================================================  ==================================================================
-T1    n diffusion 0.15 above VGND puts gate ends 0.02 from the rail       high      n diffusion band from 0.235; p diffusion at most 3.835                ``signoff run`` abutment
-      line, 0.04 apart in rows that share VGND (poly.2)
-T2    a TAP with psdm at VGND and nsdm at VPWR meets a logic cell         high      TAP keeps the row's implants at both rails, with a psdm bump round    ``signoff run`` abutment
-      diagonally across a rail with nsdm and psdm corner to corner                  its p tap and an nsdm island round its n tap
-      (nsd.1, psd.1)
-T3    hvntm strips narrower than 0.7 um in TAP fail at a row end, and a   high      TAP of 5 sites with hvntm walls 0.7 wide and a floor 0.7 high round   ``signoff run`` drc and abutment
-      TAP without hvntm leaves FILL1 between two TAPs with hvntm 0.48                a notch that holds the p tap
-      wide (hvntm.1); a notch that reaches VGND leaves hvntm corner to
-      corner between TAPs of two rows (hvntm.2)
-T4    a TAP p tap less than 0.37 um above VGND lies too close to the n    medium    p tap from y = 0.885                                                  ``signoff run`` abutment
-      diffusion of the row below (diff/tap.15b), not only to its side
-      neighbours
-T5    INV_1 at a row end has p diffusion 0.185 um inside the end of    medium    nwell and hvi reach 0.19 um past both side edges of every cell        ``woks.junction`` test row, which starts with INV_1
-      its nwell, against 0.33 (diff/tap.17); the pairwise abutment
-      check never leaves a row end open
-====  ==================================================================  ========  ====================================================================  ==================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - n diffusion 0.15 above VGND puts gate ends 0.02 from the rail line, 0.04 apart in rows that share VGND (poly.2)
+     - high
+     - n diffusion band from 0.235 (0.25 after V3); p diffusion at most 3.835
+     - ``signoff run`` abutment
+   * - T2
+     - a TAP with psdm at VGND and nsdm at VPWR meets a logic cell diagonally across a rail with nsdm and psdm corner to corner (nsd.1, psd.1)
+     - high
+     - TAP keeps the row's implants at both rails, with a psdm bump round its p tap and an nsdm island round its n tap
+     - ``signoff run`` abutment
+   * - T3
+     - hvntm strips narrower than 0.7 um in TAP fail at a row end, and a TAP without hvntm leaves FILL1 between two TAPs with hvntm 0.48 wide (hvntm.1); a notch that reaches VGND leaves hvntm corner to corner between TAPs of two rows (hvntm.2)
+     - high
+     - TAP of 5 sites with hvntm walls 0.7 wide and a floor 0.7 high round a notch that holds the p tap
+     - ``signoff run`` drc and abutment
+   * - T4
+     - a TAP p tap less than 0.37 um above VGND lies too close to the n diffusion of the row below (diff/tap.15b), not only to its side neighbours
+     - medium
+     - p tap from y = 0.885
+     - ``signoff run`` abutment
+   * - T5
+     - INV_1 at a row end has p diffusion 0.185 um inside the end of its nwell, against 0.33 (diff/tap.17); the pairwise abutment check never leaves a row end open
+     - medium
+     - nwell and hvi reach 0.19 um past both side edges of every cell
+     - ``woks.junction`` test row, which starts with INV_1
 
 
 4 Review of the row template
@@ -102,21 +168,35 @@ The row template of ``doc/template.rst`` changed the plan, so it was reviewed in
 no part in it, with the requirements, the template and the generated cells. The reviewer built arrangements of the
 cells and ran them through Magic's full rules and the KLayout deck. The faults found are listed below.
 
-====  ==================================================================  ========  ====================================================================  ==================================================================
-No.   Failing case                                                        Severity  Fix or reason for none                                                Covered by
-====  ==================================================================  ========  ====================================================================  ==================================================================
-V1    TAPs at a 25 um pitch from the left of a row leave the cells        medium    the block flow must place a TAP at both ends of every row as well     not yet built (routed block); on the pending list
-      before the right row end 22.6 um from a tap contact, against the              as at most 25 um apart
-      15 um reach of LU.2 and LU.3 (Magic)
-V2    a via on the outer tracks of a 1.0 um pin gets 0.055 um of met1     medium    pins end 0.16 um past their outer tracks, leaving 0.085 um (via.5a)   pin placement in ``woks/cells/placed.py``; ``tests/test_placed.py``
-      at the pin end, against 0.085 (via.5a)
-V3    INV_1 cells of two rows that share VGND, meeting corner to          medium    none yet: the n diffusion of two rows lies 0.47 um apart across VGND  not yet built (routed block); on the pending list
-      corner, give Magic's regenerated HVNTM a notch 0.695 um wide                  and poly.2 keeps it from moving closer. The band is set again with
-      against 0.70 (hvntm.2). The drawn hvntm is continuous and the                 the sizing study, before the routed block
-      KLayout deck is clean
-V4    a latch column with two gates on different nets, both contacted     low       split gates in one column take contacts staggered sideways by at      not yet built (DLXDICE_1); on the pending list
-      in the 0.67 um gap, cannot meet poly.2 and licon.9 together                   least the pad width plus 0.21 um
-====  ==================================================================  ========  ====================================================================  ==================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - TAPs at a 25 um pitch from the left of a row leave the cells before the right row end 22.6 um from a tap contact, against the 15 um reach of LU.2 and LU.3 (Magic)
+     - medium
+     - the block flow must place a TAP at both ends of every row as well as at most 25 um apart
+     - not yet built (routed block); on the pending list
+   * - V2
+     - a via on the outer tracks of a 1.0 um pin gets 0.055 um of met1 at the pin end, against 0.085 (via.5a)
+     - medium
+     - pins end 0.16 um past their outer tracks, leaving 0.085 um (via.5a)
+     - pin placement in ``woks/cells/placed.py``; ``tests/test_placed.py``
+   * - V3
+     - INV_1 cells of two rows that share VGND, meeting corner to corner, give Magic's regenerated HVNTM a notch 0.695 um wide against 0.70 (hvntm.2). The drawn hvntm is continuous and the KLayout deck is clean
+     - medium
+     - n diffusion from 0.25 um, so Magic's grown hvntm of the two rows lies 0.13 um apart and any gap left after its closing is 0.70 um or more. The same arrangement and three random blocks of seven rows were then clean in Magic
+     - ``woks.junction``, whose second group is this arrangement; the template refuses a band that brings the fault back (``tests/test_template.py``)
+   * - V4
+     - a latch column with two gates on different nets, both contacted in the 0.67 um gap, cannot meet poly.2 and licon.9 together
+     - low
+     - split gates in one column take contacts staggered sideways by at least the pad width plus 0.21 um
+     - not yet built (DLXDICE_1); on the pending list
 
 The reviewer also ran every site offset of INV_1 and TAP diagonally across both rails (144 cases), every
 three-cell sequence of INV_1, TAP and FILL1 in every mirror, and three random blocks of seven rows through the

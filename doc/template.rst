@@ -57,14 +57,20 @@ beside TAP and at a row end. The table gives the band edges of a logic cell and 
 ==========================  ========  ==================================================================
 Edge                        y (um)    Reason
 ==========================  ========  ==================================================================
-n diffusion bottom          0.235     gate ends 0.105 from the rail line, so gates of two rows are 0.21 apart (poly.2)
-n diffusion top             0.985     0.34 below nwell (diff/tap.9)
-nwell bottom                1.325     HV nwells of two rows 2.65 apart across VGND (nwell.8)
-p diffusion bottom          1.655     0.33 inside nwell (diff/tap.17)
+n diffusion bottom          0.25      Magic's rebuilt hvntm of two rows keeps 0.12 um apart across VGND (hvntm.2)
+n diffusion top             1.00      0.34 below nwell (diff/tap.9)
+nwell bottom                1.34      HV nwells of two rows 2.68 apart across VGND (nwell.8)
+p diffusion bottom          1.67      0.33 inside nwell (diff/tap.17)
 p diffusion top, at most    3.835     gate ends 0.105 from the VPWR line (poly.2)
 Non-rail li1, at least      0.255     0.17 clear of the li1 rail (li.3)
 Non-rail met1, at least     0.38      0.14 clear of the met1 rail (met1.2)
 ==========================  ========  ==================================================================
+
+Gate ends must keep 0.105 um from a rail line (poly.2), which alone would let the n diffusion start at 0.235 um.
+Magic does not read the drawn hvntm. It grows the n diffusion by 0.185 um, closes gaps under 0.69 um and then
+checks hvntm.2. With the n diffusion 0.235 um from VGND, the two rows' grown hvntm lay 0.10 um apart, and where
+INV_1 cells of the two rows met corner to corner Magic left a notch 0.695 um wide. At 0.25 um the rows lie
+0.13 um apart, and any gap that the closing leaves is at least 0.70 um across.
 
 Diffusion keeps at least 0.15 um (half of diff/tap.15a) from the side edges of a logic cell. The poly contact of a
 gate that runs through both devices fits the 0.67 um gap between the bands, 0.19 um above the n diffusion
@@ -77,11 +83,11 @@ diffusion (diff/tap.17), and hvi covers all of that nwell (nwell.9).
 ==========  =================================  ===============================================================
 Layer       y (um)                             Note
 ==========  =================================  ===============================================================
-nwell       1.325 to 4.26                      past the VPWR line, so the wells of two flipped rows merge
+nwell       1.34 to 4.26                       past the VPWR line, so the wells of two flipped rows merge
 hvi         -0.24 to 4.31                      over the whole outline and both rails
-nsdm        0 to 1.325                         the n half, in every logic, fill and tap cell
-psdm        1.325 to 4.07                      the p half, in every logic, fill and tap cell
-hvntm       0 to 1.17                          0.185 past the n diffusion (hvntm.3), touching the VGND line
+nsdm        0 to 1.34                          the n half, in every logic, fill and tap cell
+psdm        1.34 to 4.07                       the p half, in every logic, fill and tap cell
+hvntm       0 to 1.185                         0.185 past the n diffusion (hvntm.3), touching the VGND line
 npc         0.1 around every poly licon        drawn by the poly via stack (licon.15)
 ==========  =================================  ===============================================================
 
@@ -103,13 +109,13 @@ Item                               Value
 =================================  =============================================================
 p tap                              0.885 to 1.515 (x), 0.885 to 1.135 (y)
 n tap                              0.885 to 1.515 (x), 2.00 to 3.40 (y)
-hvntm                              a floor 0.70 high over the full width, and side strips 0.70 wide up to 1.17
+hvntm                              a floor 0.70 high over the full width, and side strips 0.70 wide up to 1.185
 psdm around the p tap              a bump of the psdm half, 0.125 past the tap, down to y = 0.76
 nsdm around the n tap              an island 0.125 past the tap, 0.55 inside the psdm half
 =================================  =============================================================
 
 The width follows from hvntm. The p tap must stay 0.185 um from hvntm (hvntm.4), yet hvntm has a width and spacing
-of 0.7 um (hvntm.1, hvntm.2) and every other cell carries it up to 1.17 um. The tap therefore sits in a notch of
+of 0.7 um (hvntm.1, hvntm.2) and every other cell carries it up to 1.185 um. The tap therefore sits in a notch of
 hvntm with walls 0.7 um wide on both sides and a floor 0.7 um high below. The walls keep a TAP at a row end, two
 TAPs side by side and a FILL1 between two TAPs clean. The floor covers the VGND line, so that TAPs in two rows that
 share VGND can sit at any offset. A notch that reached the VGND line left hvntm corner to corner between such TAPs.

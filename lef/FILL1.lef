@@ -23,7 +23,7 @@ MACRO FILL1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.480 1.325 ;
+        RECT 0.000 0.000 0.480 1.340 ;
     END
   END VNB
   PIN VPB
@@ -31,7 +31,7 @@ MACRO FILL1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.325 0.670 4.260 ;
+        RECT -0.190 1.340 0.670 4.260 ;
     END
   END VPB
   PIN VPWR

@@ -23,7 +23,7 @@ MACRO FILL4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.920 1.325 ;
+        RECT 0.000 0.000 1.920 1.340 ;
     END
   END VNB
   PIN VPB
@@ -31,7 +31,7 @@ MACRO FILL4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.325 2.110 4.260 ;
+        RECT -0.190 1.340 2.110 4.260 ;
     END
   END VPB
   PIN VPWR

@@ -32,7 +32,7 @@ MACRO INV_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.440 1.325 ;
+        RECT 0.000 0.000 1.440 1.340 ;
     END
   END VNB
   PIN VPB
@@ -40,7 +40,7 @@ MACRO INV_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.325 1.630 4.260 ;
+        RECT -0.190 1.340 1.630 4.260 ;
     END
   END VPB
   PIN VPWR
@@ -64,24 +64,24 @@ MACRO INV_1
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 1.440 0.085 ;
-        RECT 0.945 0.085 1.025 0.215 ;
-        RECT 1.025 0.085 1.195 0.215 ;
-        RECT 1.195 0.085 1.275 0.215 ;
-        RECT 0.945 0.215 1.275 0.545 ;
-        RECT 0.245 0.275 0.415 0.945 ;
-        RECT 1.025 0.275 1.195 0.945 ;
+        RECT 0.945 0.085 1.025 0.230 ;
+        RECT 1.025 0.085 1.195 0.230 ;
+        RECT 1.195 0.085 1.275 0.230 ;
+        RECT 0.945 0.230 1.275 0.560 ;
+        RECT 0.245 0.290 0.415 0.960 ;
+        RECT 1.025 0.290 1.195 0.960 ;
         RECT 0.165 0.390 0.495 0.470 ;
         RECT 0.155 0.470 0.495 0.720 ;
-        RECT 0.155 0.720 0.325 1.715 ;
+        RECT 0.155 0.720 0.325 1.700 ;
         RECT 0.555 1.130 0.885 1.460 ;
-        RECT 0.155 1.715 0.495 1.965 ;
-        RECT 0.245 1.770 0.415 3.800 ;
-        RECT 1.025 1.770 1.195 3.800 ;
-        RECT 0.165 1.965 0.495 2.045 ;
-        RECT 0.945 3.525 1.275 3.855 ;
-        RECT 0.945 3.855 1.025 3.985 ;
-        RECT 1.025 3.855 1.195 3.985 ;
-        RECT 1.195 3.855 1.275 3.985 ;
+        RECT 0.155 1.700 0.495 1.950 ;
+        RECT 0.245 1.755 0.415 3.785 ;
+        RECT 1.025 1.755 1.195 3.785 ;
+        RECT 0.165 1.950 0.495 2.030 ;
+        RECT 0.945 3.510 1.275 3.840 ;
+        RECT 0.945 3.840 1.025 3.985 ;
+        RECT 1.025 3.840 1.195 3.985 ;
+        RECT 1.195 3.840 1.275 3.985 ;
         RECT 0.000 3.985 1.440 4.155 ;
   END
 END INV_1

@@ -177,11 +177,19 @@ def test_row_abuts_and_shares_rails(tmp_path):
     outlines = sorted(tuple(round(value, 3) for corner in polygon.bounding_box() for value in corner)
                       for polygon in tops[0].get_polygons(layer=235, datatype=4))
     width = sum(WIDTHS[name] for name in junction.ROW)
-    assert len(outlines) == 3 * len(junction.ROW)
+    test_row = [box for box in outlines if box[0] < width]
+    assert len(test_row) == 3 * len(junction.ROW)
     for bottom in (-4.07, 0.0, 4.07):
-        row = sorted(box for box in outlines if box[1] == bottom)
+        row = sorted(box for box in test_row if box[1] == bottom)
         assert [box[0] for box in row[1:]] == [box[2] for box in row[:-1]]
         assert (row[0][0], round(row[-1][2], 3)) == (0.0, round(width, 3))
+
+    # diagonal pair sharing VGND
+    start = round(width + junction.DIAGONAL_GAP, 3)
+    for bottom in (-4.07, 0.0):
+        row = sorted(box for box in outlines if box[0] >= start and box[1] == bottom)
+        assert [box[0] for box in row[1:]] == [box[2] for box in row[:-1]]
+        assert (row[0][0], row[-1][2]) == (start, round(start + junction.DIAGONAL_SITES * junction.SITE, 3))
 
     rails = sorted({round(label.origin[1], 3) for label in tops[0].labels if label.text == "VPWR"})
     assert rails == [-4.07, 4.07]

@@ -30,13 +30,13 @@ def test_template_loads():
 
 # key, value at the limit, value just past it, message
 LIMITS = [
-    ("ndiff_top",     0.985, 0.990, "diff/tap.9"),
-    ("pdiff_bottom",  1.655, 1.650, "diff/tap.17"),
+    ("ndiff_top",     1.000, 1.005, "diff/tap.9"),
+    ("pdiff_bottom",  1.670, 1.665, "diff/tap.17"),
     ("side_margin",   0.150, 0.145, "diff/tap.15a"),
-    ("ndiff_bottom",  0.235, 0.230, "poly.2"),
+    ("ndiff_bottom",  0.245, 0.240, "Magic's rebuilt hvntm"),
     ("pdiff_top",     3.835, 3.840, "poly.2"),
     ("side_overhang", 0.180, 0.175, "diff/tap.17"),
-    ("hvntm_top",     1.170, 1.165, "hvntm.3"),
+    ("hvntm_top",     1.185, 1.180, "hvntm.3"),
 ]
 
 

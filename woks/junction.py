@@ -20,6 +20,14 @@ import gdstk
 
 ROW       = ("INV_1", "TAP", "INV_1", "FILL1", "TAP", "FILL4")
 TOP       = "JUNCTION"
+SITE      = 0.48          # um
+
+# Two rows that share VGND, with INV_1 cells meeting corner to corner across the rail. Magic rebuilds hvntm
+# there and found a notch 0.695 um wide when the n diffusion sat 0.235 um from the rail.
+DIAGONAL_SITES = 26
+DIAGONAL       = ({0: "TAP", 7: "INV_1", 11: "INV_1", 21: "TAP"},
+                  {0: "TAP", 7: "INV_1", 14: "INV_1", 21: "TAP"})
+DIAGONAL_GAP   = 5.0      # um, from the test row
 HEIGHT    = 4.07          # um, woks3v3 row
 OUTLINE   = (235, 4)
 TOLERANCE = 0.0005        # um, half a database unit
@@ -116,6 +124,15 @@ def placements(widths):
         placed.append((name, (x, 2 * HEIGHT), 0.0, True))               # row 1, MX on the VPWR rail
         placed.append((name, (x + width, 0.0), math.pi, False))         # row 2, MY and flipped under VGND
         x += width
+
+    # diagonal pair, upper row as drawn and lower row flipped under the shared VGND
+    start = x + DIAGONAL_GAP
+    for row, reflected in zip(DIAGONAL, (False, True)):
+        site = 0
+        while site < DIAGONAL_SITES:
+            name = row.get(site, "FILL1")
+            placed.append((name, (start + site * SITE, 0.0), 0.0, reflected))
+            site += round(widths[name] / SITE)
     return placed
 
 

@@ -10,6 +10,10 @@ from .layout import Box, Drawing
 
 DEFAULT_PATH = Path(__file__).with_name("template.toml")
 
+# Magic rebuilds hvntm from the n diffusion (grown by hvntm.3) and closes gaps under 0.69 um before it checks
+# hvntm.2, so a gap it leaves open is at least 0.69 um wide in x or y.
+MAGIC_HVNTM_CLOSE = 0.69
+
 
 class TemplateError(ValueError):
     pass
@@ -87,6 +91,10 @@ def check(template):
         raise TemplateError("p diffusion of a cell at a row end would break diff/tap.17")
     if template.height - bands["pdiff_top"] - rules.poly_gate_extension < rules.poly_spacing / 2 - 1e-9:
         raise TemplateError("gate ends of rows that share VPWR would break poly.2")
+    # Magic's hvntm of two rows that share VGND must not leave a diagonal gap between 0.69 and 0.7 um
+    gap = 2 * (bands["ndiff_bottom"] - rules.hvntm_ndiff_enclosure)
+    if gap > 0 and gap * gap + MAGIC_HVNTM_CLOSE ** 2 < rules.hvntm_spacing ** 2 - 1e-9:
+        raise TemplateError("Magic's rebuilt hvntm of rows that share VGND would break hvntm.2 at a corner")
     if 2 * bands["nwell_bottom"] < rules.hv_nwell_spacing - 1e-9:
         raise TemplateError("nwells of rows that share VGND would break nwell.8")
     if template.hvntm_top - bands["ndiff_top"] < rules.hvntm_ndiff_enclosure - 1e-9:
