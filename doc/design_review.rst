@@ -2,7 +2,8 @@
 WOKS design review
 ===================
 
-The plan was reviewed before design work by reviewers who had no part in it, and the plan was fixed. The table in
+Before design work, reviewers who had no part in the plan worked concrete cases through it and reported the faults
+they could show, and the plan was fixed. The table in
 section 1 keeps each finding with the test or run that covers it in this repository. Section 2 holds cases of a
 second reading of the plan, and section 3 the faults found while the first cells were drawn, which changed the row
 template. "Not yet built" means that the part which carries the fix has not been drawn or written yet, and the item
@@ -164,8 +165,8 @@ template of the plan. Each was fixed in ``woks/template.toml`` and the cells. Th
 4 Review of the row template
 ============================
 
-The row template of ``doc/template.rst`` changed the plan, so it was reviewed in the same way by a reviewer who had
-no part in it, with the requirements, the template and the generated cells. The reviewer built arrangements of the
+The row template of ``doc/template.rst`` changed the plan, so a reviewer who had no part in it was given the
+requirements, the template and the generated cells, and asked to break it. The reviewer built arrangements of the
 cells and ran them through Magic's full rules and the KLayout deck. The faults found are listed below.
 
 .. list-table::

@@ -114,7 +114,7 @@ psdm around the p tap              a bump of the psdm half, 0.125 past the tap, 
 nsdm around the n tap              an island 0.125 past the tap, 0.55 inside the psdm half
 =================================  =============================================================
 
-The width follows from hvntm. The p tap must stay 0.185 um from hvntm (hvntm.4), yet hvntm has a width and spacing
+The width follows from hvntm. The p tap must stay 0.185 um from hvntm (hvntm.6a), yet hvntm has a width and spacing
 of 0.7 um (hvntm.1, hvntm.2) and every other cell carries it up to 1.185 um. The tap therefore sits in a notch of
 hvntm with walls 0.7 um wide on both sides and a floor 0.7 um high below. The walls keep a TAP at a row end, two
 TAPs side by side and a FILL1 between two TAPs clean. The floor covers the VGND line, so that TAPs in two rows that

@@ -16,21 +16,16 @@ def test_missing_program_fails(tmp_path, monkeypatch):
         lclayout.run("INV_1", lclayout.SOURCES / "INV_1.sp", tmp_path, tmp_path / "log")
 
 
-def test_failing_program_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("script,message", [
+    ("echo 'AssertionError: Nets without terminals.' >&2\nexit 1", "exit 1.*Nets without terminals"),
+    ("exit 0", "exit 0"),
+])
+def test_failing_program_fails(tmp_path, monkeypatch, script, message):
     program = tmp_path / "lclayout"
-    program.write_text("#!/bin/sh\necho 'AssertionError: Nets without terminals.' >&2\nexit 1\n")
+    program.write_text(f"#!/bin/sh\n{script}\n")
     program.chmod(0o755)
     monkeypatch.setenv("LCLAYOUT", str(program))
-    with pytest.raises(LclayoutError, match="exit 1.*Nets without terminals"):
-        lclayout.run("INV_1", lclayout.SOURCES / "INV_1.sp", tmp_path, tmp_path / "log")
-
-
-def test_program_without_output_fails(tmp_path, monkeypatch):
-    program = tmp_path / "lclayout"
-    program.write_text("#!/bin/sh\nexit 0\n")
-    program.chmod(0o755)
-    monkeypatch.setenv("LCLAYOUT", str(program))
-    with pytest.raises(LclayoutError, match="exit 0"):
+    with pytest.raises(LclayoutError, match=message):
         lclayout.run("INV_1", lclayout.SOURCES / "INV_1.sp", tmp_path, tmp_path / "log")
 
 

@@ -183,13 +183,7 @@ weights_horizontal = {
     l_metal1:     1,
     l_metal2:     1,
 }
-weights_vertical = {
-    l_ndiffusion: 1000,
-    l_pdiffusion: 1000,
-    l_poly:       2,
-    l_metal1:     1,
-    l_metal2:     1,
-}
+weights_vertical = dict(weights_horizontal)
 
 via_weights = {
     (l_metal1, l_ndiffusion): 500,

@@ -51,8 +51,8 @@ def _to_box(kbox):
     return Box(kbox.left * DBU, kbox.bottom * DBU, kbox.right * DBU, kbox.top * DBU)
 
 
-def _contact_column(rules, diff, licon, li_other, npc):
-    """The longest licon column over the diffusion below one of lclayout's contacts that keeps its li1 clear."""
+def _contact_column(rules, diff, licon, li_own, li_other, npc):
+    """The longest licon column over the diffusion below one of lclayout's contacts that keeps its li1 clean."""
     spacing = round(rules.li_spacing / DBU)
     npc_spacing = round(rules.npc_diff_licon_spacing / DBU)
     column = kdb.Region(kdb.Box(round((licon.x0 - rules.diff_licon_enclosure_end) / DBU), -10**7,
@@ -65,7 +65,7 @@ def _contact_column(rules, diff, licon, li_other, npc):
     span = _to_box(pieces[0])
     low, high = span.y0, span.y1
 
-    # shrink from the far end until li1 and the licons clear the other nets
+    # shorten the column from either end until its li1 and licons clear the other nets and leave no notch
     best = None
     for trim in range(0, 200):
         for top_trim in (trim, 0):
@@ -83,7 +83,9 @@ def _contact_column(rules, diff, licon, li_other, npc):
                      array.y1 + rules.li_licon_enclosure_end)
             li_region = kdb.Region(kdb.Box(*[round(value / DBU) for value in (li.x0, li.y0, li.x1, li.y1)]))
             cut_region = _region([_box_points(cut) for cut in cuts])
+            merged = (li_own + li_region).merged()
             if li_region.separation_check(li_other, spacing).is_empty() and \
+                    merged.space_check(spacing).is_empty() and merged.width_check(spacing).is_empty() and \
                     cut_region.separation_check(npc, npc_spacing).is_empty() and (cut_region & npc).is_empty():
                 if best is None or len(cuts) > len(best[0]):
                     best = (cuts, li)
@@ -120,8 +122,8 @@ def placed_cell(name, rules, template, folder=PLACEMENTS):
             xs, ys = [x for x, _ in points], [y for _, y in points]
             licon = Box(min(xs), min(ys), max(xs), max(ys))
             own = kdb.Region(kdb.Box(*[round(value / DBU) for value in (licon.x0, licon.y0, licon.x1, licon.y1)]))
-            li_other = li_all - li_all.interacting(own)
-            column = _contact_column(rules, diff, licon, li_other, npc)
+            li_own = li_all.interacting(own)
+            column = _contact_column(rules, diff, licon, li_own, li_all - li_own, npc)
             if column is None:
                 drawing.add("licon", licon)
                 continue
