@@ -15,12 +15,16 @@ from pathlib import Path
 
 import gdstk
 
+from . import template as row_template
+
 
 # -- test row ---------------------------------------------------------------------------------------------------
 
+TEMPLATE  = row_template.load()
 ROW       = ("INV_1", "TAP", "INV_1", "FILL1", "TAP", "FILL4")
 TOP       = "JUNCTION"
-SITE      = 0.48          # um
+SITE      = TEMPLATE.site_width
+HEIGHT    = TEMPLATE.height
 
 # Two rows that share VGND, with INV_1 cells meeting corner to corner across the rail. Magic rebuilds hvntm
 # there and found a notch 0.695 um wide when the n diffusion sat 0.235 um from the rail.
@@ -28,7 +32,7 @@ DIAGONAL_SITES = 26
 DIAGONAL       = ({0: "TAP", 7: "INV_1", 11: "INV_1", 21: "TAP"},
                   {0: "TAP", 7: "INV_1", 14: "INV_1", 21: "TAP"})
 DIAGONAL_GAP   = 5.0      # um, from the test row
-HEIGHT    = 4.07          # um, woks3v3 row
+
 OUTLINE   = (235, 4)
 TOLERANCE = 0.0005        # um, half a database unit
 

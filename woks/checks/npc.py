@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import rules as rule_table
+
 
 # -- layers -----------------------------------------------------------------------------------------------------
 
@@ -18,7 +20,6 @@ DIFF      = (65, 20)
 TAP       = (65, 44)
 NPC       = (95, 20)
 
-ENCLOSURE = 0.1     # licon.15, um
 
 
 # -- result -----------------------------------------------------------------------------------------------------
@@ -67,7 +68,9 @@ def load(gds_path):
     return layout, tops[0]
 
 
-def check(gds_path, enclosure_um=ENCLOSURE):
+def check(gds_path, enclosure_um=None):
+    if enclosure_um is None:
+        enclosure_um = rule_table.load().npc_licon_enclosure
     if enclosure_um < 0:
         raise CheckError(f"enclosure must not be negative, got {enclosure_um}")
 
@@ -105,7 +108,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m woks.checks.npc",
                                      description="npc enclosure of poly licons")
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
-    parser.add_argument("--enclosure", type=float, default=ENCLOSURE, help="required enclosure in um")
+    parser.add_argument("--enclosure", type=float, default=None,
+                        help="required enclosure in um (default: licon.15 from the rule table)")
     args = parser.parse_args(argv)
 
     failing = 0
