@@ -111,7 +111,7 @@ p tap                              0.885 to 1.515 (x), 0.885 to 1.135 (y)
 n tap                              0.885 to 1.515 (x), 2.00 to 3.40 (y)
 hvntm                              a floor 0.70 high over the full width, and side strips 0.70 wide up to 1.185
 psdm around the p tap              a bump of the psdm half, 0.125 past the tap, down to y = 0.76
-nsdm around the n tap              an island 0.125 past the tap, 0.55 inside the psdm half
+nsdm around the n tap              an island 0.125 past the tap, 0.535 inside the psdm half
 =================================  =============================================================
 
 The width follows from hvntm. The p tap must stay 0.185 um from hvntm (hvntm.6a), yet hvntm has a width and spacing
@@ -120,8 +120,8 @@ hvntm with walls 0.7 um wide on both sides and a floor 0.7 um high below. The wa
 TAPs side by side and a FILL1 between two TAPs clean. The floor covers the VGND line, so that TAPs in two rows that
 share VGND can sit at any offset. A notch that reached the VGND line left hvntm corner to corner between such TAPs.
 
-The p tap lies 1.035 um from the p diffusion of a neighbour (diff/tap.20 asks 0.76) and at least 0.885 um from its
-n diffusion (diff/tap.15b asks 0.37).
+The p tap lies at least 1.035 um from the p diffusion of a neighbour (diff/tap.20 asks 0.76) and at least 1.035 um
+from its n diffusion (diff/tap.15b asks 0.37).
 
 
 5 Cells
