@@ -64,10 +64,7 @@ MACRO INV_1
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 1.440 0.085 ;
-        RECT 0.945 0.085 1.025 0.230 ;
-        RECT 1.025 0.085 1.195 0.230 ;
-        RECT 1.195 0.085 1.275 0.230 ;
-        RECT 0.945 0.230 1.275 0.560 ;
+        RECT 0.945 0.085 1.275 0.560 ;
         RECT 0.245 0.290 0.415 0.960 ;
         RECT 1.025 0.290 1.195 0.960 ;
         RECT 0.165 0.390 0.495 0.470 ;
@@ -78,10 +75,7 @@ MACRO INV_1
         RECT 0.245 1.755 0.415 3.785 ;
         RECT 1.025 1.755 1.195 3.785 ;
         RECT 0.165 1.950 0.495 2.030 ;
-        RECT 0.945 3.510 1.275 3.840 ;
-        RECT 0.945 3.840 1.025 3.985 ;
-        RECT 1.025 3.840 1.195 3.985 ;
-        RECT 1.195 3.840 1.275 3.985 ;
+        RECT 0.945 3.510 1.275 3.985 ;
         RECT 0.000 3.985 1.440 4.155 ;
   END
 END INV_1

@@ -194,6 +194,30 @@ class Drawing:
         return cell
 
 
+# ---- klayout regions -------------------------------------------------------------------------------------------
+
+def kbox(box):
+    import klayout.db as kdb
+
+    return kdb.Box(*[round(value / DBU) for value in (box.x0, box.y0, box.x1, box.y1)])
+
+
+def box_of(kdb_box):
+    return Box(kdb_box.left * DBU, kdb_box.bottom * DBU, kdb_box.right * DBU, kdb_box.top * DBU)
+
+
+def region(polygons=(), boxes=()):
+    """Merged klayout region of point lists and boxes in um."""
+    import klayout.db as kdb
+
+    result = kdb.Region()
+    for points in polygons:
+        result.insert(kdb.Polygon([kdb.Point(round(x / DBU), round(y / DBU)) for x, y in points]))
+    for box in boxes:
+        result.insert(kbox(box))
+    return result.merged()
+
+
 def write_gds(drawing, name, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.to_cell(name))

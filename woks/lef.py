@@ -2,7 +2,7 @@
 # lef.py                                site and cell LEF writer
 # ---------------------------------------------------------------------------------------------------------------
 
-from .layout import Box
+from .layout import Box, box_of, region
 
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
@@ -22,15 +22,8 @@ def _rect(box):
 
 def _rectangles(polygons):
     """Manhattan polygons cut into rectangles for RECT statements."""
-    import klayout.db as kdb
-
-    boxes = []
-    for points in polygons:
-        polygon = kdb.Polygon([kdb.Point(round(x * 1000), round(y * 1000)) for x, y in points])
-        for piece in polygon.decompose_trapezoids():
-            bbox = piece.bbox()
-            boxes.append(Box(bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000))
-    return boxes
+    return [box_of(piece.bbox()) for polygon in region(polygons).each()
+            for piece in polygon.decompose_trapezoids()]
 
 
 def site_text(template):

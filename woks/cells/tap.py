@@ -29,8 +29,6 @@ def tap(rules, template):
     drawing.add("li1", Box(li.x0, li.y0, li.x1, height))
 
     # implants: the row keeps nsdm at VGND and psdm at VPWR, so the taps get a bump and an island
-    drawing.shapes["nsdm"] = []
-    drawing.shapes["psdm"] = []
     margin = rules.implant_diff_enclosure
     x0, x1 = ptap_x0 - margin, ptap_x1 + margin
     bump_y0 = settings["ptap_bottom"] - margin
