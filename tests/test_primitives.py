@@ -143,6 +143,40 @@ def test_fet_limits():
         Fet(RULES, "nfet_g5v0d10v5", 1.0, fingers=0)
 
 
+def test_thin_oxide_limits():
+    with pytest.raises(PrimitiveError, match="below the 0.15 um minimum"):
+        Fet(RULES, "nfet_01v8", 1.0, length=0.145)
+    assert Fet(RULES, "nfet_01v8", 1.0).boxes("poly")[0].width == pytest.approx(0.15)
+    with pytest.raises(PrimitiveError, match="below the 0.15 um minimum"):
+        Fet(RULES, "pfet_01v8", 0.145)
+    # a 0.15 um diffusion holds no contact, so the width check is only reached by an uncontacted device
+    with pytest.raises(PrimitiveError, match="no licon fits"):
+        Fet(RULES, "pfet_01v8", 0.15)
+    with pytest.raises(PrimitiveError, match="below the 0.5 um minimum"):
+        Fet(RULES, "pfet_g5v0d10v5", 1.0, length=0.15)
+
+
+def test_thin_oxide_wells():
+    pfet = Fet(RULES, "pfet_01v8", 3.5)
+    nfet = Fet(RULES, "nfet_01v8", 1.0)
+    assert not pfet.boxes("hvi") and not nfet.boxes("hvi") and not nfet.boxes("hvntm")
+    diff = pfet.bbox("diff")
+    nwell = pfet.boxes("nwell")[0]
+    assert nwell.x0 == pytest.approx(diff.x0 - RULES.thin_nwell_pdiff_enclosure)
+    assert nwell.y1 == pytest.approx(diff.y1 + RULES.thin_nwell_pdiff_enclosure)
+    thick = Fet(RULES, "pfet_g5v0d10v5", 3.5)
+    assert thick.bbox("diff").x0 - thick.boxes("nwell")[0].x0 == pytest.approx(RULES.nwell_pdiff_enclosure)
+
+
+def test_thin_split_fingers_use_thin_spacing():
+    fet = Fet(RULES, "nfet_01v8", 1.0, fingers=2, shared=False)
+    first, second = sorted(fet.boxes("diff"), key=lambda box: box.x0)
+    assert second.x0 - first.x1 == pytest.approx(RULES.thin_diff_spacing)
+    thick = Fet(RULES, "nfet_g5v0d10v5", 1.0, fingers=2, shared=False)
+    first, second = sorted(thick.boxes("diff"), key=lambda box: box.x0)
+    assert second.x0 - first.x1 == pytest.approx(RULES.diff_spacing)
+
+
 # ---- taps ------------------------------------------------------------------------------------------------------
 
 def test_tap_contacts_and_area():
@@ -153,3 +187,12 @@ def test_tap_contacts_and_area():
         Tap(RULES, "n", 0.415, 0.165)
     with pytest.raises(PrimitiveError, match="kind"):
         Tap(RULES, "x", 1, 1)
+
+
+def test_thin_well_tap():
+    tap = Tap(RULES, "n", 0.63, 0.41, oxide="thin")
+    assert not tap.boxes("hvi")
+    nwell, diff = tap.boxes("nwell")[0], tap.bbox("tap")
+    assert diff.x0 - nwell.x0 == pytest.approx(RULES.thin_nwell_ntap_enclosure)
+    with pytest.raises(PrimitiveError, match="oxide"):
+        Tap(RULES, "n", 0.63, 0.41, oxide="nokit")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------------------------
-# primitives.py                         thick-oxide FETs, taps and via stacks
+# primitives.py                         FETs, taps and via stacks
 # ---------------------------------------------------------------------------------------------------------------
 
 import math
@@ -9,9 +9,12 @@ from .layout import Box, Drawing, Terminal, snap
 from .rules import load
 
 DEVICES = {
-    "nfet_g5v0d10v5": {"polarity": "n", "min_length": 0.50},
-    "pfet_g5v0d10v5": {"polarity": "p", "min_length": 0.50},
+    "nfet_g5v0d10v5": {"polarity": "n", "oxide": "thick"},
+    "pfet_g5v0d10v5": {"polarity": "p", "oxide": "thick"},
+    "nfet_01v8":      {"polarity": "n", "oxide": "thin"},
+    "pfet_01v8":      {"polarity": "p", "oxide": "thin"},
 }
+OXIDES = ("thick", "thin")
 
 STACK = ("diff", "tap", "poly", "li1", "met1", "met2")
 CUT_ABOVE = {"diff": "licon", "tap": "licon", "poly": "licon", "li1": "mcon", "met1": "via"}
@@ -20,6 +23,28 @@ LAYER_ABOVE = {"diff": "li1", "tap": "li1", "poly": "li1", "li1": "met1", "met1"
 
 class PrimitiveError(ValueError):
     pass
+
+
+# ---- oxide rules -----------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class OxideRules:
+    min_length:   float
+    min_width:    float
+    diff_spacing: float
+    nwell_pdiff:  float
+    nwell_ntap:   float
+    marker:       bool
+
+
+def oxide_rules(rules, oxide):
+    if oxide == "thick":
+        return OxideRules(rules.gate_length, rules.diff_width, rules.diff_spacing, rules.nwell_pdiff_enclosure,
+                          rules.nwell_ntap_enclosure, True)
+    if oxide == "thin":
+        return OxideRules(rules.thin_gate_length, rules.thin_diff_width, rules.thin_diff_spacing,
+                          rules.thin_nwell_pdiff_enclosure, rules.thin_nwell_ntap_enclosure, False)
+    raise PrimitiveError(f"oxide {oxide!r} is not thick or thin")
 
 
 # ---- cut arrays ------------------------------------------------------------------------------------------------
@@ -156,9 +181,12 @@ class FetInfo:
     total_width:  float
 
 
-def Fet(rules, device, width, length=0.5, fingers=1, shared=True, gate_side="none", wells=True,
+def Fet(rules, device, width, length=None, fingers=1, shared=True, gate_side="none", wells=True,
         contact_window=None):
-    """A fingered thick-oxide FET with its gates vertical and its diffusion along x from x = 0, y = 0.
+    """A fingered FET with its gates vertical and its diffusion along x from x = 0, y = 0.
+
+    `length` defaults to the least gate length of the device's oxide. Thick-oxide devices get hvi, and
+    n-channel ones hvntm as well.
 
     Terminals: g0.. (gate poly of each finger), sd0.. (li1 over each source/drain column, left to right),
     and "gate" when a gate contact is drawn. `contact_window` (y0, y1) keeps the diffusion contacts inside a
@@ -167,10 +195,13 @@ def Fet(rules, device, width, length=0.5, fingers=1, shared=True, gate_side="non
     if device not in DEVICES:
         raise PrimitiveError(f"unknown device {device}")
     polarity = DEVICES[device]["polarity"]
-    if length < max(rules.gate_length, DEVICES[device]["min_length"]) - 1e-9:
-        raise PrimitiveError(f"L = {length} um is below the {rules.gate_length} um minimum")
-    if width < rules.diff_width - 1e-9:
-        raise PrimitiveError(f"W = {width} um is below the {rules.diff_width} um minimum")
+    oxide = oxide_rules(rules, DEVICES[device]["oxide"])
+    if length is None:
+        length = oxide.min_length
+    if length < oxide.min_length - 1e-9:
+        raise PrimitiveError(f"L = {length} um is below the {oxide.min_length:g} um minimum of {device}")
+    if width < oxide.min_width - 1e-9:
+        raise PrimitiveError(f"W = {width} um is below the {oxide.min_width:g} um minimum of {device}")
     if not isinstance(fingers, int) or fingers < 1:
         raise PrimitiveError(f"fingers = {fingers!r} is not a positive whole number")
     if gate_side not in ("none", "top", "bottom"):
@@ -198,7 +229,7 @@ def Fet(rules, device, width, length=0.5, fingers=1, shared=True, gate_side="non
                 x += inner
         columns.append(x + outer - contact_box_width)
     else:
-        pitch = 2 * outer + length + rules.diff_spacing
+        pitch = 2 * outer + length + oxide.diff_spacing
         for finger in range(fingers):
             x = finger * pitch
             drawing.add("diff", Box(x, 0, x + 2 * outer + length, width))
@@ -255,11 +286,12 @@ def Fet(rules, device, width, length=0.5, fingers=1, shared=True, gate_side="non
     implant = "nsdm" if polarity == "n" else "psdm"
     drawing.add(implant, diff.grown(rules.implant_diff_enclosure))
     if wells:
-        drawing.add("hvi", diff.grown(rules.hvntm_ndiff_enclosure))
-        if polarity == "n":
-            drawing.add("hvntm", diff.grown(rules.hvntm_ndiff_enclosure))
-        else:
-            drawing.add("nwell", diff.grown(rules.nwell_pdiff_enclosure))
+        if oxide.marker:
+            drawing.add("hvi", diff.grown(rules.hvntm_ndiff_enclosure))
+            if polarity == "n":
+                drawing.add("hvntm", diff.grown(rules.hvntm_ndiff_enclosure))
+        if polarity == "p":
+            drawing.add("nwell", diff.grown(oxide.nwell_pdiff))
 
     drawing.info = FetInfo(device, width, length, fingers, snap(width * fingers))
     return drawing
@@ -267,8 +299,9 @@ def Fet(rules, device, width, length=0.5, fingers=1, shared=True, gate_side="non
 
 # ---- taps ------------------------------------------------------------------------------------------------------
 
-def Tap(rules, kind, width, height, wells=True):
+def Tap(rules, kind, width, height, wells=True, oxide="thick"):
     """A contacted substrate ("p") or well ("n") tap from (0, 0), with li1 over its contacts."""
+    oxide = oxide_rules(rules, oxide)
     if kind not in ("p", "n"):
         raise PrimitiveError(f"tap kind {kind!r} is not p or n")
     if width < rules.tap_width - 1e-9 or height < rules.tap_width - 1e-9:
@@ -284,9 +317,10 @@ def Tap(rules, kind, width, height, wells=True):
     drawing.terminals["li1"] = Terminal("li1", stack.top.box, "")
     drawing.add("psdm" if kind == "p" else "nsdm", tap.grown(rules.implant_diff_enclosure))
     if wells:
-        drawing.add("hvi", tap.grown(rules.hvntm_ndiff_enclosure))
+        if oxide.marker:
+            drawing.add("hvi", tap.grown(rules.hvntm_ndiff_enclosure))
         if kind == "n":
-            drawing.add("nwell", tap.grown(rules.nwell_ntap_enclosure))
+            drawing.add("nwell", tap.grown(oxide.nwell_ntap))
     return drawing
 
 

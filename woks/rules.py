@@ -18,6 +18,8 @@ REQUIRED = (
     "diff_width", "diff_spacing", "diff_tap_spacing", "ndiff_ptap_spacing", "nwell_diff_ptap_spacing",
     "tap_width", "tap_area", "ndiff_nwell_spacing", "ptap_nwell_spacing", "nwell_pdiff_enclosure",
     "nwell_ntap_enclosure",
+    "thin_diff_width", "thin_diff_spacing", "thin_gate_length", "thin_nwell_pdiff_enclosure",
+    "thin_nwell_ntap_enclosure",
     "poly_width", "gate_length", "poly_spacing", "poly_diff_spacing", "diff_gate_extension",
     "poly_gate_extension",
     "licon_size", "licon_spacing", "diff_licon_enclosure", "diff_licon_enclosure_end", "tap_licon_enclosure_end",
