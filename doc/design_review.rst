@@ -5,8 +5,8 @@ WOKS design review
 Before design work, reviewers who had no part in the plan worked concrete cases through it and reported the faults
 they could show, and the plan was fixed. The table in
 section 1 keeps each finding with the test or run that covers it in this repository. Section 2 holds cases of a
-second reading of the plan, and section 3 the faults found while the first cells were drawn, which changed the row
-template. "Not yet built" means that the part which carries the fix has not been drawn or written yet, and the item
+second reading of the plan, section 3 the faults found while the first cells were drawn, which changed the row
+template, section 4 the review of that template and section 5 the faults found by the rule table study. "Not yet built" means that the part which carries the fix has not been drawn or written yet, and the item
 is on ``signoff/pending``.
 
 
@@ -42,8 +42,8 @@ The findings of the first review are listed below.
    * - R4
      - the tutorial DRC script stays in drc(fast); lone devices fail latch-up rules; Magic ignores drawn hvntm and npc; a Tcl error hangs Magic
      - high
-     - runner sets and checks drc(full), frames with contacted taps, stdin from /dev/null and the body in ``catch``. The junction test already runs Magic this way
-     - not yet built (rule study and Magic runner)
+     - the Magic batch runner ``woks.drc`` sets and checks drc(full), runs with stdin from /dev/null and the body in ``catch``, prints one TOTAL per cell and a closing line; every rule study copy sits in a frame of contacted taps; rows on layers that Magic rebuilds or ignores run through the KLayout deck or the own npc check and are listed as not checkable in Magic
+     - ``make rules``, whose frames (thick and thin oxide) and nominal copies must report Magic TOTAL=0 in drc(full) (``doc/rule_study.rst``); ``tests/test_drc.py`` with a crashed run, a missing TOTAL, a garbled line and the wrong style; the junction row now runs through the same runner
    * - R5
      - ``[[rebuilt]]`` pairs files by name, and the plan's built and committed names differed
      - medium
@@ -202,3 +202,24 @@ cells and ran them through Magic's full rules and the KLayout deck. The faults f
 The reviewer also ran every site offset of INV_1 and TAP diagonally across both rails (144 cases), every
 three-cell sequence of INV_1, TAP and FILL1 in every mirror, and three random blocks of seven rows through the
 KLayout deck, with no finding there beyond V3.
+
+
+5 Faults found by the rule study
+================================
+
+The rule table study (``make rules``, reported in ``doc/rule_study.rst``) found the fault below in the primitives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``Fet`` accepted W down to the diffusion width of diff/tap.14 (0.29 um), and a thick-oxide FET of W 0.29 um raises diff/tap.2 in Magic, which asks 0.42 um of every transistor
+     - medium
+     - a ``fet_width`` row of 0.42 um (diff/tap.2), which ``Fet`` applies to both oxides; diff/tap.14 stays in the table for lclayout's diffusion
+     - ``make rules`` row ``fet_width``; ``tests/test_primitives.py`` at 0.415 and 0.42 um

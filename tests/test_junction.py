@@ -1,19 +1,19 @@
 # ---------------------------------------------------------------------------------------------------------------
-# test_junction.py                      junction row, report parsers, verdict
+# test_junction.py                      junction row, results of both decks, verdict
 # ---------------------------------------------------------------------------------------------------------------
 
 import shutil
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import gdstk
 import pytest
 
 from woks import junction
+from woks.deck import Marker
+from woks.drc import Finding, Report
 from woks.junction import JunctionError, Result
 
 
-CASES = Path(__file__).parent / "cases" / "junction"
 ROOT  = Path(__file__).parent.parent
 GDS   = ROOT / "build" / "gds"
 
@@ -34,92 +34,41 @@ def write_cells(folder, widths=WIDTHS, height=junction.HEIGHT):
     return folder
 
 
-def magic_case(name):
-    return junction.parse_magic_log((CASES / name).read_text())
+# -- results of both decks --------------------------------------------------------------------------------------
+
+LI   = Marker("li.1", (1.0, 0.0, 1.1, 2.0))
+M1   = Marker("m1.1", (0.0, 0.0, 0.1, 2.0))
+M1_B = Marker("m1.1", (5.0, 0.0, 5.1, 2.0))
 
 
-def reversed_items(source, target):
-    tree = ElementTree.parse(source)
-    items = tree.getroot().find("items")
-    members = list(items)
-    for item in members:
-        items.remove(item)
-    items.extend(reversed(members))
-    tree.write(target, encoding="utf-8", xml_declaration=True)
-    return target
-
-
-# -- magic log --------------------------------------------------------------------------------------------------
-
-def test_magic_clean_log_passes():
-    result = magic_case("magic_clean.log")
-    assert result.passed
-    assert result.count == 0
-    assert result.names == []
-
-
-def test_magic_violations_fail_with_rule_names():
-    result = magic_case("magic_violations.log")
+@pytest.mark.parametrize("markers", [[LI, M1, M1_B], [M1_B, M1, LI]], ids=["li_first", "m1_first"])
+def test_klayout_result_ranks_the_most_frequent_rule_first(markers):
+    result = junction.klayout_result(markers)
+    assert result.tool == "klayout"
+    assert result.count == 3
+    assert result.names == ["m1.1", "li.1"]
     assert not result.passed
-    assert result.count == 7
-    assert result.names == ["diff/tap.17", "LU.3"]
+
+
+def test_klayout_result_without_markers_passes():
+    assert junction.klayout_result([]) == Result("klayout", 0, [])
+
+
+TAP_17 = Finding("diff/tap.17", "N-well overlap of P-Diffusion < 0.33um (diff/tap.17)",
+                 ((0.0, 0.0, 1.0, 1.0), (2.0, 0.0, 3.0, 1.0), (4.0, 0.0, 5.0, 1.0)))
+LU_3   = Finding("LU.3", "P-diff distance to N-tap must be < 15.0um (LU.3)", ((0.0, 2.0, 1.0, 3.0),))
+
+
+@pytest.mark.parametrize("findings", [[TAP_17, LU_3], [LU_3, TAP_17]], ids=["tap_first", "lu_first"])
+def test_magic_result_ranks_rules_by_boxes(findings):
+    result = junction.magic_result(Report("JUNCTION", 2, findings))
+    assert result == Result("magic", 2, ["diff/tap.17", "LU.3"])
     assert "diff/tap.17, LU.3" in result.line()
 
 
-@pytest.mark.parametrize("name, message", [
-    ("magic_no_total.log",       "TOTAL"),
-    ("magic_crashed.log",        "JUNCTION_DONE"),
-    ("magic_garbled_total.log",  "TOTAL=abc"),
-])
-def test_magic_broken_logs_raise(name, message):
-    with pytest.raises(JunctionError, match=message):
-        magic_case(name)
-
-
-def test_magic_tcl_error_is_reported():
-    with pytest.raises(JunctionError, match="DRC style is drc\\(fast\\)"):
-        junction.parse_magic_log("STYLE drc(fast)\nError: DRC style is drc(fast), not drc(full)\n")
-
-
-def test_rule_name_is_last_parentheses():
-    assert junction.rule_name("All nwells must contain metal-connected N+ taps (nwell.4)") == "nwell.4"
-    assert junction.rule_name("Diffusion (any) spacing < 0.27um (diff/tap.3)") == "diff/tap.3"
-    assert junction.rule_name("no rule given") == "no rule given"
-
-
-# -- klayout report ---------------------------------------------------------------------------------------------
-
-def test_klayout_clean_report_passes():
-    result = junction.parse_lyrdb(CASES / "klayout_clean.lyrdb")
-    assert result.passed
-    assert result.count == 0
-
-
-@pytest.mark.parametrize("reverse", [False, True], ids=["li_first", "m1_first"])
-def test_klayout_report_lists_both_rules(tmp_path, reverse):
-    path = CASES / "klayout_two_rules.lyrdb"
-    if reverse:
-        path = reversed_items(path, tmp_path / "reversed.lyrdb")
-
-    result = junction.parse_lyrdb(path)
-    assert result.count == 2
-    assert sorted(result.names) == ["li.1", "m1.1"]
-    assert not result.passed
-
-
-def test_klayout_missing_report_raises(tmp_path):
-    with pytest.raises(JunctionError, match="no report"):
-        junction.parse_lyrdb(tmp_path / "junction.lyrdb")
-
-
-@pytest.mark.parametrize("text", [None, "klayout: DRC aborted\n"], ids=["truncated", "plain_text"])
-def test_klayout_unreadable_report_raises(tmp_path, text):
-    path = CASES / "klayout_truncated.lyrdb"
-    if text is not None:
-        path = tmp_path / "junction.lyrdb"
-        path.write_text(text)
-    with pytest.raises(JunctionError, match="cannot parse"):
-        junction.parse_lyrdb(path)
+def test_magic_result_keeps_the_total():
+    assert junction.magic_result(Report("JUNCTION", 0, [])).passed
+    assert junction.magic_result(Report("JUNCTION", 7, [LU_3])).count == 7
 
 
 # -- verdict ----------------------------------------------------------------------------------------------------
@@ -147,24 +96,6 @@ def test_verdict_tool_that_never_ran_is_an_error():
     code, line = junction.verdict([Result("klayout", 0)], {})
     assert code == 2
     assert "magic: did not run" in line
-
-
-# -- running a tool ---------------------------------------------------------------------------------------------
-
-def test_run_missing_tool_raises(tmp_path):
-    with pytest.raises(JunctionError, match="not on PATH"):
-        junction.run(["nokit-drc"], tmp_path / "tool.log", tmp_path)
-
-
-def test_run_nonzero_exit_raises(tmp_path):
-    with pytest.raises(JunctionError, match="exit status 1"):
-        junction.run(["false"], tmp_path / "tool.log", tmp_path)
-
-
-def test_run_time_out_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(junction, "TIMEOUT", 0.2)
-    with pytest.raises(JunctionError, match="timed out"):
-        junction.run(["sleep", "5"], tmp_path / "tool.log", tmp_path)
 
 
 # -- building the row -------------------------------------------------------------------------------------------
@@ -210,26 +141,23 @@ def test_cli_without_tools_exits_two(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert code == 2
     assert lines[-1].startswith("junction: FAIL")
-    assert "klayout is not on PATH" in lines[-1]
+    assert "klayout: klayout is not on PATH" in lines[-1]
+    assert "magic: magic is not on PATH" in lines[-1]
 
 
 # -- real cells through both decks ------------------------------------------------------------------------------
 
-def real_tools_reason():
-    if not (GDS / "INV_1.gds").is_file():
-        return f"no {GDS / 'INV_1.gds'}: run python3 -m woks.build gds"
-    missing = [tool for tool in junction.TOOLS if shutil.which(tool) is None]
-    if missing:
-        return f"not on PATH: {', '.join(missing)}"
-    return ""
-
-
-@pytest.mark.skipif(bool(real_tools_reason()), reason=real_tools_reason() or "tools present")
 def test_real_row_runs_both_decks(tmp_path, capsys):
+    for name in dict.fromkeys(junction.ROW):
+        assert (GDS / f"{name}.gds").is_file(), f"no {GDS / name}.gds: run make gds"
+    for tool in junction.TOOLS:
+        assert shutil.which(tool), f"{tool} is not on PATH"
+
     # Whether the row is clean belongs to the cells, so only ask that both decks ran and were read.
     code = junction.main(["--gds", str(GDS), "--out", str(tmp_path)])
     lines = capsys.readouterr().out.splitlines()
     assert code in (0, 1), lines
     assert lines[0].startswith("klayout: ") and "violations" in lines[0]
     assert lines[1].startswith("magic: ") and "violations" in lines[1]
-    assert (tmp_path / "junction.lyrdb").is_file()
+    assert (tmp_path / "klayout.lyrdb").is_file()
+    assert (tmp_path / "magic.log").is_file()

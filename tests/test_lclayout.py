@@ -2,6 +2,7 @@
 # test_lclayout.py                      lclayout runner failures
 # ---------------------------------------------------------------------------------------------------------------
 
+import os
 import shutil
 
 import pytest
@@ -29,8 +30,9 @@ def test_failing_program_fails(tmp_path, monkeypatch, script, message):
         lclayout.run("INV_1", lclayout.SOURCES / "INV_1.sp", tmp_path, tmp_path / "log")
 
 
-@pytest.mark.skipif(shutil.which("lclayout") is None, reason="lclayout is not installed")
 def test_placement_repeats(tmp_path):
+    # lclayout is part of the test install, so its absence is a failure here, never a skip
+    assert os.environ.get("LCLAYOUT") or shutil.which("lclayout"), "lclayout is not installed"
     first = lclayout.write("INV_1", tmp_path / "first")
     second = lclayout.write("INV_1", tmp_path / "second")
     assert first.read_text() == second.read_text()

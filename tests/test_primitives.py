@@ -135,8 +135,9 @@ def test_fet_limits():
     with pytest.raises(PrimitiveError, match="below the 0.5 um minimum"):
         Fet(RULES, "nfet_g5v0d10v5", 1.0, length=0.495)
     Fet(RULES, "nfet_g5v0d10v5", 1.0, length=0.5)
-    with pytest.raises(PrimitiveError, match="below the 0.29 um minimum"):
-        Fet(RULES, "nfet_g5v0d10v5", 0.285)
+    with pytest.raises(PrimitiveError, match="below the 0.42 um minimum"):
+        Fet(RULES, "nfet_g5v0d10v5", 0.415)
+    Fet(RULES, "nfet_g5v0d10v5", 0.42)
     with pytest.raises(PrimitiveError, match="unknown device"):
         Fet(RULES, "nokit_nfet", 1.0)
     with pytest.raises(PrimitiveError, match="fingers"):
@@ -147,11 +148,9 @@ def test_thin_oxide_limits():
     with pytest.raises(PrimitiveError, match="below the 0.15 um minimum"):
         Fet(RULES, "nfet_01v8", 1.0, length=0.145)
     assert Fet(RULES, "nfet_01v8", 1.0).boxes("poly")[0].width == pytest.approx(0.15)
-    with pytest.raises(PrimitiveError, match="below the 0.15 um minimum"):
-        Fet(RULES, "pfet_01v8", 0.145)
-    # a 0.15 um diffusion holds no contact, so the width check is only reached by an uncontacted device
-    with pytest.raises(PrimitiveError, match="no licon fits"):
-        Fet(RULES, "pfet_01v8", 0.15)
+    with pytest.raises(PrimitiveError, match="below the 0.42 um minimum"):
+        Fet(RULES, "pfet_01v8", 0.415)
+    Fet(RULES, "pfet_01v8", 0.42)
     with pytest.raises(PrimitiveError, match="below the 0.5 um minimum"):
         Fet(RULES, "pfet_g5v0d10v5", 1.0, length=0.15)
 

@@ -20,8 +20,10 @@ CLOSING  = "WOKS_DRC_DONE"
 TIMEOUT  = 900            # s, a guard against a hung Magic only
 
 # Fix order of decision point D06 in "Introduction to Analog IC Design": a missing or extra layer first, then
-# enclosure, spacing and width. The patterns are tried in this order on Magic's message.
+# enclosure, spacing and width. The patterns are tried in this order on Magic's message. Angle and bend rules
+# fit none of the four, and are caught first because their messages read "Only ..." and "No ...".
 CLASSES = (
+    ("other",         r"angles? permitted|\bbends\b"),
     ("enclosure",     r"overlap of|surround|enclos|extension|extend|overhang|in one direction"),
     ("missing layer", r"must|can't|cannot|not allowed|\bno\b|\bonly\b|missing|without|outside|inside|abut"),
     ("spacing",       r"spacing|distance|space|between|\bto\b.*<|separation|notch"),
@@ -29,7 +31,9 @@ CLASSES = (
 )
 FIX_ORDER = ("missing layer", "enclosure", "spacing", "width", "other")
 
-RULE_TOKEN = re.compile(r"[A-Za-z][A-Za-z0-9]*(?:/[A-Za-z]+)?\.[0-9][0-9a-z]*")
+RULE_TOKEN = re.compile(r"([A-Za-z][A-Za-z0-9]*(?:/[A-Za-z]+)?)"    # family, as in diff/tap
+                        r"\.([a-z]?[0-9][0-9a-z]*(?:\.[0-9]+)*)"    # number, as in 17, 5a, c1 or 2.1
+                        r"((?:\s*,\s*[0-9][0-9a-z]*)*)")            # more numbers, as in ,19
 BOX        = r"\{\s*-?\d+\s+-?\d+\s+-?\d+\s+-?\d+\s*\}"
 BOX_LINE   = re.compile(rf"^\s*(?:{BOX}\s*)+$")
 TOTAL_LINE = re.compile(r"^TOTAL=(.*)$")
@@ -70,7 +74,17 @@ class Finding:
     @property
     def rules(self):
         """Every rule number the message names; Magic joins some, as in 'hvntm.2 + 2 * hvntm.3'."""
-        return tuple(RULE_TOKEN.findall(self.rule))
+        return rule_numbers(self.rule)
+
+
+def rule_numbers(text):
+    names = []
+    for family, number, more in RULE_TOKEN.findall(text):
+        names.append(f"{family}.{number}")
+
+        # shorthand of one family, as in 'diff/tap.17,19' and 'nwell.5a, 7'
+        names += [f"{family}.{extra.strip()}" for extra in more.split(",")[1:]]
+    return tuple(names)
 
 
 def fix_order(findings):
@@ -125,7 +139,9 @@ def parse_findings(lines, scale, source="log"):
 
     findings = []
     rest = lines[1:]
-    if total == 0 and rest == [NO_ERRORS]:
+    if rest == [NO_ERRORS]:
+        if total:
+            raise DrcError(f"{source}: TOTAL={total} but Magic listed no errors")
         return total, findings
     if len(rest) % 2:
         raise DrcError(f"{source}: '{rest[-1]}' has no line of boxes after it")
@@ -159,6 +175,10 @@ def parse_log(text, cells):
         (scale,) = [float(value) for value in scales]
     except ValueError as error:
         raise DrcError(f"cannot read the scale from {scales}") from error
+
+    # Magic prints the scale in single precision (0.004999999888 for 0.005). It is rounded to seven decimals
+    # first, because the error reaches 0.1 nm at 5 mm from the origin.
+    scale = round(scale, 7)
     if not 0.0005 < scale < 0.05:
         raise DrcError(f"scale {scale} um per unit is not believable")
 
@@ -194,8 +214,12 @@ def script(gds_path, cells):
     for cell in cells:
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
             raise DrcError(f"cell name '{cell}' cannot be passed to Magic")
+    gds_path = str(Path(gds_path).resolve())
+    if re.search(r"[{}\\]", gds_path):
+        raise DrcError(f"path '{gds_path}' cannot be passed to Magic")
+
     text = TEMPLATE.read_text()
-    for field, value in (("GDS", str(Path(gds_path).resolve())), ("CELLS", " ".join(cells)),
+    for field, value in (("GDS", gds_path), ("CELLS", " ".join(cells)),
                          ("STYLE", STYLE), ("CLOSING", CLOSING)):
         text = text.replace(f"@{field}@", value)
     return text
@@ -225,6 +249,8 @@ def run(gds_path, cells, out_dir, name="drc"):
                                      env=dict(os.environ, PDK_ROOT=PDK_ROOT))
         except subprocess.TimeoutExpired as error:
             raise DrcError(f"Magic timed out after {TIMEOUT} s, see {log_path}") from error
+        except OSError as error:
+            raise DrcError(f"cannot start Magic: {error}") from error
     if process.returncode != 0:
         raise DrcError(f"Magic exit status {process.returncode}, see {log_path}")
     return parse_log(log_path.read_text(errors="replace"), cells)

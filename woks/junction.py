@@ -4,17 +4,13 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
+from . import deck, drc
 from . import template as row_template
 
 
@@ -38,12 +34,6 @@ TOLERANCE = 0.0005        # um, half a database unit
 
 # -- tools ------------------------------------------------------------------------------------------------------
 
-PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
-DECK      = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
-MAGICRC   = "sky130A/libs.tech/magic/sky130A.magicrc"
-STYLE     = "drc(full)"
-CLOSING   = "JUNCTION_DONE"
-TIMEOUT   = 600           # s, per tool
 SHOWN     = 5             # rule names printed per tool
 TOOLS     = ("klayout", "magic")
 
@@ -160,161 +150,28 @@ def build_row(gds_dir, out_path):
     return out_path
 
 
-# -- running a tool ---------------------------------------------------------------------------------------------
+# -- both decks -------------------------------------------------------------------------------------------------
 
-def run(command, log_path, cwd):
-    if shutil.which(command[0]) is None:
-        raise JunctionError(f"{command[0]} is not on PATH")
-
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT)
-    with open(log_path, "w") as log:
-        log.write(" ".join(str(part) for part in command) + "\n\n")
-        log.flush()
-        try:
-            process = subprocess.run([str(part) for part in command], cwd=cwd, env=env,
-                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
-                                     timeout=TIMEOUT)
-        except subprocess.TimeoutExpired as error:
-            raise JunctionError(f"timed out after {TIMEOUT} s, see {log_path}") from error
-        except OSError as error:
-            raise JunctionError(f"cannot start: {error}") from error
-
-    if process.returncode != 0:
-        raise JunctionError(f"exit status {process.returncode}, see {log_path}")
-
-
-# -- klayout ----------------------------------------------------------------------------------------------------
-
-def parse_lyrdb(path):
-    path = Path(path)
-    if not path.is_file():
-        raise JunctionError(f"no report {path}")
-
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise JunctionError(f"cannot parse {path}: {error}") from error
-
-    items = root.find("items")
-    if root.tag != "report-database" or items is None:
-        raise JunctionError(f"{path} is not a report database")
-
+def klayout_result(markers):
     counts = {}
-    for item in items.findall("item"):
-        category = (item.findtext("category") or "").strip()
-        if not category:
-            raise JunctionError(f"{path} has an item without a category")
-        # Categories holding a dot come quoted, as in 'li.3'.
-        category = category.strip("'")
-        counts[category] = counts.get(category, 0) + 1
+    for marker in markers:
+        counts[marker.rule] = counts.get(marker.rule, 0) + 1
+    return Result("klayout", len(markers), ranked(counts))
 
-    return Result("klayout", sum(counts.values()), ranked(counts))
+
+def magic_result(report):
+    counts = {}
+    for finding in report.findings:
+        counts[finding.rule] = counts.get(finding.rule, 0) + len(finding.boxes)
+    return Result("magic", report.total, ranked(counts))
 
 
 def run_klayout(gds_path, out_dir):
-    out_dir = Path(out_dir)
-    report = out_dir / "junction.lyrdb"
-    report.unlink(missing_ok=True)
-
-    # This deck reads its top cell from top_cell, not topcell, so both spellings are passed.
-    command = ["klayout", "-b",
-               "-r",  Path(PDK_ROOT) / DECK,
-               "-rd", f"input={Path(gds_path).resolve()}",
-               "-rd", f"topcell={TOP}",
-               "-rd", f"top_cell={TOP}",
-               "-rd", f"report={report.resolve()}",
-               "-rd", "feol=1",
-               "-rd", "beol=1",
-               "-rd", "thr=1"]
-    run(command, out_dir / "klayout.log", out_dir)
-    return parse_lyrdb(report)
-
-
-# -- magic ------------------------------------------------------------------------------------------------------
-
-MAGIC_SCRIPT = """\
-crashbackups stop
-if {[catch {
-    drc off
-    gds read {%(gds)s}
-    if {[cellname list exists %(top)s] eq 0} { error "cell %(top)s was not read" }
-    load %(top)s
-    select top cell
-    expand
-
-    drc style %(style)s
-    set style [drc list style]
-    puts "STYLE $style"
-    if {$style ne "%(style)s"} { error "DRC style is $style, not %(style)s" }
-    drc euclidean on
-
-    # Grow the box past the cell, since drc listall returns only the markers inside the box
-    # and some lie beyond the outermost shapes.
-    box grow center 10um
-    drc check
-    drc catchup
-
-    puts "TOTAL=[drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "WHY: $why COUNT=[llength $boxes]"
-    }
-} problem]} {
-    puts "Error: $problem"
-} else {
-    puts "%(closing)s"
-}
-quit -noprompt
-"""
-
-TOTAL_LINE = re.compile(r"^TOTAL=(.*)$")
-WHY_LINE   = re.compile(r"^WHY: (.*) COUNT=(\d+)$")
-
-
-def rule_name(message):
-    names = re.findall(r"\(([^()]*)\)", message)
-    return names[-1].strip() if names else message.strip()
-
-
-def parse_magic_log(text):
-    lines = [line.rstrip() for line in text.splitlines()]
-
-    if CLOSING not in lines:
-        problems = [line for line in lines if line.startswith("Error:")]
-        detail = f": {problems[-1]}" if problems else ""
-        raise JunctionError(f"log has no {CLOSING} line, the run did not finish{detail}")
-
-    totals = [match.group(1).strip() for match in map(TOTAL_LINE.match, lines) if match]
-    if len(totals) != 1:
-        raise JunctionError(f"expected one TOTAL line, found {len(totals)}")
-    if not totals[0].isdigit():
-        raise JunctionError(f"cannot read TOTAL={totals[0]}")
-    total = int(totals[0])
-
-    counts = {}
-    for line in lines:
-        if not line.startswith("WHY:"):
-            continue
-        match = WHY_LINE.match(line)
-        if not match:
-            raise JunctionError(f"cannot read '{line}'")
-        name = rule_name(match.group(1))
-        counts[name] = counts.get(name, 0) + int(match.group(2))
-
-    if total == 0 and counts:
-        raise JunctionError(f"TOTAL=0 but findings listed for {', '.join(counts)}")
-    return Result("magic", total, ranked(counts))
+    return klayout_result(deck.run(gds_path, TOP, out_dir, name="klayout"))
 
 
 def run_magic(gds_path, out_dir):
-    out_dir = Path(out_dir)
-    script = out_dir / "junction.tcl"
-    log_path = out_dir / "magic.log"
-    script.write_text(MAGIC_SCRIPT % {"gds": Path(gds_path).resolve(), "top": TOP,
-                                      "style": STYLE, "closing": CLOSING})
-
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", Path(PDK_ROOT) / MAGICRC, script.resolve()]
-    run(command, log_path, out_dir)
-    return parse_magic_log(log_path.read_text(errors="replace"))
+    return magic_result(drc.run(gds_path, [TOP], out_dir, name="magic")[TOP])
 
 
 # -- command line -----------------------------------------------------------------------------------------------
@@ -343,7 +200,7 @@ def main(argv=None):
     for tool in TOOLS:
         try:
             result = checks[tool](gds_path, out_dir)
-        except JunctionError as error:
+        except (deck.DeckError, drc.DrcError) as error:
             print(f"{tool}: error: {error}")
             errors[tool] = str(error)
             continue

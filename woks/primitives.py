@@ -30,7 +30,6 @@ class PrimitiveError(ValueError):
 @dataclass(frozen=True)
 class OxideRules:
     min_length:   float
-    min_width:    float
     diff_spacing: float
     nwell_pdiff:  float
     nwell_ntap:   float
@@ -39,10 +38,10 @@ class OxideRules:
 
 def oxide_rules(rules, oxide):
     if oxide == "thick":
-        return OxideRules(rules.gate_length, rules.diff_width, rules.diff_spacing, rules.nwell_pdiff_enclosure,
+        return OxideRules(rules.gate_length, rules.diff_spacing, rules.nwell_pdiff_enclosure,
                           rules.nwell_ntap_enclosure, True)
     if oxide == "thin":
-        return OxideRules(rules.thin_gate_length, rules.thin_diff_width, rules.thin_diff_spacing,
+        return OxideRules(rules.thin_gate_length, rules.thin_diff_spacing,
                           rules.thin_nwell_pdiff_enclosure, rules.thin_nwell_ntap_enclosure, False)
     raise PrimitiveError(f"oxide {oxide!r} is not thick or thin")
 
@@ -200,8 +199,9 @@ def Fet(rules, device, width, length=None, fingers=1, shared=True, gate_side="no
         length = oxide.min_length
     if length < oxide.min_length - 1e-9:
         raise PrimitiveError(f"L = {length} um is below the {oxide.min_length:g} um minimum of {device}")
-    if width < oxide.min_width - 1e-9:
-        raise PrimitiveError(f"W = {width} um is below the {oxide.min_width:g} um minimum of {device}")
+    # diff/tap.2 is the transistor's own width, above the diffusion width of either oxide
+    if width < rules.fet_width - 1e-9:
+        raise PrimitiveError(f"W = {width} um is below the {rules.fet_width:g} um minimum of {device}")
     if not isinstance(fingers, int) or fingers < 1:
         raise PrimitiveError(f"fingers = {fingers!r} is not a positive whole number")
     if gate_side not in ("none", "top", "bottom"):

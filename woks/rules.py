@@ -10,15 +10,16 @@ from pathlib import Path
 GRID = 0.005
 DEFAULT_PATH = Path(__file__).with_name("rules.toml")
 
-FIELDS = {"value", "rule", "exhibit", "grid"}
+FIELDS = {"value", "rule", "exhibit", "grid", "klayout", "own", "unchecked"}
+OWN_CHECKS = {"npc"}
 
 # ---- rows the primitives and template read ---------------------------------------------------------------------
 
 REQUIRED = (
-    "diff_width", "diff_spacing", "diff_tap_spacing", "ndiff_ptap_spacing", "nwell_diff_ptap_spacing",
+    "diff_width", "fet_width", "diff_spacing", "diff_tap_spacing", "ndiff_ptap_spacing", "nwell_diff_ptap_spacing",
     "tap_width", "tap_area", "ndiff_nwell_spacing", "ptap_nwell_spacing", "nwell_pdiff_enclosure",
     "nwell_ntap_enclosure",
-    "thin_diff_width", "thin_diff_spacing", "thin_gate_length", "thin_nwell_pdiff_enclosure",
+    "thin_diff_spacing", "thin_gate_length", "thin_nwell_pdiff_enclosure",
     "thin_nwell_ntap_enclosure",
     "poly_width", "gate_length", "poly_spacing", "poly_diff_spacing", "diff_gate_extension",
     "poly_gate_extension",
@@ -47,6 +48,9 @@ class Row:
     rule:    str
     exhibit: str
     grid:    bool = True
+    klayout: str = ""         # the deck's category, for a row that Magic cannot check
+    own:     str = ""         # the project's own check, where neither deck has the rule
+    unchecked: str = ""       # why no deck and no own check can judge the row
 
 
 class Rules:
@@ -67,7 +71,7 @@ class Rules:
             raise RuleError(f"{name}: no such row")
         rows = dict(self.rows)
         old = rows[name]
-        rows[name] = Row(name, value, old.rule, old.exhibit, old.grid)
+        rows[name] = Row(name, value, old.rule, old.exhibit, old.grid, old.klayout, old.own, old.unchecked)
         return Rules(rows)
 
 
@@ -107,7 +111,16 @@ def parse(text, source="rules.toml"):
             raise RuleError(f"{source}: [{name}] value {value} is off the {GRID} um grid")
         if not isinstance(fields["rule"], str) or not fields["rule"]:
             raise RuleError(f"{source}: [{name}] rule is empty")
-        rows[name] = Row(name, float(value), fields["rule"], str(fields["exhibit"]), grid)
+        judges = [field for field in ("klayout", "own", "unchecked") if field in fields]
+        for field in judges:
+            if not isinstance(fields[field], str) or not fields[field].strip():
+                raise RuleError(f"{source}: [{name}] {field} is empty")
+        if len(judges) > 1:
+            raise RuleError(f"{source}: [{name}] has more than one of {', '.join(judges)}")
+        if fields.get("own", "npc") not in OWN_CHECKS:
+            raise RuleError(f"{source}: [{name}] own check {fields['own']!r} is not one of {sorted(OWN_CHECKS)}")
+        rows[name] = Row(name, float(value), fields["rule"], str(fields["exhibit"]), grid,
+                         fields.get("klayout", ""), fields.get("own", ""), fields.get("unchecked", ""))
 
     missing = [name for name in REQUIRED if name not in rows]
     if missing:

@@ -4,12 +4,16 @@
 
 from .placed import placed_cell
 from .tap import fill, tap
+from .tutorial import inverter
 
 GENERATORS = {
     "INV_1": lambda rules, template: placed_cell("INV_1", rules, template),
     "TAP":   tap,
     "FILL1": lambda rules, template: fill(rules, template, 1),
     "FILL4": lambda rules, template: fill(rules, template, 4),
+
+    # no row frame, site or LEF
+    "INV_TUTORIAL": inverter,
 }
 
 

@@ -6,25 +6,34 @@ substrate and well taps, via stacks) and builds from them a library of soft-erro
 `doc/template.rst`. The first cells are INV_1, TAP, FILL1 and FILL4. The DICE latch and flip-flop, the majority
 voter and the remaining cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
 
+The primitives also draw the thin-oxide `nfet_01v8` and `pfet_01v8`. With them the 1.8 V inverter of the Magic
+tutorial is regenerated as `INV_TUTORIAL`, the first regression of the primitives against Magic and netgen
+(`doc/tutorial_inverter.rst`). Every row of the rule table is drawn at its value and one grid step under it, and run
+through Magic's full rules (`make rules`, reported in `doc/rule_study.rst`).
+
 ## 1 Use
 
 On a fresh machine two commands are needed.
 
     make         # build every cell's GDS and LEF into build/
-    make test    # unit tests, own layout checks, signoff run, then the pending list
+    make test    # unit tests, own layout checks, rule study, both signoff runs, then the pending list
 
 `.ci/run` installs the Python packages into `.venv` and calls `make test`. It is what CI runs. After a change to a
-cell, `make views` copies the rebuilt LEF and lclayout placements over the committed ones, which sign-off compares
-with fresh builds.
+cell or to the rule table, `make views` copies the rebuilt LEF, lclayout placements and rule study report over the
+committed ones, which sign-off compares with fresh builds.
+
+`python -m woks.drc GDS CELL ...` runs Magic's full rules on cells of one GDS and prints each finding in the fix
+order of the tutorial (missing layer, enclosure, spacing, width).
 
 ## 2 Tools
 
 The build needs Python 3.11 with gdstk, klayout and numpy, and the SKY130A process kit under `$PDK_ROOT`. The checks
 need Magic, Netgen, KLayout and ngspice, and the sign-off command `signoff`.
 
-`signoff` is the project's sign-off. It is installed on the machine and configured by `signoff/woks.toml`, which
-includes the locked limits in `signoff/woks.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed
-off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list, and is not signed off.
+`signoff` is the project's sign-off. It is installed on the machine and configured by `signoff/woks.toml` for the
+library and `signoff/tutorial_inverter.toml` for the tutorial inverter, each including its locked limits
+(`signoff/NAME.limits.toml`). Only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends
+`SIGNOFF OPEN` has every failing item on the pending list, and is not signed off.
 
 The placer lclayout places and routes the combinational cells (`pip install ".[lclayout]"`). Its results are
 committed in `cells/placements/`, so `make` needs no lclayout, while `make test` runs it again and sign-off compares
@@ -36,7 +45,7 @@ The table lists where things are.
 
 | Path              | Contents                                                           |
 |-------------------|--------------------------------------------------------------------|
-| `woks/`           | rule table, primitives, template, LEF writer, own checks           |
+| `woks/`           | rule table, primitives, template, LEF writer, Magic and deck runners, rule study, own checks |
 | `woks/cells/`     | cell generators, lclayout runner and completion step               |
 | `cells/`          | lclayout netlists and placements                                   |
 | `cdl/`            | schematics, written by hand                                        |
@@ -44,5 +53,5 @@ The table lists where things are.
 | `verilog/`        | functional models                                                  |
 | `benches/`        | SPICE benches                                                      |
 | `signoff/`        | sign-off configuration, locked limits, pending list                |
-| `doc/`            | row template and the design review table                           |
-| `tests/`          | unit tests, own test inputs in `cases/`, planted faults in `faults/` |
+| `doc/`            | row template, rule study, tutorial inverter, design review table   |
+| `tests/`          | unit tests, own test inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/` |
