@@ -53,7 +53,7 @@ def test_area_row_loses_one_step_of_length():
 def test_area_row_without_side_fails(monkeypatch):
     exhibit = EXHIBITS["met1_area"]
     monkeypatch.setitem(EXHIBITS, "met1_area", exhibit.__class__(exhibit.row, exhibit.oxide, exhibit.draw,
-                                                                 exhibit.about, side=0.0))
+                                                                 exhibit.about, side=""))
     with pytest.raises(StudyError, match="fixed side"):
         rule_study.shrunk_rules(RULES, "met1_area")
 

@@ -4,11 +4,11 @@
 
 import os
 import re
-import shutil
-import subprocess
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
+
+from .tools import run_logged
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK     = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
@@ -108,8 +108,6 @@ def parse_lyrdb(path, top=None):
 
 def run(gds_path, top, out_dir, name="deck"):
     """The kit's KLayout deck, front and back end, on cell `top` of one GDS, as a list of markers."""
-    if shutil.which("klayout") is None:
-        raise DeckError("klayout is not on PATH")
     if not Path(gds_path).is_file():
         raise DeckError(f"{gds_path}: no such file")
     deck = Path(PDK_ROOT) / DECK
@@ -133,17 +131,5 @@ def run(gds_path, top, out_dir, name="deck"):
                "-rd", "beol=1",
                "-rd", "thr=1"]
 
-    with open(log_path, "w") as log:
-        log.write(" ".join(command) + "\n\n")
-        log.flush()
-        try:
-            process = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, stdout=log,
-                                     stderr=subprocess.STDOUT, timeout=TIMEOUT,
-                                     env=dict(os.environ, PDK_ROOT=PDK_ROOT))
-        except subprocess.TimeoutExpired as error:
-            raise DeckError(f"KLayout timed out after {TIMEOUT} s, see {log_path}") from error
-        except OSError as error:
-            raise DeckError(f"cannot start KLayout: {error}") from error
-    if process.returncode != 0:
-        raise DeckError(f"KLayout exit status {process.returncode}, see {log_path}")
+    run_logged(command, log_path, out_dir, TIMEOUT, DeckError, "KLayout", PDK_ROOT)
     return parse_lyrdb(report, top)

@@ -5,11 +5,11 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from .tools import run_logged
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK      = os.environ.get("PDK", "sky130A")
@@ -227,8 +227,6 @@ def script(gds_path, cells):
 
 def run(gds_path, cells, out_dir, name="drc"):
     """Magic's full DRC of each of `cells` in one Magic process, as {cell: Report}."""
-    if shutil.which("magic") is None:
-        raise DrcError("magic is not on PATH")
     if not Path(gds_path).is_file():
         raise DrcError(f"{gds_path}: no such file")
     rcfile = Path(PDK_ROOT) / MAGICRC
@@ -242,17 +240,7 @@ def run(gds_path, cells, out_dir, name="drc"):
     tcl.write_text(script(gds_path, cells))
 
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl.resolve())]
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, stdout=log,
-                                     stderr=subprocess.STDOUT, timeout=TIMEOUT,
-                                     env=dict(os.environ, PDK_ROOT=PDK_ROOT))
-        except subprocess.TimeoutExpired as error:
-            raise DrcError(f"Magic timed out after {TIMEOUT} s, see {log_path}") from error
-        except OSError as error:
-            raise DrcError(f"cannot start Magic: {error}") from error
-    if process.returncode != 0:
-        raise DrcError(f"Magic exit status {process.returncode}, see {log_path}")
+    run_logged(command, log_path, out_dir, TIMEOUT, DrcError, "Magic", PDK_ROOT)
     return parse_log(log_path.read_text(errors="replace"), cells)
 
 

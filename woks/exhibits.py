@@ -24,13 +24,13 @@ class Exhibit:
     oxide:  str           # "thick" or "thin": the frame's taps and the hvi cover
     draw:   object        # rules -> Drawing, or None where no primitive can show the value
     about:  str
-    side:   float = 0.0   # for area rows: the fixed side, so the shrunk copy is one grid step shorter
+    side:   str = ""      # for area rows: the row of the fixed side, so the shrunk copy is one grid step shorter
 
 
 EXHIBITS = {}
 
 
-def exhibit(row, oxide, about, side=0.0):
+def exhibit(row, oxide, about, side=""):
     def register(draw):
         EXHIBITS[row] = Exhibit(row, oxide, draw, about, side)
         return draw
@@ -136,11 +136,6 @@ def _(rules):
     return Fet(rules, THICK_N, WIDE_FET, fingers=2, shared=False)
 
 
-@exhibit("diff_tap_spacing", "thick", "well tap beside a p-channel FET")
-def _(rules):
-    return pfet_tapped(rules, THICK_P, WIDE_FET, "thick")
-
-
 @exhibit("ndiff_ptap_spacing", "thick", "substrate tap beside an n-channel FET")
 def _(rules):
     fet = Fet(rules, THICK_N, WIDE_FET)
@@ -184,11 +179,6 @@ def _(rules):
                          nwell.y0 - 0.5 - rules.ptap_nwell_spacing - tap_box.y1)
 
 
-@exhibit("nwell_pdiff_enclosure", "thick", "p-channel FET with its well tap")
-def _(rules):
-    return pfet_tapped(rules, THICK_P, WIDE_FET, "thick")
-
-
 @exhibit("nwell_ntap_enclosure", "thick", "well tap alone in its nwell")
 def _(rules):
     return tap(rules, "n", "thick")
@@ -218,16 +208,6 @@ def _(rules):
 
 # ---- poly and gate ---------------------------------------------------------------------------------------------
 
-@exhibit("poly_width", "thick", "gate run up as a poly wire to a poly contact")
-def _(rules):
-    return gate_contact(rules)
-
-
-@exhibit("gate_length", "thick", "n-channel FET of least L")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
 @exhibit("poly_spacing", "thick", "two n-channel FETs with their gate ends facing, as across a shared rail")
 def _(rules):
     drawing = Fet(rules, THICK_N, WIDE_FET)
@@ -248,16 +228,6 @@ def _(rules):
                          below.y1 + rules.diff_spacing + rules.poly_gate_extension + 0.3 - diff.y0)
 
 
-@exhibit("diff_gate_extension", "thick", "n-channel FET, diffusion past the gate")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
-@exhibit("poly_gate_extension", "thick", "n-channel FET, gate end past the diffusion")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
 # ---- licon -----------------------------------------------------------------------------------------------------
 
 def tight_fet(rules):
@@ -266,64 +236,14 @@ def tight_fet(rules):
     return Fet(rules, THICK_N, max(width, rules.diff_width))
 
 
-@exhibit("licon_size", "thick", "n-channel FET source and drain contacts")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
-@exhibit("licon_spacing", "thick", "n-channel FET with two contacts a column")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
-@exhibit("diff_licon_enclosure", "thick", "n-channel FET whose contact columns fill its width")
-def _(rules):
-    return tight_fet(rules)
-
-
-@exhibit("diff_licon_enclosure_end", "thick", "n-channel FET whose contact columns fill its width")
-def _(rules):
-    return tight_fet(rules)
-
-
 @exhibit("tap_licon_enclosure_end", "thick", "least contacted substrate tap")
 def _(rules):
     return tap(rules, "p", "thick")
 
 
-@exhibit("poly_licon_enclosure", "thick", "least poly contact pad at the end of a gate wire")
-def _(rules):
-    return gate_contact(rules)
-
-
-@exhibit("poly_licon_enclosure_end", "thick", "least poly contact pad at the end of a gate wire")
-def _(rules):
-    return gate_contact(rules)
-
-
-@exhibit("licon_gate_spacing", "thick", "n-channel FET source and drain contacts beside the gate")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
-@exhibit("poly_licon_diff_spacing", "thick", "n-channel FET with its gate contact above the diffusion")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET, gate_side="top")
-
-
 @exhibit("poly_licon_pdiff_spacing", "thick", "p-channel FET with its gate contact above the diffusion")
 def _(rules):
     return pfet_tapped(rules, THICK_P, WIDE_FET, "thick", gate_side="top")
-
-
-@exhibit("npc_licon_enclosure", "thick", "npc round a least poly contact pad")
-def _(rules):
-    return gate_contact(rules)
-
-
-@exhibit("npc_diff_licon_spacing", "thick", "n-channel FET with its gate contact above the diffusion")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET, gate_side="top")
 
 
 # ---- local interconnect and mcon -------------------------------------------------------------------------------
@@ -360,34 +280,9 @@ def _(rules):
     return drawing
 
 
-@exhibit("li_licon_enclosure_end", "thick", "li1 over a least poly contact pad")
-def _(rules):
-    return gate_contact(rules)
-
-
-@exhibit("li_area", "thin", "li1 stub of least width and area", side=0.17)
+@exhibit("li_area", "thin", "li1 stub of least width and area", side="li_width")
 def _(rules):
     return stub("li1", rules.li_width, rules.li_area)
-
-
-@exhibit("mcon_size", "thin", "li1 to met1 stack of two mcons")
-def _(rules):
-    return mcon_stack(rules)
-
-
-@exhibit("mcon_spacing", "thin", "li1 to met1 stack of two mcons")
-def _(rules):
-    return mcon_stack(rules)
-
-
-@exhibit("met1_mcon_enclosure", "thin", "li1 to met1 stack of two mcons")
-def _(rules):
-    return mcon_stack(rules)
-
-
-@exhibit("met1_mcon_enclosure_end", "thin", "li1 to met1 stack of two mcons")
-def _(rules):
-    return mcon_stack(rules)
 
 
 # ---- metal 1, via, metal 2 -------------------------------------------------------------------------------------
@@ -399,41 +294,22 @@ def via_stack(rules):
     return ViaStack(rules, "met1", "met2", box, direction="y")
 
 
-@exhibit("met1_width", "thin", "met1 wire of least width")
-def _(rules):
-    return wire("met1", 0, 0, rules.met1_width, 1.0)
+def metal_exhibits(layer):
+    """Width, spacing and area rows of one routing metal, each shown by plain wires."""
+    width, spacing, area = f"{layer}_width", f"{layer}_spacing", f"{layer}_area"
+
+    def line(rules):
+        return wire(layer, 0, 0, rules[width].value, 1.0)
+
+    exhibit(width, "thin", f"{layer} wire of least width")(line)
+    exhibit(spacing, "thin", f"two {layer} wires")(
+        lambda rules: pair(line(rules), line(rules), rules[spacing].value))
+    exhibit(area, "thin", f"{layer} stub of least width and area", side=width)(
+        lambda rules: stub(layer, rules[width].value, rules[area].value))
 
 
-@exhibit("met1_spacing", "thin", "two met1 wires")
-def _(rules):
-    line = wire("met1", 0, 0, rules.met1_width, 1.0)
-    return pair(line, line, rules.met1_spacing)
-
-
-@exhibit("met1_area", "thin", "met1 stub of least width and area", side=0.14)
-def _(rules):
-    return stub("met1", rules.met1_width, rules.met1_area)
-
-
-for _row in ("via_size", "via_spacing", "met1_via_enclosure", "met1_via_enclosure_end", "met2_via_enclosure",
-             "met2_via_enclosure_end"):
-    exhibit(_row, "thin", "met1 to met2 stack of two vias")(via_stack)
-
-
-@exhibit("met2_width", "thin", "met2 wire of least width")
-def _(rules):
-    return wire("met2", 0, 0, rules.met2_width, 1.0)
-
-
-@exhibit("met2_spacing", "thin", "two met2 wires")
-def _(rules):
-    line = wire("met2", 0, 0, rules.met2_width, 1.0)
-    return pair(line, line, rules.met2_spacing)
-
-
-@exhibit("met2_area", "thin", "met2 stub of least width and area", side=0.14)
-def _(rules):
-    return stub("met2", rules.met2_width, rules.met2_area)
+metal_exhibits("met1")
+metal_exhibits("met2")
 
 
 # ---- wells, marker and implants --------------------------------------------------------------------------------
@@ -490,11 +366,6 @@ def _(rules):
     return drawing.merge(fet, hvntm.width + rules.hvntm_spacing, 0)
 
 
-@exhibit("hvntm_ndiff_enclosure", "thick", "hvntm round an n-channel FET")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
 @exhibit("hvntm_ptap_spacing", "thick", "substrate tap beside an n-channel FET, outside its hvntm")
 def _(rules):
     fet = Fet(rules, THICK_N, WIDE_FET)
@@ -515,22 +386,64 @@ def _(rules):
     return pair(strip, strip, rules.implant_spacing)
 
 
-@exhibit("implant_diff_enclosure", "thick", "nsdm round an n-channel FET")
-def _(rules):
-    return Fet(rules, THICK_N, WIDE_FET)
-
-
-@exhibit("npc_width", "thick", "npc round a least poly contact pad")
-def _(rules):
-    return gate_contact(rules)
-
-
 @exhibit("npc_spacing", "thin", "two poly contact pads with their npc the value apart")
 def _(rules):
     pad = poly_pad(rules)
     npc = pad.bbox("npc")
     drawing = Drawing().merge(pad)
     return drawing.merge(pad, npc.width + rules.npc_spacing, 0)
+
+
+# ---- rows that share an exhibit --------------------------------------------------------------------------------
+
+def nfet(rules):
+    return Fet(rules, THICK_N, WIDE_FET)
+
+
+def gated_nfet(rules):
+    return Fet(rules, THICK_N, WIDE_FET, gate_side="top")
+
+
+def tapped_pfet(rules):
+    return pfet_tapped(rules, THICK_P, WIDE_FET, "thick")
+
+
+SHARED = (
+    # row                        oxide    exhibit        what it shows
+    ("diff_tap_spacing",         "thick", tapped_pfet,   "well tap beside a p-channel FET"),
+    ("nwell_pdiff_enclosure",    "thick", tapped_pfet,   "p-channel FET with its well tap"),
+    ("gate_length",              "thick", nfet,          "n-channel FET of least L"),
+    ("diff_gate_extension",      "thick", nfet,          "n-channel FET, diffusion past the gate"),
+    ("poly_gate_extension",      "thick", nfet,          "n-channel FET, gate end past the diffusion"),
+    ("licon_size",               "thick", nfet,          "n-channel FET source and drain contacts"),
+    ("licon_spacing",            "thick", nfet,          "n-channel FET with two contacts a column"),
+    ("licon_gate_spacing",       "thick", nfet,          "n-channel FET source and drain contacts beside the gate"),
+    ("hvntm_ndiff_enclosure",    "thick", nfet,          "hvntm round an n-channel FET"),
+    ("implant_diff_enclosure",   "thick", nfet,          "nsdm round an n-channel FET"),
+    ("poly_licon_diff_spacing",  "thick", gated_nfet,    "n-channel FET with its gate contact above the diffusion"),
+    ("npc_diff_licon_spacing",   "thick", gated_nfet,    "n-channel FET with its gate contact above the diffusion"),
+    ("diff_licon_enclosure",     "thick", tight_fet,     "n-channel FET whose contact columns fill its width"),
+    ("diff_licon_enclosure_end", "thick", tight_fet,     "n-channel FET whose contact columns fill its width"),
+    ("poly_width",               "thick", gate_contact,  "gate run up as a poly wire to a poly contact"),
+    ("poly_licon_enclosure",     "thick", gate_contact,  "least poly contact pad at the end of a gate wire"),
+    ("poly_licon_enclosure_end", "thick", gate_contact,  "least poly contact pad at the end of a gate wire"),
+    ("npc_licon_enclosure",      "thick", gate_contact,  "npc round a least poly contact pad"),
+    ("npc_width",                "thick", gate_contact,  "npc round a least poly contact pad"),
+    ("li_licon_enclosure_end",   "thick", gate_contact,  "li1 over a least poly contact pad"),
+    ("mcon_size",                "thin",  mcon_stack,    "li1 to met1 stack of two mcons"),
+    ("mcon_spacing",             "thin",  mcon_stack,    "li1 to met1 stack of two mcons"),
+    ("met1_mcon_enclosure",      "thin",  mcon_stack,    "li1 to met1 stack of two mcons"),
+    ("met1_mcon_enclosure_end",  "thin",  mcon_stack,    "li1 to met1 stack of two mcons"),
+    ("via_size",                 "thin",  via_stack,     "met1 to met2 stack of two vias"),
+    ("via_spacing",              "thin",  via_stack,     "met1 to met2 stack of two vias"),
+    ("met1_via_enclosure",       "thin",  via_stack,     "met1 to met2 stack of two vias"),
+    ("met1_via_enclosure_end",   "thin",  via_stack,     "met1 to met2 stack of two vias"),
+    ("met2_via_enclosure",       "thin",  via_stack,     "met1 to met2 stack of two vias"),
+    ("met2_via_enclosure_end",   "thin",  via_stack,     "met1 to met2 stack of two vias"),
+)
+
+for _row, _oxide, _draw, _about in SHARED:
+    exhibit(_row, _oxide, _about)(_draw)
 
 
 # ---- frame -----------------------------------------------------------------------------------------------------

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import gdstk
 
+from . import deck as klayout_deck
 from . import drc
 from . import rules as rule_table
 from .exhibits import EXHIBITS, GRID, framed
@@ -30,9 +31,12 @@ class StudyError(Exception):
 def shrunk_rules(rules, row):
     """The rule table with `row` one grid step smaller; an area row loses one grid step of its exhibit's length."""
     entry = rules[row]
-    step = GRID * EXHIBITS[row].side if not entry.grid else GRID
-    if not entry.grid and EXHIBITS[row].side <= 0:
-        raise StudyError(f"{row}: an area row needs the exhibit's fixed side")
+    step = GRID
+    if not entry.grid:
+        side = EXHIBITS[row].side
+        if side not in rules.rows:
+            raise StudyError(f"{row}: an area row needs the row of its exhibit's fixed side")
+        step = GRID * rules[side].value
     return rules.replaced(row, round(entry.value - step, 6))
 
 
@@ -346,8 +350,6 @@ def own_npc(cells, names, out_dir):
 
 
 def run(rules, out_dir):
-    from . import deck as klayout_deck
-
     out_dir = Path(out_dir)
     copies = draw_copies(rules)
     known = magic_rules()
@@ -388,12 +390,7 @@ def main(argv=None):
         rules = rule_table.load()
         outcomes, frames, magic = run(rules, args.out)
         listed = pending_rows(args.pending)
-    except (StudyError, drc.DrcError, rule_table.RuleError) as error:
-        print(f"rules: error: {error}")
-        return 2
-    except Exception as error:              # the deck runner's own errors
-        if type(error).__name__ != "DeckError":
-            raise
+    except (StudyError, drc.DrcError, klayout_deck.DeckError, rule_table.RuleError) as error:
         print(f"rules: error: {error}")
         return 2
 
