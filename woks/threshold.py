@@ -7,12 +7,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+from .tools import run_logged
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK      = os.environ.get("PDK", "sky130A")
@@ -167,22 +167,13 @@ def parse_output(text, gates):
 
 
 def run_ngspice(text, out_dir):
-    if shutil.which("ngspice") is None:
-        raise ThresholdError("ngspice is not on PATH")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / ".spiceinit").write_text(SPICEINIT)
     (out_dir / "threshold.sp").write_text(text)
-    try:
-        process = subprocess.run(["ngspice", "-b", "threshold.sp"], cwd=out_dir, stdin=subprocess.DEVNULL,
-                                 capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise ThresholdError(f"ngspice timed out after {TIMEOUT} s") from error
-    output = process.stdout + process.stderr
-    (out_dir / "threshold.log").write_text(output)
-    if process.returncode != 0:
-        raise ThresholdError(f"ngspice exit status {process.returncode}, see {out_dir / 'threshold.log'}")
-    return output
+    log_path = out_dir / "threshold.log"
+    run_logged(["ngspice", "-b", "threshold.sp"], log_path, out_dir, TIMEOUT, ThresholdError, "ngspice", PDK_ROOT)
+    return log_path.read_text(errors="replace")
 
 
 def estimate(corner="tt18", n_width=N_WIDTH, p_width=P_WIDTH, out_dir=None):
