@@ -18,7 +18,8 @@ On a fresh machine two commands are needed.
     make         # build every cell's GDS and LEF into build/
     make test    # unit tests, own layout checks, rule study, both signoff runs, then the pending list
 
-`.ci/run` installs the Python packages into `.venv` and calls `make test`. It is what CI runs. After a change to a
+The first `make` creates `.venv` and installs the package into it, and `make test` adds the test and lclayout
+extras. `.ci/run` installs any missing tools, then calls the same targets, and is what CI runs. After a change to a
 cell or to the rule table, `make views` copies the rebuilt LEF, lclayout placements and rule study report over the
 committed ones, which sign-off compares with fresh builds.
 
