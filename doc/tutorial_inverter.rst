@@ -95,13 +95,14 @@ ff18    ff       1.95    -40    0.4831               0.942            41.50
 The specification holds the threshold between 0.40 and 0.60 of VDD at every corner. The delay is a stretch row,
 printed and not judged.
 
-The other checks of the same run are read from its ``build/signoff/tutorial_inverter/report.json``.
+The other checks of the same run are read from its ``build/signoff/tutorial_inverter/report.json`` and from the
+tool logs that the run leaves beside it.
 
 ==========  =========  ==================================================================================
 Check       Result     Report
 ==========  =========  ==================================================================================
-drc         pass       no violation in the kit's KLayout deck or in Magic's full rules, antennas not run
-lvs         pass       2 devices and 4 ports match, port order IN OUT VDD VSS
+drc         pass       Magic in ``drc(full)`` printed "No errors found." and the KLayout deck wrote no marker; antennas not run
+lvs         pass       netgen printed "Circuits match uniquely.", 2 devices and 4 ports, port order IN OUT VDD VSS
 pex         pass       1.754 fF of wiring capacitance, no wire resistance (parasitics "c")
 spec        pass       switching_threshold met at every corner, worst 0.5251 at ss18
 lock        pass       both locked files unchanged, and the locked limits included
