@@ -73,6 +73,18 @@ def test_frame_sits_left_of_the_exhibit():
     assert copy.boxes("hvi")[-1].contains(copy.bbox("diff"))
 
 
+def test_copy_too_large_for_the_deck_grid_fails(tmp_path):
+    from woks.exhibits import wire
+
+    limit = rule_study.PITCH - 2 * rule_study.MARGIN
+    fits = {"fits": wire("met1", 0, 0, 0.14, limit)}
+    places = rule_study.write_grid(fits, ["fits"], tmp_path / "fits.gds")
+    assert places["fits"][3] - places["fits"][1] == pytest.approx(limit)
+    wide = {"wide": wire("met1", 0, 0, 0.14, limit + 0.005)}
+    with pytest.raises(StudyError, match="does not fit"):
+        rule_study.write_grid(wide, ["wide"], tmp_path / "wide.gds")
+
+
 # ---- judging ---------------------------------------------------------------------------------------------------
 
 def test_magic_row_passes_when_shrunk_raises():

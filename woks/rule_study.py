@@ -18,6 +18,7 @@ from .exhibits import EXHIBITS, GRID, framed
 TECH     = Path(drc.PDK_ROOT) / drc.PDK / "libs.tech" / "magic" / f"{drc.PDK}.tech"
 PENDING  = Path("signoff/pending")
 PITCH    = 12.0           # um between copies in the KLayout layout
+MARGIN   = 1.0            # um round a copy within which a deck marker is its own
 KLAYOUT  = "STUDY"
 FRAMES   = ("thick", "thin")
 
@@ -95,6 +96,10 @@ def write_grid(cells, names, path, columns=8):
     places = {}
     for index, name in enumerate(names):
         box = cells[name].bbox()
+
+        # a larger copy would reach into its neighbour's margin and take its markers
+        if max(box.width, box.height) > PITCH - 2 * MARGIN:
+            raise StudyError(f"{name}: {box.width:g} x {box.height:g} um does not fit the {PITCH:g} um grid")
         x = (index % columns) * PITCH - box.x0
         y = (index // columns) * PITCH - box.y0
         top.add(gdstk.Reference(cells[name].to_cell(name), (x, y)))
@@ -108,7 +113,7 @@ def write_grid(cells, names, path, columns=8):
     return places
 
 
-def markers_in(markers, place, margin=1.0):
+def markers_in(markers, place, margin=MARGIN):
     x0, y0, x1, y1 = place
     found = []
     for marker in markers:
