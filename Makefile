@@ -13,14 +13,19 @@ INSTALL := $(VENV)/.installed
 TESTING := $(VENV)/.testing
 
 CELLS   := INV_1 TAP FILL1 FILL4
+LOGIC   := INV_1
 SOURCES := $(wildcard woks/*.py woks/*.toml woks/cells/*.py cells/placements/*.json)
+CHARACTERISER := $(wildcard woks/characterize/*.py) woks/logic.py woks/library.toml
 PLACED  := INV_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef) build/lef/woks3v3.lef
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS    := build/lib/woks__tt_025C_3v30.lib build/lib/woks__ss_100C_3v00.lib
+MODELS  := $(LOGIC:%=build/verilog/%.v)
 
-.PHONY: all venv gds lef placements views rules unit checks signoff test clean
+.PHONY: all venv gds lef extract lib verilog placements views rules sizing unit checks signoff test clean
 
-all: gds lef
+all: gds lef lib verilog
 
 # ---- python environment ----------------------------------------------------------------------------------------
 
@@ -49,6 +54,27 @@ build/lef/.stamp: $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m woks.build lef $(CELLS)
 	touch $@
 
+# ---- extraction and characterisation ---------------------------------------------------------------------------
+
+# The cells are characterised on the very netlists that sign-off simulates, so signoff extract writes them.
+extract: build/extracted/.stamp
+
+build/extracted/.stamp: $(GDS) cdl/*.cdl signoff/woks.toml
+	$(SIGNOFF) extract signoff/woks.toml $(CELLS)
+	touch $@
+
+lib: build/lib/.stamp
+
+build/lib/.stamp: build/extracted/.stamp build/lef/.stamp $(CHARACTERISER) signoff/woks.limits.toml | $(INSTALL)
+	$(PYTHON) -m woks.characterize $(CELLS) --out build/lib --work build/char
+	touch $@
+
+verilog: build/verilog/.stamp
+
+build/verilog/.stamp: build/lib/.stamp woks/verilog.py | $(INSTALL)
+	$(PYTHON) -m woks.verilog $(LOGIC) --lib build/lib/woks__tt_025C_3v30.lib --out build/verilog
+	touch $@
+
 # ---- lclayout placements ---------------------------------------------------------------------------------------
 
 # Cells are built from the committed placements, so that a build needs no lclayout. This target runs lclayout
@@ -58,10 +84,13 @@ placements: $(TESTING)
 
 # ---- committed views -------------------------------------------------------------------------------------------
 
-views: lef placements rules
+views: lef lib verilog placements rules sizing
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
 	cp $(PLACED:%=build/placements/%.json) cells/placements/
 	cp build/doc/rule_study.rst doc/
+	cp build/doc/sizing.rst doc/
 
 # ---- rule table study ------------------------------------------------------------------------------------------
 
@@ -69,6 +98,13 @@ views: lef placements rules
 # The report is committed as doc/rule_study.rst, which sign-off compares with this build.
 rules: $(INSTALL)
 	$(PYTHON) -m woks.rule_study --out build/rules --report build/doc/rule_study.rst
+
+# ---- width ratio study -----------------------------------------------------------------------------------------
+
+# Wp swept at Wn = 0.75 um at tt and ss, with a second ngspice run at the balance. The report is committed as
+# doc/sizing.rst, which sign-off compares with this build.
+sizing: $(INSTALL)
+	$(PYTHON) -m woks.sizing --out build/sizing --report build/doc/sizing.rst
 
 # ---- tests -----------------------------------------------------------------------------------------------------
 
@@ -79,12 +115,14 @@ checks: gds $(INSTALL)
 	$(PYTHON) -m woks.checks.npc $(GDS)
 	$(PYTHON) -m woks.junction --gds build/gds --out build/junction
 
-signoff: all placements rules $(TESTING)
+signoff: all placements rules sizing $(TESTING)
 	$(SIGNOFF) run signoff/woks.toml
 	$(SIGNOFF) run signoff/tutorial_inverter.toml
 
 test: all unit checks signoff
 	$(PYTHON) -m woks.threshold --report build/signoff/tutorial_inverter/report.json
+	$(PYTHON) -m woks.crosscheck --lib lib/woks__tt_025C_3v30.lib --bench build/signoff/woks/spec/rise_fall/tt/rise_fall.json
+	$(PYTHON) -m woks.crosscheck --lib lib/woks__ss_100C_3v00.lib --bench build/signoff/woks/spec/rise_fall/ss/rise_fall.json
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

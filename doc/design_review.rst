@@ -48,12 +48,12 @@ The findings of the first review are listed below.
      - ``[[rebuilt]]`` pairs files by name, and the plan's built and committed names differed
      - medium
      - built views carry the committed names; the site LEF is written from the template
-     - ``signoff run`` rebuilt over ``lef/*.lef``, site LEF included
+     - ``signoff run`` rebuilt over ``lef/*.lef`` (site LEF included), ``lib/*.lib`` and ``verilog/*.v``, whose built files carry the committed names
    * - R6
      - 7 x 7 constraint tables need about 70 minutes
      - high
      - 3 x 3 constraint tables, warm-started bisection, 10 ps step
-     - not yet built (characteriser)
+     - characterisation time on two cores in each closing note (21 s for INV_1 and the cells with no logic at both corners); ``woks.characterize.bisect`` with tests of both bracket ends, the count limit and the warm start; the 3 x 3 constraint tables are not yet built (DLXDICE_1 and DFFDICE_1)
    * - R7
      - a whole-Qcrit margin sweep fills the sign-off time
      - medium
@@ -73,7 +73,7 @@ The findings of the first review are listed below.
      - setup taken from Q's arrival misses a DICE whose written pair is pulled back
      - medium
      - a constraint point passes only when Q and all four nodes hold the new value and Q's delay pushes out by at most 10 %
-     - not yet built (characteriser)
+     - not yet built: the bracketed search ``woks.characterize.bisect`` is written and tested, and the pass criterion on Q and all four nodes comes with the constraints of DLXDICE_1 and DFFDICE_1
    * - R11
      - with the strike polarity swapped nothing upsets, and the bound passes as Qcrit
      - medium
@@ -111,7 +111,7 @@ the pending list.
      - one ratio per output hides a GATE-to-Q ratio outside 0.8 to 1.25 behind a D-to-Q ratio of 1.0
      - medium
      - the rise/fall bench measures every Liberty delay arc and side-input state of an output and prints the one farthest from 1 (r against 1/r)
-     - not yet built (rise/fall bench)
+     - ``rise_fall`` bench in ``signoff run`` and ``tests/test_rise_fall.py`` for combinational cells (INV_1 so far); the latch arcs are not yet built (DLXDICE_1)
    * - S3
      - X1 shorted to X3 behaves as a latch of double capacitance, so strikes at 2 Qcrit may all recover and the short go unseen
      - high

@@ -1,0 +1,180 @@
+========================================
+WOKS timing and power characterisation
+========================================
+
+The Liberty files ``lib/woks__tt_025C_3v30.lib`` and ``lib/woks__ss_100C_3v00.lib`` and the ``specify`` delays of
+the Verilog models come from the project's own ngspice runs on the netlists that ``signoff extract`` writes. Those
+are the netlists that sign-off simulates again, with the same combined device models of the PDK. ``make lib`` runs
+the characteriser (``python -m woks.characterize``) and ``make verilog`` the model writer (``python -m
+woks.verilog``). The committed files are copies of ``build/lib`` and ``build/verilog``, and sign-off compares them
+with each fresh build.
+
+
+1 Corners
+=========
+
+The two library corners carry the names, voltages and temperatures of the specification's corners. The library name
+follows the PDK's form.
+
+======  =======  =======  =====  ==================================
+Corner  Models   VDD (V)  T (C)  Library
+======  =======  =======  =====  ==================================
+tt      tt       3.30     25     ``woks__tt_025C_3v30``
+ss      ss       3.00     100    ``woks__ss_100C_3v00``
+======  =======  =======  =====  ==================================
+
+
+2 Method
+========
+
+Each cell is placed in a testbench with separate VPWR and VPB sources at VDD and VGND and VNB at 0 V. The input of
+the arc under test is driven by a straight ramp, the side inputs are held at a state that makes the arc sensitive,
+and the output is loaded by a linear capacitor. Every input is ramped up and then down in one transient, so one
+transient gives both output edges. Each edge has its own window, which lasts for the ramp plus eight time constants
+of a pessimistic 15 kohm pull (divided by the drive) into the load and 10 fF of the cell's own. A window whose output
+has not settled within 2 % of its rail fails the run.
+
+Delays are taken between the 50 % points of input and output, and slews between the 20 % and 80 % points of the
+output. The ramp's 20 % to 80 % time equals the table's input slew, so the ramp lasts 1/0.6 of it. ngspice runs with
+a maximum step of 10 ps, every computed point is written with ``wrdata``, and crossings are interpolated linearly
+between points.
+
+Where an arc is sensitive in more than one side state (two per input of a majority gate), every state is simulated
+and each table entry is the slowest state's delay, or the greatest slew or energy.
+
+All transients of one arc and side state run in one ngspice process with one thread, because loading the combined
+models takes about 5.5 s. A job holds at most 49 transients, the jobs of both corners share one pool of workers
+(one per core), and each job has its own run folder under ``build/char/CORNER/``.
+
+
+3 Tables
+========
+
+Delay, slew and energy tables have seven input slews and seven loads. The loads below are those of drive 1, and a
+cell of drive N has N times each load.
+
+=====================  ====================================================
+Index                  Values
+=====================  ====================================================
+input slew (ns)        0.01, 0.03, 0.08, 0.2, 0.5, 1.2, 3.0
+load, drive 1 (pF)     0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15
+=====================  ====================================================
+
+The largest load is about thirty INV_1 inputs, and the largest slew about the edge that INV_1 gives into it at ss.
+Each input pin carries the largest slew as its ``max_transition`` and each output the largest load as its
+``max_capacitance``.
+
+
+4 Capacitance, energy and leakage
+=================================
+
+The input capacitance is the charge delivered by the input source over one edge divided by VDD, taken at the fourth
+slew and the fourth load (0.2 ns and 0.01 pF at drive 1). ``rise_capacitance`` and ``fall_capacitance`` come from
+the two input edges, and ``capacitance`` is their mean.
+
+The energy of an edge is drawn from VPWR and VPB over its window, less the leakage power of the state after the
+edge times the window. On a rising output the load's C VDD^2, which the supply delivers to the load capacitor, is
+also taken off, so ``rise_power`` and ``fall_power`` hold the cell's own energy and their sum is the energy per
+cycle beyond the load. A falling output can draw less than the leakage, through the input's coupling into the
+supplies, so small negative values are normal.
+
+Leakage is found by an operating point in every input state, with all cells of a corner in one ngspice process.
+The operating point is taken with ``gmin`` at 1e-15 S. The default of 1e-12 S adds about 10 pW at 3.3 V to each
+state, more than the devices themselves leak at tt. ``cell_leakage_power`` is the mean over the states.
+
+
+5 Verilog delays
+================
+
+Each Verilog model is written from ``woks/library.toml`` (function and pins) and the tt Liberty. Its ``specify``
+block gives one ``(input => output) = (rise, fall)`` line per arc. Both values are the ``cell_rise`` and
+``cell_fall`` entries at the fourth slew and the fourth load of the cell's drive (0.2 ns and 0.01 pF at drive 1).
+
+
+6 Results for INV_1
+===================
+
+The run ``python -m woks.characterize INV_1 TAP FILL1 FILL4`` (``make lib``) gave the figures below. The delays and
+slews are the table entries at 0.2 ns and 0.01 pF.
+
+==============================  ========  ========
+Figure                          tt        ss
+==============================  ========  ========
+A capacitance (fF)              5.486     5.378
+leakage, A = 0 (pW)             11.84     158.1
+leakage, A = 1 (pW)             0.035     2.613
+cell_rise (ps)                  145.2     176.3
+cell_fall (ps)                  152.3     195.0
+rise_transition (ps)            119.5     144.4
+fall_transition (ps)            124.0     157.9
+rise_power + fall_power (fJ)    42.4      33.1
+==============================  ========  ========
+
+TAP, FILL1 and FILL4 hold no device, so their Liberty cells carry area, supply pins, ``dont_use`` and
+``dont_touch`` and a leakage of 0.
+
+On two cores (``taskset -c 0,1``) the characterisation of both corners took 21 s, in four ngspice runs (one timing
+job of 49 transients and one leakage job for each corner).
+
+
+7 Rise/fall ratio
+=================
+
+The bench ``rise_fall`` (``python -m woks.rise_fall``, run by ``signoff run signoff/woks.toml`` at tt and ss) drives
+each arc's input from an extracted INV_1, fed by a 100 ps ramp, and loads its output with the inputs of four
+extracted INV_1. For each output it prints the ratio of rise to fall delay farthest from 1, over every arc and
+sensitive side state, as ``CELL_PIN_ratio``. The specification's bound is 0.8 to 1.25 at tt.
+
+=======  =========  ===============  ===============  =====
+Cell     Corner     rise delay (ps)  fall delay (ps)  ratio
+=======  =========  ===============  ===============  =====
+INV_1    tt         165.3            169.0            0.978
+INV_1    ss         222.0            231.8            0.958
+=======  =========  ===============  ===============  =====
+
+
+8 Second calculations
+=====================
+
+Two kinds of figure that sign-off does not simulate again are compared with a second calculation by ``python -m
+woks.crosscheck``, which ``make test`` runs at both corners after sign-off.
+
+The energy of INV_1's arc at the sharpest slew and the largest load (0.15 pF) is compared with that load's C VDD^2.
+A rising output must draw 1.0 to 1.1 times C VDD^2 (``rise_power`` plus C VDD^2) and a falling one less than 0.1 of
+it. Double the energy, or the load taken off the wrong edge, falls outside.
+
+==========  ==================================  =================================
+Corner      rise: supply energy / C VDD^2       fall: own energy / C VDD^2
+==========  ==================================  =================================
+tt          1.034                               -0.005
+ss          1.034                               -0.005
+==========  ==================================  =================================
+
+The rise/fall bench's delays and output slews are compared with the Liberty tables at the bench's input slew and a
+load of four times INV_1's input capacitance, within 25 %. The bench's load differs from the table's capacitor. The
+four INV_1 inputs take much of their charge late in the edge, as their own outputs switch, so at tt the output falls
+13 % sooner than the table gives and both edges slew 16 to 17 % slower. A linear 21.95 fF capacitor in the same
+deck gave delays and slews within 5 % of the table. Half or double a delay still falls far outside 25 %.
+
+==========  ============  ==================  ===========  ==================
+Corner      Edge          delay / table       Edge         slew / table
+==========  ============  ==================  ===========  ==================
+tt          rise          1.010               rise         1.170
+tt          fall          0.871               fall         1.161
+ss          rise          1.015               rise         1.182
+ss          fall          0.880               fall         1.164
+==========  ============  ==================  ===========  ==================
+
+At this load INV_1's rise and fall delays differ by only 2 %, so this comparison cannot tell a swapped edge of the
+bench. The bench's own test compares each of its delays with a plain ``.meas`` deck of the same circuit within
+1 %, which does.
+
+
+9 Constraint search
+===================
+
+Latch and flip-flop constraints are not characterised yet. The search they will use (``woks.characterize.bisect``)
+simulates both ends of a bracket and requires the passing end to pass and the failing end to fail before it narrows.
+A warm start from a neighbouring point's result begins with a narrow bracket round it and widens by doubling until
+both ends are shown. The number of simulations is limited by count, and a search that does not reach its resolution
+within the count fails.

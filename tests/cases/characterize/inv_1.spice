@@ -1,0 +1,5 @@
+* INV_1 with the kit's thick-oxide devices and no parasitics
+.subckt INV_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+X1 VPWR A Y VPB sky130_fd_pr__pfet_g5v0d10v5 w=2.1 l=0.5
+.ends INV_1

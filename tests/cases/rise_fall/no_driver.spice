@@ -1,0 +1,3 @@
+* a netlist without the driver and load cell
+.subckt FILL1 VGND VNB VPB VPWR
+.ends FILL1

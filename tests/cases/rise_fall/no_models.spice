@@ -1,0 +1,3 @@
+* header without device models
+.temp 25
+.param vdd=3.3

@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------------------------------------------
+# test_logic.py                         cell functions, arcs and library.toml
+# ---------------------------------------------------------------------------------------------------------------
+
+import itertools
+from pathlib import Path
+
+import pytest
+
+from woks import logic
+from woks.logic import Cell, Function, LogicError
+
+CASES = Path(__file__).parent / "cases" / "characterize"
+
+
+def truth_table(text, names, reference):
+    function = Function(text)
+    for values in itertools.product((0, 1), repeat=len(names)):
+        state = dict(zip(names, values))
+        assert function(state) == bool(reference(*values)), (text, state)
+
+
+# ---- functions -------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, reference", [
+    ("!A & B ^ C | D",    lambda a, b, c, d: (((not a) and b) != c) or d),
+    ("A | B ^ C & D",     lambda a, b, c, d: a or (b != (c and d))),
+    ("A ^ B & C | D",     lambda a, b, c, d: (a != (b and c)) or d),
+    ("!(A | B) & C ^ D",  lambda a, b, c, d: ((not (a or b)) and c) != d),
+    ("(A | B) & (C ^ D)", lambda a, b, c, d: (a or b) and (c != d)),
+    ("!!A & !B | !(C)",   lambda a, b, c, d: (a and not b) or not c),
+    ("A&B|C&D",           lambda a, b, c, d: (a and b) or (c and d))],
+    ids=["not_and_xor_or", "or_xor_and", "xor_and_or", "not_group", "groups", "double_not", "no_spaces"])
+def test_precedence_is_not_and_xor_or(text, reference):
+    truth_table(text, ("A", "B", "C", "D"), reference)
+
+
+def test_constants():
+    truth_table("A & 1", ("A",), lambda a: a)
+    truth_table("A | 0", ("A",), lambda a: a)
+    truth_table("A & 0 | !0", ("A",), lambda a: True)
+    assert Function("A & 1 | B0").names == ["A", "B0"]
+
+
+def test_names_and_liberty_text():
+    function = Function("!(B | A) & C_1")
+    assert function.names == ["A", "B", "C_1"]
+    assert function.liberty() == "(!(B | A) & C_1)"
+
+
+@pytest.mark.parametrize("text, message", [("A % B", "unknown symbol '%'"),
+                                           ("A + B", "unknown symbol '\\+'"),
+                                           ("(A & B", "missing '\\)'"),
+                                           ("A & B)", "unexpected '\\)'"),
+                                           ("A B", "unexpected 'B'"),
+                                           ("A & | B", "operand expected"),
+                                           ("", "empty function")],
+                         ids=["percent", "plus", "unclosed", "unopened", "two_names", "missing_operand", "empty"])
+def test_malformed_function_fails(text, message):
+    with pytest.raises(LogicError, match=message):
+        Function(text)
+
+
+def test_blank_function_fails():
+    with pytest.raises(LogicError):
+        Function("   ")
+
+
+def test_trailing_space_is_ignored():
+    truth_table("A & B ", ("A", "B"), lambda a, b: a and b)
+
+
+def test_evaluation_without_a_value_fails():
+    with pytest.raises(LogicError, match="no value for B"):
+        Function("A & B")({"A": 1})
+
+
+# ---- arcs ------------------------------------------------------------------------------------------------------
+
+def test_inverter_has_one_negative_unate_arc():
+    [arc] = logic.load()["INV_1"].arcs()
+    assert (arc.input, arc.output, arc.sense) == ("A", "Y", "negative_unate")
+    assert arc.states == ((),)
+    assert arc.senses == ("negative_unate",)
+
+
+def test_majority_arcs_have_two_side_states_each():
+    cell = Cell("MAJ3_1", inputs=("A", "B", "C"), outputs={"X": "A&B | A&C | B&C"})
+    arcs = cell.arcs()
+    assert [(arc.input, arc.sense) for arc in arcs] == [("A", "positive_unate"), ("B", "positive_unate"),
+                                                        ("C", "positive_unate")]
+    assert arcs[0].states == ((("B", 0), ("C", 1)), (("B", 1), ("C", 0)))
+    assert arcs[1].states == ((("A", 0), ("C", 1)), (("A", 1), ("C", 0)))
+    assert arcs[2].states == ((("A", 0), ("B", 1)), (("A", 1), ("B", 0)))
+    assert all(arc.senses == ("positive_unate", "positive_unate") for arc in arcs)
+
+
+def test_xor_arcs_are_non_unate():
+    cell = Cell("XOR2_1", inputs=("A", "B"), outputs={"X": "A ^ B"})
+    arcs = cell.arcs()
+    assert [(arc.input, arc.sense) for arc in arcs] == [("A", "non_unate"), ("B", "non_unate")]
+    assert arcs[0].states == ((("B", 0),), (("B", 1),))
+    assert arcs[0].senses == ("positive_unate", "negative_unate")
+
+
+def test_input_that_cannot_change_the_output_has_no_arc():
+    cell = Cell("AO_1", inputs=("A", "B"), outputs={"X": "A | A & B"})
+    assert [arc.input for arc in cell.arcs()] == ["A"]
+
+
+def test_states_count_with_the_first_input_most_significant():
+    cell = Cell("NAND2_1", inputs=("A", "B"), outputs={"Y": "!(A & B)"})
+    assert list(cell.states()) == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+
+
+# ---- library.toml ----------------------------------------------------------------------------------------------
+
+def test_library_is_loaded():
+    cells = logic.load(CASES / "library_good.toml")
+    assert list(cells) == ["INV_1", "MAJ3_1", "XOR2_2", "TAP"]
+    assert cells["XOR2_2"].drive == 2.0
+    assert cells["INV_1"].supplies == ("VGND", "VNB", "VPB", "VPWR")
+    assert (cells["TAP"].role, cells["TAP"].supplies) == ("tap", ("VGND", "VPWR"))
+
+
+def test_project_library_holds_the_inverter_and_the_fillers():
+    cells = logic.load()
+    assert {name: cell.role for name, cell in cells.items()} == {"INV_1": "logic", "TAP": "tap",
+                                                                "FILL1": "filler", "FILL4": "filler"}
+
+
+@pytest.mark.parametrize("name, message", [("library_unknown_input.toml", r"X uses unknown inputs \['B'\]"),
+                                           ("library_unknown_key.toml", r"unknown keys \['width'\]"),
+                                           ("library_tap_with_pin.toml", "is a tap and has signal pins"),
+                                           ("missing.toml", "No such file")])
+def test_bad_library_fails(name, message):
+    with pytest.raises(LogicError, match=message):
+        logic.load(CASES / name)
+
+
+def test_unknown_supply_fails():
+    with pytest.raises(LogicError, match="VDD"):
+        logic.load(CASES / "library_unknown_supply.toml")

@@ -1,0 +1,245 @@
+# ---------------------------------------------------------------------------------------------------------------
+# test_rise_fall.py                     rise/fall ratio bench
+# ---------------------------------------------------------------------------------------------------------------
+
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from woks import logic, rise_fall
+from woks.rise_fall import Case, Edge, Measured, RiseFallError
+
+ROOT      = Path(__file__).parent.parent
+CASES     = ROOT / "tests" / "cases" / "rise_fall"
+EXTRACTED = ROOT / "build" / "extracted" / "INV_1.spice"
+PDK       = "/opt/pdk/sky130A/libs.tech/combined"
+
+CELLS = logic.load()
+INV_CASE = Case(1, "INV_1", "A", "Y", (), 1, 0)
+
+
+# -- helpers ----------------------------------------------------------------------------------------------------
+
+def result(rise_ps, fall_ps, cell="INV_1", output="Y", index=1):
+    case = Case(index, cell, "A", output, (), 1, 0)
+    return Measured(case, Edge(rise_ps * 1e-12, 60e-12, 220e-12, "fall"),
+                    Edge(fall_ps * 1e-12, 57e-12, 240e-12, "rise"))
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        if "=" in line:
+            name, value = line.split("=")
+            found[name.strip()] = float(value)
+    return found
+
+
+def signoff_header(folder, process="tt", temp=25, vdd=3.3):
+    """A header in the form of the one sign-off hands to a command bench."""
+    lines = [f"* {process}"]
+    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+                                                           ("corner_factor", 1), ("process_mc_factor", 1),
+                                                           ("mismatch_factor", 1))]
+    lines += [f".include {PDK}/continuous/{name}.spice" for name in
+              (f"parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
+               "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f".include {PDK}/corners/{process}.spice",
+              f".include {PDK}/corners/{process}/specialized_cells.spice",
+              f".include {PDK}/rescap/res_typical__cap_typical.spice",
+              f".include {PDK}/rescap/res_typical__cap_typical__lin.spice",
+              ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def environment(header, netlist, folder, corner="tt", vdd=3.3, temp=25):
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
+            "SIGNOFF_PROCESS": corner}
+
+
+# -- worst ratio ------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["low_first", "high_first"])
+def test_ratio_below_one_beats_a_nearer_one_above(order):
+    candidates = [result(70, 100, index=1), result(130, 100, index=2)]
+    picked = rise_fall.farthest([candidates[i] for i in order])
+    assert picked.ratio == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["low_first", "high_first"])
+def test_ratio_above_one_beats_a_nearer_one_below(order):
+    candidates = [result(80, 100, index=1), result(130, 100, index=2)]
+    picked = rise_fall.farthest([candidates[i] for i in order])
+    assert picked.ratio == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("rise, fall", [(79.99, 100), (125.01, 100)], ids=["below_0.8", "above_1.25"])
+def test_ratio_past_a_limit_is_printed_as_measured(rise, fall):
+    lines = rise_fall.report_lines([result(rise, fall)])
+    assert figures(lines) == {"INV_1_Y_ratio": pytest.approx(rise / fall, abs=1e-6)}
+
+
+def test_each_output_keeps_its_own_worst():
+    lines = rise_fall.report_lines([result(92, 100, "INV_1", "Y", 1), result(100, 120, "BUF_2", "X", 2),
+                                    result(110, 100, "INV_1", "Y", 3)])
+    assert figures(lines) == {"INV_1_Y_ratio": pytest.approx(1.1), "BUF_2_X_ratio": pytest.approx(100 / 120)}
+
+
+@pytest.mark.parametrize("rise, fall, imbalance", [(120, 100, 20.0), (100, 120, -20.0)])
+def test_clock_buffer_imbalance_is_rise_minus_fall(rise, fall, imbalance):
+    lines = rise_fall.report_lines([result(rise, fall, "CLKBUF_4", "X")])
+    assert figures(lines)["CLKBUF_4_X_imbalance_ps"] == pytest.approx(imbalance)
+
+
+def test_arc_lines_carry_no_figure():
+    lines = rise_fall.report_lines([result(120, 100)])
+    assert [line for line in lines if "=" in line] == ["INV_1_Y_ratio = 1.200000"]
+    assert "arc INV_1 A->Y side - rise 120.0 ps fall 100.0 ps ratio 1.2000" in lines
+
+
+def test_a_delay_that_is_not_positive_fails():
+    with pytest.raises(RiseFallError, match="no ratio"):
+        rise_fall.report_lines([result(-5, 100)])
+
+
+# -- netlist ----------------------------------------------------------------------------------------------------
+
+def test_ports_over_continuation_lines():
+    ports = rise_fall.subcircuits((CASES / "continued.spice").read_text())
+    assert ports == {"MAJ3_1": ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"),
+                     "INV_1": ("A", "VGND", "VNB", "VPB", "VPWR", "Y")}
+
+
+def test_netlist_without_inv_1_fails():
+    ports = rise_fall.subcircuits((CASES / "no_driver.spice").read_text())
+    with pytest.raises(RiseFallError, match="INV_1.*not in the netlist"):
+        rise_fall.cases(CELLS, ports)
+
+
+def test_cell_without_a_function_fails():
+    ports = rise_fall.subcircuits((CASES / "unknown_cell.spice").read_text())
+    with pytest.raises(RiseFallError, match="NOR2_1"):
+        rise_fall.cases(CELLS, ports)
+
+
+def test_cell_missing_a_pin_fails():
+    ports = {"INV_1": ("A", "VGND", "VNB", "VPB", "VPWR")}
+    with pytest.raises(RiseFallError, match="no port Y"):
+        rise_fall.cases(CELLS, ports)
+
+
+def test_side_inputs_and_senses_of_a_majority_gate():
+    cells = {**CELLS, "MAJ3_1": logic.Cell("MAJ3_1", inputs=("A", "B", "C"),
+                                           outputs={"X": "(A&B)|(B&C)|(A&C)"})}
+    ports = rise_fall.subcircuits((CASES / "continued.spice").read_text())
+    found = [case for case in rise_fall.cases(cells, ports) if case.cell == "MAJ3_1"]
+    assert [(case.input, case.side) for case in found] == [
+        ("A", (("B", 0), ("C", 1))), ("A", (("B", 1), ("C", 0))),
+        ("B", (("A", 0), ("C", 1))), ("B", (("A", 1), ("C", 0))),
+        ("C", (("A", 0), ("B", 1))), ("C", (("A", 1), ("B", 0)))]
+    assert all((case.after_fall, case.after_rise) == (0, 1) for case in found)
+
+    lines = rise_fall.circuit(found[0], ports)
+    assert "Vc1_side_B c1_side_B 0 0" in lines
+    assert "Vc1_side_C c1_side_C 0 {vdd}" in lines
+    assert "Xc1_dut c1_pin c1_side_B c1_side_C 0 0 vdd vdd c1_out MAJ3_1" in lines
+
+
+def test_inverter_output_rises_when_its_input_falls():
+    text = "\n".join(rise_fall.measures(INV_CASE, 3.3))
+    assert "meas tran c1_fall_delay trig v(c1_pin) val=1.65 td=1e-09 fall=1 targ v(c1_out) val=1.65 td=1e-09 " \
+           "rise=1" in text
+    assert "meas tran c1_rise_input_slew trig v(c1_pin) val=0.66 td=6e-09 rise=1 targ v(c1_pin) val=2.64 " \
+           "td=6e-09 rise=1" in text
+
+
+# -- ngspice output ---------------------------------------------------------------------------------------------
+
+def test_complete_output_is_read():
+    values = rise_fall.parse_output((CASES / "good.log").read_text(), [INV_CASE])
+    [measured] = rise_fall.measured(values, [INV_CASE], 3.3)
+    assert measured.rise.delay == pytest.approx(165.278e-12)
+    assert measured.rise.input_edge == "fall"
+    assert measured.fall.input_slew == pytest.approx(57.4944e-12)
+
+
+@pytest.mark.parametrize("name, message", [("missing.log", "no rise_delay"),
+                                           ("failed_measure.log", "cannot read"),
+                                           ("garbled.log", "cannot read"),
+                                           ("unfinished.log", "did not finish"),
+                                           ("twice.log", "twice")])
+def test_incomplete_output_fails(name, message):
+    with pytest.raises(RiseFallError, match=message):
+        rise_fall.parse_output((CASES / name).read_text(), [INV_CASE])
+
+
+def test_output_settled_at_the_wrong_level_fails():
+    values = rise_fall.parse_output((CASES / "wrong_sense.log").read_text(), [INV_CASE])
+    with pytest.raises(RiseFallError, match="sits at"):
+        rise_fall.measured(values, [INV_CASE], 3.3)
+
+
+def test_supply_other_than_the_corner_fails():
+    values = rise_fall.parse_output((CASES / "good.log").read_text(), [INV_CASE])
+    with pytest.raises(RiseFallError, match="VDD"):
+        rise_fall.measured(values, [INV_CASE], 3.0)
+
+
+# -- bench runs -------------------------------------------------------------------------------------------------
+
+def test_missing_environment_fails(capsys):
+    assert rise_fall.main({}) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_failed_ngspice_run_fails(tmp_path, capsys):
+    folder = tmp_path / "run"
+    settings = environment(CASES / "no_models.spice", CASES / "inv_1.spice", folder)
+    assert rise_fall.main(settings) == 1
+    assert "ngspice exit status" in capsys.readouterr().err
+    assert not (folder / rise_fall.REPORT).exists()
+
+
+def plain_measure(folder, header, netlist):
+    """Delays and slews of INV_1, in s, from a separate deck written with .meas lines."""
+    folder.mkdir()
+    shutil.copy(header, folder / "header.spice")
+    shutil.copy(netlist, folder / "INV_1.spice")
+    shutil.copy(CASES / "inv_1_meas.sp", folder / "inv_1_meas.sp")
+    (folder / ".spiceinit").write_text(rise_fall.SPICEINIT)
+    process = subprocess.run(["ngspice", "-b", "inv_1_meas.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=rise_fall.TIMEOUT)
+    assert process.returncode == 0, process.stdout + process.stderr
+    found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)", process.stdout, re.MULTILINE))
+    names = ("tplh", "tphl", "slew_a_fall", "slew_a_rise", "slew_y_rise", "slew_y_fall")
+    assert set(names) <= set(found), process.stdout
+    return {name: float(found[name]) for name in names}
+
+
+def test_extracted_inverter_agrees_with_a_plain_measure(tmp_path, capsys):
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make and signoff extract signoff/woks.toml INV_1"
+    assert rise_fall.subcircuits(EXTRACTED.read_text())["INV_1"] == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    header = signoff_header(tmp_path)
+
+    folder = tmp_path / "bench"
+    assert rise_fall.main(environment(header, EXTRACTED, folder)) == 0
+    printed = figures(capsys.readouterr().out.splitlines())
+    report = json.loads((folder / rise_fall.REPORT).read_text())
+    [arc] = report["arcs"]
+
+    plain = plain_measure(tmp_path / "plain", header, EXTRACTED)
+    assert printed["INV_1_Y_ratio"] == pytest.approx(plain["tplh"] / plain["tphl"], rel=0.01)
+    assert (arc["rise"]["input_edge"], arc["fall"]["input_edge"]) == ("fall", "rise")
+    for edge, delay, input_slew, output_slew in (("rise", "tplh", "slew_a_fall", "slew_y_rise"),
+                                                 ("fall", "tphl", "slew_a_rise", "slew_y_fall")):
+        assert arc[edge]["delay_ps"] == pytest.approx(plain[delay] * 1e12, rel=0.01)
+        assert arc[edge]["input_slew_ps"] == pytest.approx(plain[input_slew] * 1e12, rel=0.01)
+        assert arc[edge]["output_slew_ps"] == pytest.approx(plain[output_slew] * 1e12, rel=0.01)
+    assert report["corner"] == "tt" and report["vdd"] == 3.3

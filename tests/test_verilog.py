@@ -1,0 +1,121 @@
+# ---------------------------------------------------------------------------------------------------------------
+# test_verilog.py                       Verilog models from Liberty
+# ---------------------------------------------------------------------------------------------------------------
+
+import re
+import subprocess
+
+import pytest
+
+from woks import logic, verilog
+from woks.characterize import grid, liberty
+from woks.characterize.grid import Table
+from woks.characterize.jobs import Corner
+from woks.characterize.liberty import ArcView, CellView, PinView
+
+INV = logic.load()["INV_1"]
+TT  = Corner("tt", "tt", 3.3, 25)
+
+# Entries are offset + row/10 + column/100, so at SPECIFY_POINT (3, 3) cell_rise is 1.33 ns and cell_fall 2.33 ns.
+RISE_NS, FALL_NS = 1.33, 2.33
+
+TESTBENCH = """\
+`timescale 1ns / 1ps
+
+module bench;
+    reg  A = 1'b0;
+    wire Y;
+    real moment;
+
+    INV_1 dut (.A(A), .Y(Y));
+
+    initial begin
+        #20 A = 1'b1;
+        moment = $realtime;
+        @(Y) $display("FALL %0.3f", $realtime - moment);
+        #20 A = 1'b0;
+        moment = $realtime;
+        @(Y) $display("RISE %0.3f", $realtime - moment);
+        $finish;
+    end
+endmodule
+"""
+
+
+# ---- helpers ---------------------------------------------------------------------------------------------------
+
+def table(offset):
+    slews, loads = grid.indices(1)
+    return Table(slews, loads, tuple(tuple(round(offset + row / 10 + column / 100, 6) for column in range(len(loads)))
+                                     for row in range(len(slews))))
+
+
+def inverter_view(name="INV_1", arcs=True):
+    arc = ArcView("A", "negative_unate", cell_rise=table(1), cell_fall=table(2), rise_transition=table(3),
+                  fall_transition=table(4), rise_power=table(5), fall_power=table(6))
+    output = PinView("Y", "output", function="(!A)", max_capacitance=0.15, arcs=[arc] if arcs else [])
+    pins = [PinView("A", "input", capacitance=0.005, max_transition=3.0), output]
+    return CellView(name, 5.8608, logic.SUPPLIES, leakage=[("!A", 1.5), ("A", 2.5)], pins=pins)
+
+
+def write_liberty(path, view):
+    slews, loads = grid.indices(1)
+    path.write_text(liberty.write("woks__tt_025C_3v30", TT, [view], slews, loads, "test library"))
+    return path
+
+
+def iverilog(folder, *sources, options=()):
+    """Compile with Icarus Verilog; a missing iverilog raises, so the test fails."""
+    result = subprocess.run(["iverilog", *options, "-o", str(folder / "model.vvp"), *map(str, sources)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return folder / "model.vvp"
+
+
+# ---- module text -----------------------------------------------------------------------------------------------
+
+def test_specify_line_holds_cell_rise_then_cell_fall(tmp_path):
+    library = liberty.read(write_liberty(tmp_path / "tt.lib", inverter_view()).read_text())
+    arcs = verilog.delays(library, INV)
+    assert arcs == [("A", "Y", pytest.approx(RISE_NS), pytest.approx(FALL_NS))]
+
+    text = verilog.module(INV, arcs, "tt.lib")
+    assert "        (A => Y) = (1.330, 2.330);" in text.splitlines()
+    assert "    assign Y = ~A;" in text.splitlines()
+    assert text.splitlines()[1].startswith("// INV_1.v")
+
+
+@pytest.mark.parametrize("name, arcs, message", [("INV_2", True, "0 cells INV_1"),
+                                                 ("INV_1", False, "0 timing groups from A")],
+                         ids=["cell_missing", "timing_missing"])
+def test_liberty_without_the_arc_fails(tmp_path, capsys, name, arcs, message):
+    lib = write_liberty(tmp_path / "tt.lib", inverter_view(name, arcs))
+    assert verilog.main(["INV_1", "--lib", str(lib), "--out", str(tmp_path / "verilog")]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "verilog" / "INV_1.v").exists()
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    assert verilog.main(["INV_1", "--lib", str(tmp_path / "none.lib"), "--out", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+# ---- compiled model --------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("options", [(), ("-DUSE_POWER_PINS",)], ids=["signal_pins", "power_pins"])
+def test_generated_model_compiles(tmp_path, options):
+    lib = write_liberty(tmp_path / "tt.lib", inverter_view())
+    assert verilog.main(["INV_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
+    assert iverilog(tmp_path, tmp_path / "INV_1.v", options=options).is_file()
+
+
+def test_simulated_delays_follow_the_output_edge(tmp_path):
+    lib = write_liberty(tmp_path / "tt.lib", inverter_view())
+    assert verilog.main(["INV_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
+    (tmp_path / "bench.v").write_text(TESTBENCH)
+    model = iverilog(tmp_path, tmp_path / "bench.v", tmp_path / "INV_1.v", options=("-gspecify",))
+
+    result = subprocess.run(["vvp", "-n", str(model)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    found = dict(re.findall(r"^(RISE|FALL) (\S+)$", result.stdout, re.MULTILINE))
+    assert (float(found["RISE"]), float(found["FALL"])) == pytest.approx((RISE_NS, FALL_NS))

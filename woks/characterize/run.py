@@ -1,0 +1,267 @@
+# ---------------------------------------------------------------------------------------------------------------
+# run.py                                characterise cells into Liberty
+# ---------------------------------------------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import logic
+from . import grid, jobs, liberty
+from .jobs import CharacterizeError, Corner, Leakage, Point, Timing
+
+LIMITS = Path("signoff/woks.limits.toml")
+LIBRARY = "woks"
+MAX_POINTS = 49                  # transients per ngspice process
+CAPACITANCE_POINT = (3, 3)       # grid point (slew, load) at which input capacitance is taken
+SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
+
+
+# ---- inputs ----------------------------------------------------------------------------------------------------
+
+def corners(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacterizeError(f"{path}: {error}") from error
+    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+             for entry in data.get("corner", [])]
+    if not found:
+        raise CharacterizeError(f"{path} names no corner")
+    return found
+
+
+def area(lef_path):
+    try:
+        match = SIZE.search(Path(lef_path).read_text())
+    except OSError as error:
+        raise CharacterizeError(f"cannot read {lef_path}: {error}") from error
+    if not match:
+        raise CharacterizeError(f"{lef_path} has no SIZE line")
+    return float(match.group(1)) * float(match.group(2))
+
+
+# ---- jobs ------------------------------------------------------------------------------------------------------
+
+def plan(cells, netlists, corner):
+    work = [Leakage(tuple(cells), {cell.name: netlists[cell.name] for cell in cells})]
+    for cell in cells:
+        if cell.role != "logic":
+            continue
+        slews, loads = grid.indices(cell.drive)
+        points = [Point(slew * 1e-9, load * 1e-12, row, column)
+                  for row, slew in enumerate(slews) for column, load in enumerate(loads)]
+        for arc in cell.arcs():
+            for state in arc.states:
+                for first in range(0, len(points), MAX_POINTS):
+                    chunk = tuple(points[first:first + MAX_POINTS])
+                    work.append(Timing(cell, arc, state, chunk, netlists[cell.name]))
+    return work
+
+
+def folder_name(job):
+    return "leakage" if isinstance(job, Leakage) else job.name
+
+
+def execute(item):
+    corner, job, folder = item
+    if isinstance(job, Leakage):
+        return jobs.run_leakage(job, corner, folder)
+    return jobs.run_timing(job, corner, folder)
+
+
+def run_all(work, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(execute, work))
+
+
+# ---- tables ----------------------------------------------------------------------------------------------------
+
+def state_number(cell, state):
+    for number, candidate in enumerate(cell.states()):
+        if candidate == state:
+            return number
+    raise CharacterizeError(f"{cell.name}: no state {state}")
+
+
+def when(cell, state):
+    return "&".join(pin if state[pin] else "!" + pin for pin in cell.inputs)
+
+
+def arc_tables(job, results, leakage, corner):
+    """Six tables of one arc in one side state, in Liberty units (ns, pF, pJ)."""
+    cell = job.cell
+    slews, loads = grid.indices(cell.drive)
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    values = {name: [[None] * len(loads) for _ in slews] for name in names}
+    charges = {True: None, False: None}
+
+    for point, edges in zip(job.points, results):
+        for edge in edges:
+            state = dict(job.state)
+            state[job.arc.input] = 1 if edge.input_rising else 0
+            leak = leakage[cell.name][state_number(cell, state)]
+            energy = edge.energy - leak * edge.length
+            if edge.output_rising:
+                energy -= point.load * corner.vdd ** 2
+            suffix = "rise" if edge.output_rising else "fall"
+            values[f"cell_{suffix}"][point.row][point.column] = edge.delay * 1e9
+            values[f"{suffix}_transition"][point.row][point.column] = edge.slew * 1e9
+            values[f"{suffix}_power"][point.row][point.column] = energy * 1e12
+            if (point.row, point.column) == CAPACITANCE_POINT:
+                charges[edge.input_rising] = abs(edge.charge) / corner.vdd * 1e12
+    return values, charges
+
+
+def merge(parts, index_1, index_2, label):
+    """Join chunks of one table; every entry must be filled exactly once."""
+    merged = [[None] * len(index_2) for _ in index_1]
+    for part in parts:
+        for row, line in enumerate(part):
+            for column, value in enumerate(line):
+                if value is None:
+                    continue
+                if merged[row][column] is not None:
+                    raise CharacterizeError(f"{label}: entry {row},{column} measured twice")
+                merged[row][column] = value
+    for row, line in enumerate(merged):
+        for column, value in enumerate(line):
+            if value is None:
+                raise CharacterizeError(f"{label}: entry {row},{column} not measured")
+    return grid.Table(tuple(index_1), tuple(index_2), tuple(tuple(line) for line in merged))
+
+
+def cell_view(cell, timing, leakage, corner, cell_area):
+    """Liberty view of one cell from its timing jobs' results and its leakage."""
+    view = liberty.CellView(cell.name, cell_area, cell.supplies, cell.role)
+    states = list(cell.states())
+    view.leakage = [(when(cell, state), power * 1e9) for state, power in zip(states, leakage[cell.name])]
+    if cell.role != "logic":
+        return view
+
+    slews, loads = grid.indices(cell.drive)
+    capacitance = {pin: {True: [], False: []} for pin in cell.inputs}
+    for pin in cell.inputs:
+        view.pins.append(liberty.PinView(pin, "input", max_transition=slews[-1]))
+    for output in cell.outputs:
+        pin_view = liberty.PinView(output, "output", function=cell.function(output).liberty(),
+                                   max_capacitance=loads[-1])
+        for arc in [arc for arc in cell.arcs() if arc.output == output]:
+            per_state = {}
+            for job, results in timing:
+                if job.cell.name != cell.name or job.arc != arc:
+                    continue
+                values, charges = arc_tables(job, results, leakage, corner)
+                per_state.setdefault(job.state, []).append(values)
+                for rising, value in charges.items():
+                    if value is not None:
+                        capacitance[arc.input][rising].append(value)
+            if set(per_state) != set(arc.states):
+                raise CharacterizeError(f"{cell.name} {arc.input} to {output}: side states "
+                                        f"{sorted(per_state)} measured, {sorted(arc.states)} needed")
+            tables = {}
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                         "fall_power"):
+                label = f"{cell.name} {arc.input} to {output} {name}"
+                tables[name] = grid.worst(merge([part[name] for part in parts], slews, loads, label)
+                                          for parts in per_state.values())
+            pin_view.arcs.append(liberty.ArcView(arc.input, arc.sense, **tables))
+        view.pins.append(pin_view)
+
+    for pin_view in view.pins:
+        if pin_view.direction != "input":
+            continue
+        rises, falls = capacitance[pin_view.name][True], capacitance[pin_view.name][False]
+        if not rises or not falls:
+            raise CharacterizeError(f"{cell.name} {pin_view.name}: no capacitance point measured")
+        pin_view.rise_capacitance, pin_view.fall_capacitance = max(rises), max(falls)
+        pin_view.capacitance = (pin_view.rise_capacitance + pin_view.fall_capacitance) / 2
+    return view
+
+
+# ---- library ---------------------------------------------------------------------------------------------------
+
+def library_name(corner):
+    return f"{LIBRARY}__{corner.library}"
+
+
+def characterize(names, corners_wanted, extracted, lef, out, work_root, workers, library=None):
+    cells = library or logic.load()
+    missing = [name for name in names if name not in cells]
+    if missing:
+        raise CharacterizeError(f"cells {missing} are not in library.toml")
+    chosen = [cells[name] for name in names]
+    netlists = {cell.name: Path(extracted) / f"{cell.name}.spice" for cell in chosen}
+    for cell in chosen:
+        if not netlists[cell.name].is_file():
+            raise CharacterizeError(f"no extracted netlist {netlists[cell.name]} (run signoff extract first)")
+    areas = {cell.name: area(Path(lef) / f"{cell.name}.lef") for cell in chosen}
+
+    work, owners = [], []
+    for corner in corners_wanted:
+        for job in plan(chosen, netlists, corner):
+            work.append((corner, job, Path(work_root) / corner.name / folder_name(job)))
+            owners.append(corner.name)
+    results = run_all(work, workers)
+
+    written = []
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for corner in corners_wanted:
+        mine = [(item[1], result) for item, result in zip(work, results) if item[0] == corner]
+        leakage = next(result for job, result in mine if isinstance(job, Leakage))
+        timing = [(job, result) for job, result in mine if isinstance(job, Timing)]
+        views = [cell_view(cell, timing, leakage, corner, areas[cell.name]) for cell in chosen]
+        slews, loads = grid.indices(1)
+        note = f"{library_name(corner)}.lib: generated by python -m woks.characterize from extracted netlists"
+        text = liberty.write(library_name(corner), corner, views, slews, loads, note)
+        path = Path(out) / f"{library_name(corner)}.lib"
+        path.write_text(text)
+        written.append(path)
+    return written, len(work)
+
+
+def workers_available():
+    try:
+        return max(len(os.sched_getaffinity(0)), 1)
+    except AttributeError:
+        return max(os.cpu_count() or 1, 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m woks.characterize")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--corner", action="append", help="corner name; default every corner of the limits")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--jobs", type=int, default=workers_available())
+    args = parser.parse_args(argv)
+
+    began = time.monotonic()
+    try:
+        known = corners(args.limits)
+        wanted = [corner for corner in known if not args.corner or corner.name in args.corner]
+        unknown = set(args.corner or ()) - {corner.name for corner in known}
+        if unknown:
+            raise CharacterizeError(f"unknown corners {sorted(unknown)}")
+        written, count = characterize(args.cells, wanted, args.extracted, args.lef, args.out, args.work,
+                                      max(args.jobs, 1))
+    except (CharacterizeError, logic.LogicError, grid.GridError, liberty.LibertyError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    print(f"{count} ngspice runs on {max(args.jobs, 1)} workers in {time.monotonic() - began:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,431 @@
+# ---------------------------------------------------------------------------------------------------------------
+# rise_fall.py                          rise/fall delay ratio at a four-inverter load
+# ---------------------------------------------------------------------------------------------------------------
+
+import json
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import logic
+from .tools import run_logged
+
+PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
+TIMEOUT   = 600           # s, a guard against a hung ngspice only
+
+DRIVER    = "INV_1"
+LOADS     = 4
+SUPPLY    = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# Stimulus in s. The ideal ramp feeds the driver INV_1, so the cell's own input sees the edge of a real gate.
+RAMP      = 100e-12
+FIRST     = 1e-9
+HALF      = 5e-9
+STOP      = FIRST + 2 * HALF
+MAX_STEP  = 10e-12
+
+HALFWAY   = 0.5
+LOW       = 0.2
+HIGH      = 0.8
+SETTLED   = 0.1           # share of VDD an output may lie from its rail at the end of each half
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+DECK      = "rise_fall.sp"
+LOG       = "rise_fall.log"
+REPORT    = "rise_fall.json"
+CLOSING   = "RISE_FALL_DONE"
+RESULT    = re.compile(r"^RESULT\s+(\d+)\s+(\w+)\s+(\S+)\s*$")
+KEYS      = ("supply",
+             "fall_delay", "fall_input_slew", "fall_output_slew", "fall_level",
+             "rise_delay", "rise_input_slew", "rise_output_slew", "rise_level")
+
+IMBALANCE = ("CLKBUF_4", "X")
+VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_PROCESS")
+
+
+class RiseFallError(Exception):
+    pass
+
+
+# ---- netlist ---------------------------------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Port names of every .subckt in a SPICE text, in order, with '+' continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise RiseFallError(f"continuation line with nothing to continue: {raw.strip()!r}")
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    found = {}
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        if len(words) < 2:
+            raise RiseFallError(f"a .subckt line without a name: {line!r}")
+        name, ports = words[1], []
+        for word in words[2:]:
+            if word.lower() == "params:" or "=" in word:
+                break
+            ports.append(word)
+        if name in found:
+            raise RiseFallError(f"subcircuit {name} is defined twice")
+        found[name] = tuple(ports)
+    return found
+
+
+# ---- cases -----------------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Case:
+    """One delay arc in one side-input state."""
+    index:  int
+    cell:   str
+    input:  str
+    output: str
+    side:   tuple                   # (pin, value) pairs
+    after_fall: int                 # output level once the input has fallen
+    after_rise: int
+
+    @property
+    def side_text(self):
+        return " ".join(f"{pin}:{value}" for pin, value in self.side) or "-"
+
+    @property
+    def net(self):
+        return f"c{self.index}"
+
+
+def cases(cells, ports):
+    """Every arc and sensitive side state of the cells in `ports` that have logic, in netlist order."""
+    if DRIVER not in ports:
+        raise RiseFallError(f"{DRIVER}, the driver and load of every arc, is not in the netlist")
+    found = []
+    for name in ports:
+        if name not in cells:
+            raise RiseFallError(f"{name} is in the netlist but has no entry in the library's cell functions")
+        cell = cells[name]
+        if cell.role != "logic":
+            continue
+        check_ports(cell, ports[name])
+        for arc in cell.arcs():
+            function = cell.function(arc.output)
+            for state in arc.states:
+                side = dict(state)
+                found.append(Case(len(found) + 1, name, arc.input, arc.output, tuple(state),
+                                  int(function({**side, arc.input: 0})), int(function({**side, arc.input: 1}))))
+    if not found:
+        raise RiseFallError(f"no cell with logic in the netlist ({', '.join(ports) or 'empty'})")
+    return found
+
+
+def check_ports(cell, ports):
+    pins = set(cell.inputs) | set(cell.outputs)
+    missing = [pin for pin in (*cell.inputs, *cell.outputs, *cell.supplies) if pin not in ports]
+    if missing:
+        raise RiseFallError(f"{cell.name} in the netlist has no port {', '.join(missing)}")
+    unknown = [port for port in ports if port not in pins and port not in SUPPLY]
+    if unknown:
+        raise RiseFallError(f"{cell.name} port {', '.join(unknown)} is neither a pin nor a supply")
+
+
+# ---- deck ------------------------------------------------------------------------------------------------------
+
+def instance(name, cell, ports, nets):
+    return f"X{name} " + " ".join(SUPPLY[port] if port in SUPPLY else nets[port] for port in ports) + f" {cell}"
+
+
+def circuit(case, ports):
+    net = case.net
+    source, pin, out = f"{net}_source", f"{net}_pin", f"{net}_out"
+    lines = [f"* {case.cell} {case.input}->{case.output} side {case.side_text}",
+             f"V{net} {source} 0 pwl(0 0 {FIRST:g} 0 {FIRST + RAMP:g} {{vdd}} "
+             f"{FIRST + HALF:g} {{vdd}} {FIRST + HALF + RAMP:g} 0)",
+             instance(f"{net}_driver", DRIVER, ports[DRIVER], {"A": source, "Y": pin})]
+
+    nets = {case.input: pin}
+    for side, value in case.side:
+        nets[side] = f"{net}_side_{side}"
+        lines.append(f"V{net}_side_{side} {nets[side]} 0 {'{vdd}' if value else '0'}")
+    for output in logic_outputs(case, ports):
+        nets[output] = out if output == case.output else f"{net}_open_{output}"
+    lines.append(instance(f"{net}_dut", case.cell, ports[case.cell], nets))
+
+    for load in range(1, LOADS + 1):
+        lines.append(instance(f"{net}_load{load}", DRIVER, ports[DRIVER], {"A": out, "Y": f"{net}_load{load}_y"}))
+    return lines
+
+
+def logic_outputs(case, ports):
+    return [port for port in ports[case.cell] if port not in SUPPLY and port != case.input
+            and port not in dict(case.side)]
+
+
+def measures(case, vdd):
+    """Control lines for one case. The cell's input falls first, then rises."""
+    net = case.net
+    pin, out = f"v({net}_pin)", f"v({net}_out)"
+    half, low, high = HALFWAY * vdd, LOW * vdd, HIGH * vdd
+    windows = (("fall", FIRST, FIRST + HALF, case.after_fall), ("rise", FIRST + HALF, STOP, case.after_rise))
+    lines = []
+    for edge, start, end, level in windows:
+        out_edge = "rise" if level else "fall"
+        name = f"{net}_{edge}"
+        first, second = (low, high) if edge == "rise" else (high, low)
+        out_first, out_second = (low, high) if level else (high, low)
+        lines += [
+            f"meas tran {name}_delay trig {pin} val={half:g} td={start:g} {edge}=1 "
+            f"targ {out} val={half:g} td={start:g} {out_edge}=1",
+            f"meas tran {name}_input_slew trig {pin} val={first:g} td={start:g} {edge}=1 "
+            f"targ {pin} val={second:g} td={start:g} {edge}=1",
+            f"meas tran {name}_output_slew trig {out} val={out_first:g} td={start:g} {out_edge}=1 "
+            f"targ {out} val={out_second:g} td={start:g} {out_edge}=1",
+            f"meas tran {name}_level find {out} at={end:g}",
+        ]
+    lines.append(f"meas tran {net}_supply find v(vdd) at={FIRST:g}")
+    for key in KEYS:
+        lines.append(f'echo "RESULT {case.index} {key} $&{net}_{key}"')
+    return lines
+
+
+def deck(corner, vdd, header, netlist, all_cases, ports):
+    lines = [f"* rise and fall delays at a four-inverter load, corner {corner}",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             "",
+             "Vsupply vdd 0 {vdd}",
+             ""]
+    for case in all_cases:
+        lines += circuit(case, ports) + [""]
+    lines += [".control", f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}"]
+    for case in all_cases:
+        lines += measures(case, vdd)
+    lines += [f'echo "{CLOSING}"', "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---- results ---------------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Edge:
+    delay:        float         # s, input 50 % to output 50 %
+    input_slew:   float         # s, 20 % to 80 % at the cell's input pin
+    output_slew:  float
+    input_edge:   str
+
+
+@dataclass(frozen=True)
+class Measured:
+    case: Case
+    rise: Edge                  # output rising
+    fall: Edge
+
+    @property
+    def ratio(self):
+        if self.rise.delay <= 0 or self.fall.delay <= 0:
+            raise RiseFallError(f"{self.case.cell} {self.case.input}->{self.case.output} side "
+                                f"{self.case.side_text}: delay {self.rise.delay * 1e12:.1f} ps rising, "
+                                f"{self.fall.delay * 1e12:.1f} ps falling, no ratio can be taken")
+        return self.rise.delay / self.fall.delay
+
+
+def parse_output(text, all_cases):
+    """Values of every RESULT line, by case index and key."""
+    lines = text.splitlines()
+    if CLOSING not in (line.strip() for line in lines):
+        raise RiseFallError(f"ngspice output has no {CLOSING} line, the run did not finish")
+
+    values = {}
+    for line in lines:
+        if not line.startswith("RESULT"):
+            continue
+        match = RESULT.match(line)
+        if not match:
+            raise RiseFallError(f"cannot read ngspice line {line.strip()!r}")
+        index, key, text_value = int(match.group(1)), match.group(2), match.group(3)
+        try:
+            value = float(text_value)
+        except ValueError as error:
+            raise RiseFallError(f"cannot read ngspice line {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise RiseFallError(f"ngspice line {line.strip()!r} holds no finite value")
+        if (index, key) in values:
+            raise RiseFallError(f"ngspice gave {key} of case {index} twice")
+        values[(index, key)] = value
+
+    for case in all_cases:
+        for key in KEYS:
+            if (case.index, key) not in values:
+                raise RiseFallError(f"no {key} for {case.cell} {case.input}->{case.output} side "
+                                    f"{case.side_text} in the ngspice output")
+    return values
+
+
+def measured(values, all_cases, vdd):
+    results = []
+    for case in all_cases:
+        supply = values[(case.index, "supply")]
+        if abs(supply - vdd) > 1e-4 * vdd:
+            raise RiseFallError(f"the deck ran at VDD {supply:g} V, the corner is at {vdd:g} V")
+
+        edges = {}
+        for edge, level in (("fall", case.after_fall), ("rise", case.after_rise)):
+            settled = values[(case.index, f"{edge}_level")]
+            if abs(settled - level * vdd) > SETTLED * vdd:
+                raise RiseFallError(f"{case.cell} {case.output} sits at {settled:.3f} V after its "
+                                    f"{case.input} {edge}s with side {case.side_text}, not at {level}")
+            out_edge = "rise" if level else "fall"
+            edges[out_edge] = Edge(values[(case.index, f"{edge}_delay")],
+                                   values[(case.index, f"{edge}_input_slew")],
+                                   values[(case.index, f"{edge}_output_slew")], edge)
+        if set(edges) != {"rise", "fall"}:
+            raise RiseFallError(f"{case.cell} {case.input}->{case.output} side {case.side_text} does not switch "
+                                "its output both ways")
+        results.append(Measured(case, edges["rise"], edges["fall"]))
+    return results
+
+
+def distance(ratio):
+    return max(ratio, 1 / ratio)
+
+
+def farthest(results):
+    """The result whose ratio lies farthest from 1, the first one on a tie."""
+    worst = None
+    for result in results:
+        if worst is None or distance(result.ratio) > distance(worst.ratio):
+            worst = result
+    return worst
+
+
+def worst_by_output(results):
+    grouped = {}
+    for result in results:
+        grouped.setdefault((result.case.cell, result.case.output), []).append(result)
+    return {key: farthest(group) for key, group in grouped.items()}
+
+
+def arc_line(result):
+    case = result.case
+    return (f"arc {case.cell} {case.input}->{case.output} side {case.side_text} "
+            f"rise {result.rise.delay * 1e12:.1f} ps fall {result.fall.delay * 1e12:.1f} ps "
+            f"ratio {result.ratio:.4f}")
+
+
+def report_lines(results):
+    """Arc lines, then each output's worst arc and its figure."""
+    lines = [arc_line(result) for result in results]
+    for (cell, output), worst in worst_by_output(results).items():
+        lines.append(f"worst of {cell} {output}: " + arc_line(worst))
+        lines.append(f"{cell}_{output}_ratio = {worst.ratio:.6f}")
+        if (cell, output) == IMBALANCE:
+            imbalance = (worst.rise.delay - worst.fall.delay) * 1e12
+            lines.append(f"{cell}_{output}_imbalance_ps = {imbalance:.3f}")
+    return lines
+
+
+def record(results, settings):
+    def edge(item):
+        return {"delay_ps":       round(item.delay * 1e12, 3),
+                "input_edge":     item.input_edge,
+                "input_slew_ps":  round(item.input_slew * 1e12, 3),
+                "output_slew_ps": round(item.output_slew * 1e12, 3)}
+
+    return {
+        "corner":  settings.corner,
+        "process": settings.process,
+        "vdd":     settings.vdd,
+        "temp":    settings.temp,
+        "load":    f"{LOADS} {DRIVER} inputs",
+        "driver":  DRIVER,
+        "arcs": [{"cell":   result.case.cell,
+                  "input":  result.case.input,
+                  "output": result.case.output,
+                  "side":   dict(result.case.side),
+                  "rise":   edge(result.rise),
+                  "fall":   edge(result.fall),
+                  "ratio":  result.ratio} for result in results],
+    }
+
+
+# ---- bench -----------------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Settings:
+    header:  Path
+    netlist: Path
+    folder:  Path
+    corner:  str
+    vdd:     float
+    temp:    float
+    process: str
+
+    @classmethod
+    def from_environment(cls, environment):
+        missing = [name for name in VARIABLES if not environment.get(name)]
+        if missing:
+            raise RiseFallError(f"{', '.join(missing)} not set, the bench runs under signoff")
+        numbers = {}
+        for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            try:
+                numbers[name] = float(environment[name])
+            except ValueError as error:
+                raise RiseFallError(f"{name} {environment[name]!r} is not a number") from error
+        if not numbers["SIGNOFF_VDD"] > 0:
+            raise RiseFallError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']} is not a positive voltage")
+        return cls(Path(environment["SIGNOFF_HEADER"]).resolve(), Path(environment["SIGNOFF_NETLIST"]).resolve(),
+                   Path(environment["SIGNOFF_DIR"]).resolve(), environment["SIGNOFF_CORNER"],
+                   numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"], environment["SIGNOFF_PROCESS"])
+
+
+def run(settings, cells=None):
+    for path in (settings.header, settings.netlist):
+        if not path.is_file():
+            raise RiseFallError(f"{path}: no such file")
+    cells = logic.load() if cells is None else cells
+    ports = subcircuits(settings.netlist.read_text(errors="replace"))
+    all_cases = cases(cells, ports)
+
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    (settings.folder / ".spiceinit").write_text(SPICEINIT)
+    (settings.folder / DECK).write_text(deck(settings.corner, settings.vdd, settings.header, settings.netlist,
+                                             all_cases, ports))
+    log_path = settings.folder / LOG
+    run_logged(["ngspice", "-b", DECK], log_path, settings.folder, TIMEOUT, RiseFallError, "ngspice", PDK_ROOT)
+
+    values = parse_output(log_path.read_text(errors="replace"), all_cases)
+    results = measured(values, all_cases, settings.vdd)
+    (settings.folder / REPORT).write_text(json.dumps(record(results, settings), indent=2) + "\n")
+    return results
+
+
+def main(environment=None):
+    environment = os.environ if environment is None else environment
+    started = time.monotonic()
+    try:
+        settings = Settings.from_environment(environment)
+        results = run(settings)
+        lines = report_lines(results)
+    except (RiseFallError, logic.LogicError) as error:
+        print(f"rise_fall: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"corner {settings.corner}, VDD {settings.vdd:g} V, {settings.temp:g} C, load {LOADS} {DRIVER}, "
+          f"driver {DRIVER}, {len(results)} arc states in {time.monotonic() - started:.1f} s")
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------------------------------------------
+# verilog.py                            Verilog models with specify delays
+# ---------------------------------------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import logic
+from .characterize import liberty
+from .characterize.liberty import LibertyError
+
+# Each specify delay is one entry of the tt tables, at the fourth input slew and the fourth load of the cell's drive
+# (0.2 ns and 0.01 pF for drive 1).
+SPECIFY_POINT = (3, 3)
+OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^"}
+
+
+class VerilogError(Exception):
+    pass
+
+
+def expression(node):
+    kind = node[0]
+    if kind == "name":
+        return node[1]
+    if kind == "constant":
+        return "1'b1" if node[1] else "1'b0"
+    if kind == "!":
+        return "~" + expression(node[1])
+    return f"({expression(node[1])} {OPERATORS[kind]} {expression(node[2])})"
+
+
+def delays(library, cell):
+    """(input, output, rise ns, fall ns) of every arc of `cell` in a parsed Liberty library."""
+    found = library.find("cell", cell.name)
+    if len(found) != 1:
+        raise VerilogError(f"the Liberty file holds {len(found)} cells {cell.name}, expected one")
+    row, column = SPECIFY_POINT
+    result = []
+    for output in cell.outputs:
+        pin = found[0].one("pin", output)
+        for arc in cell.arcs():
+            if arc.output != output:
+                continue
+            timing = [group for group in pin.find("timing") if group.attributes.get("related_pin") == arc.input]
+            if len(timing) != 1:
+                raise VerilogError(f"{cell.name} {output}: {len(timing)} timing groups from {arc.input}")
+            rise, fall = timing[0].table("cell_rise"), timing[0].table("cell_fall")
+            for table in (rise, fall):
+                if len(table.index_1) <= row or len(table.index_2) <= column:
+                    raise VerilogError(f"{cell.name} {arc.input} to {output}: table smaller than the specify point")
+            result.append((arc.input, output, rise.values[row][column], fall.values[row][column]))
+    return result
+
+
+def module(cell, arcs, source):
+    function_lines = [f"    assign {output} = {expression(cell.function(output).tree)};" for output in cell.outputs]
+    ports = [f"    input  {pin}," for pin in cell.inputs] + [f"    output {pin}," for pin in cell.outputs]
+    ports[-1] = ports[-1].rstrip(",")
+    supplies = [f"    inout {supply}," for supply in cell.supplies]
+    lines = ["// " + "-" * 111,
+             f"// {cell.name}.v".ljust(40) + f"{cell.name}, generated from {source}",
+             "// " + "-" * 111,
+             "",
+             "`timescale 1ns / 1ps",
+             "",
+             f"module {cell.name} (",
+             "`ifdef USE_POWER_PINS",
+             *supplies,
+             "`endif",
+             *ports,
+             ");",
+             "",
+             *function_lines,
+             "",
+             "    specify"]
+    lines += [f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});" for pin, output, rise, fall in arcs]
+    lines += ["    endspecify", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m woks.verilog")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib", required=True, help="the tt Liberty file")
+    parser.add_argument("--out", default="build/verilog")
+    args = parser.parse_args(argv)
+
+    try:
+        cells = logic.load()
+        try:
+            library = liberty.read(Path(args.lib).read_text())
+        except OSError as error:
+            raise VerilogError(f"cannot read {args.lib}: {error}") from error
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        for name in args.cells:
+            if name not in cells:
+                raise VerilogError(f"{name} is not in library.toml")
+            cell = cells[name]
+            if cell.role != "logic":
+                raise VerilogError(f"{name} has no logic and no Verilog model")
+            text = module(cell, delays(library, cell), f"python -m woks.verilog and {Path(args.lib).name}")
+            path = Path(args.out) / f"{name}.v"
+            path.write_text(text)
+            print(f"wrote {path}")
+    except (VerilogError, LibertyError, logic.LogicError) as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,13 +15,19 @@ through Magic's full rules (`make rules`, reported in `doc/rule_study.rst`).
 
 On a fresh machine two commands are needed.
 
-    make         # build every cell's GDS and LEF into build/
-    make test    # unit tests, own layout checks, rule study, both signoff runs, then the pending list
+    make         # build every cell's GDS, LEF, Liberty at tt and ss, and Verilog model into build/
+    make test    # unit tests, own layout checks, rule study, sizing study, both signoff runs, second
+                 # calculations, then the pending list
 
 The first `make` creates `.venv` and installs the package into it, and `make test` adds the test and lclayout
 extras. `.ci/run` installs any missing tools, then calls the same targets, and is what CI runs. After a change to a
-cell or to the rule table, `make views` copies the rebuilt LEF, lclayout placements and rule study report over the
-committed ones, which sign-off compares with fresh builds.
+cell or to the rule table, `make views` copies the rebuilt LEF, Liberty, Verilog, lclayout placements, rule study
+and sizing study over the committed ones, which sign-off compares with fresh builds.
+
+The Liberty files are characterised by the project's own ngspice runs (`python -m woks.characterize`) on the
+netlists that `signoff extract` writes, and each Verilog model takes its `specify` delays from the tt Liberty
+(`python -m woks.verilog`). The method and the figures of INV_1 are in `doc/characterisation.rst`, and the
+pull-up to pull-down width ratio of the row in `doc/sizing.rst`.
 
 `python -m woks.drc GDS CELL ...` runs Magic's full rules on cells of one GDS and prints each finding in the fix
 order of the tutorial (missing layer, enclosure, spacing, width).
@@ -29,7 +35,8 @@ order of the tutorial (missing layer, enclosure, spacing, width).
 ## 2 Tools
 
 The build needs Python 3.11 with gdstk, klayout and numpy, and the SKY130A process kit under `$PDK_ROOT`. The checks
-need Magic, Netgen, KLayout and ngspice, and the sign-off command `signoff`.
+need Magic, Netgen, KLayout, ngspice and Icarus Verilog, and the sign-off command `signoff`, whose `signoff extract`
+also writes the netlists that `make` characterises.
 
 `signoff` is the project's sign-off. It is installed on the machine and configured by `signoff/woks.toml` for the
 library and `signoff/tutorial_inverter.toml` for the tutorial inverter, each including its locked limits
@@ -51,8 +58,9 @@ The table lists where things are.
 | `cells/`          | lclayout netlists and placements                                   |
 | `cdl/`            | schematics, written by hand                                        |
 | `lef/`            | committed LEF, rebuilt and compared by sign-off                    |
-| `verilog/`        | functional models                                                  |
-| `benches/`        | SPICE benches                                                      |
+| `lib/`            | committed Liberty at tt and ss, rebuilt and compared by sign-off   |
+| `verilog/`        | functional models with `specify` delays, generated from the tt Liberty |
+| `benches/`        | SPICE benches (supply current, tutorial inverter, width ratio sweep) |
 | `signoff/`        | sign-off configuration, locked limits, pending list                |
-| `doc/`            | row template, rule study, tutorial inverter, design review table   |
+| `doc/`            | row template, rule study, tutorial inverter, sizing study, characterisation, design review table |
 | `tests/`          | unit tests, own test inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/` |
