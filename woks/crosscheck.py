@@ -61,19 +61,11 @@ def read_library(path):
         raise CrossCheckError(f"cannot read {path}: {error}") from error
 
 
-def timing_group(library, cell, output, related):
+def related_group(library, kind, cell, output, related):
     pin = library.one("cell", cell).one("pin", output)
-    found = [group for group in pin.find("timing") if group.attributes.get("related_pin") == related]
+    found = [group for group in pin.find(kind) if group.attributes.get("related_pin") == related]
     if len(found) != 1:
-        raise CrossCheckError(f"{cell} {output}: {len(found)} timing groups from {related}")
-    return found[0]
-
-
-def power_group(library, cell, output, related):
-    pin = library.one("cell", cell).one("pin", output)
-    found = [group for group in pin.find("internal_power") if group.attributes.get("related_pin") == related]
-    if len(found) != 1:
-        raise CrossCheckError(f"{cell} {output}: {len(found)} internal_power groups from {related}")
+        raise CrossCheckError(f"{cell} {output}: {len(found)} {kind} groups from {related}")
     return found[0]
 
 
@@ -88,7 +80,7 @@ def voltage(library):
 
 def energy(library, cell="INV_1", output="Y", related="A"):
     """Rise and fall energy at the sharpest slew and the largest load, against that load's C VDD^2."""
-    group = power_group(library, cell, output, related)
+    group = related_group(library, "internal_power", cell, output, related)
     rise, fall = group.table("rise_power"), group.table("fall_power")
     load = rise.index_2[-1]
     charge_energy = load * voltage(library) ** 2
@@ -122,7 +114,7 @@ def delays(library, report):
             edges = [(edge, arc[edge]) for edge in ("rise", "fall")]
         except (KeyError, AttributeError, TypeError) as error:
             raise CrossCheckError(f"bench report entry {arc!r} lacks {error}") from error
-        group = timing_group(library, cell, output, source)
+        group = related_group(library, "timing", cell, output, source)
         for edge, figures in edges:
             try:
                 slew = float(figures["input_slew_ps"]) / 1000

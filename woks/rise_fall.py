@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import logic
+from .netlist import NetlistError, subcircuits
 from .tools import run_logged
 
 PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -50,38 +51,6 @@ VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER
 
 class RiseFallError(Exception):
     pass
-
-
-# ---- netlist ---------------------------------------------------------------------------------------------------
-
-def subcircuits(text):
-    """Port names of every .subckt in a SPICE text, in order, with '+' continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+"):
-            if not lines:
-                raise RiseFallError(f"continuation line with nothing to continue: {raw.strip()!r}")
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-
-    found = {}
-    for line in lines:
-        words = line.split(";")[0].split()
-        if not words or words[0].lower() != ".subckt":
-            continue
-        if len(words) < 2:
-            raise RiseFallError(f"a .subckt line without a name: {line!r}")
-        name, ports = words[1], []
-        for word in words[2:]:
-            if word.lower() == "params:" or "=" in word:
-                break
-            ports.append(word)
-        if name in found:
-            raise RiseFallError(f"subcircuit {name} is defined twice")
-        found[name] = tuple(ports)
-    return found
 
 
 # ---- cases -----------------------------------------------------------------------------------------------------
@@ -416,7 +385,7 @@ def main(environment=None):
         settings = Settings.from_environment(environment)
         results = run(settings)
         lines = report_lines(results)
-    except (RiseFallError, logic.LogicError) as error:
+    except (RiseFallError, NetlistError, logic.LogicError) as error:
         print(f"rise_fall: error: {error}", file=sys.stderr)
         return 1
 

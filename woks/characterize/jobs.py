@@ -4,9 +4,10 @@
 
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+from ..netlist import NetlistError, subcircuits
 from ..tools import run_logged
 from . import measure
 from .measure import MeasureError
@@ -28,7 +29,6 @@ TAIL     = 20e-12          # s simulated past the last window, which wrdata's ro
 DONE     = "CHAR_DONE"
 POINT_DONE = re.compile(r"^POINT_DONE (\d+)\s*$")
 LEAKAGE  = re.compile(r"^LEAKAGE (\S+) (\d+) (\S+)\s*$")
-SUBCKT   = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 POWER    = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -55,27 +55,14 @@ class Corner:
 
 
 def ports(netlist_path, cell):
-    """Port order of `cell` in an extracted netlist, continuation lines included."""
+    """Port order of `cell` in an extracted netlist."""
     try:
-        lines = Path(netlist_path).read_text().splitlines()
-    except OSError as error:
-        raise CharacterizeError(f"cannot read {netlist_path}: {error}") from error
-    for number, line in enumerate(lines):
-        match = SUBCKT.match(line.strip())
-        if not match or match.group(1) != cell:
-            continue
-        names = match.group(2).split()
-        for more in lines[number + 1:]:
-            if not more.startswith("+"):
-                break
-            names += more[1:].split()
-        kept = []
-        for name in names:
-            if name.lower() == "params:" or "=" in name:
-                break
-            kept.append(name)
-        return kept
-    raise CharacterizeError(f"{netlist_path} has no subcircuit {cell}")
+        found = subcircuits(Path(netlist_path).read_text())
+    except (OSError, NetlistError) as error:
+        raise CharacterizeError(f"cannot read the ports of {netlist_path}: {error}") from error
+    if cell not in found:
+        raise CharacterizeError(f"{netlist_path} has no subcircuit {cell}")
+    return list(found[cell])
 
 
 def header(corner, netlists):
@@ -186,7 +173,7 @@ class Edge:
 
 def measure_point(waves, job, point, vdd):
     _, windows, _ = edges(point, job.cell.drive, vdd)
-    signal, output = waves.time, None
+    signal = waves.time
     source = waves[f"v({job.arc.input.lower()})"]
     output = waves[f"v({job.arc.output.lower()})"]
     supply = waves["i(vpwr)"] + waves["i(vpb)"]
@@ -208,7 +195,7 @@ def measure_point(waves, job, point, vdd):
 
 def run_timing(job, corner, folder):
     folder = Path(folder)
-    text = run_deck(timing_deck(job, corner), folder, len(job.points))
+    run_deck(timing_deck(job, corner), folder, len(job.points))
     results = []
     for number, point in enumerate(job.points):
         path = folder / f"point{number:03d}.txt"

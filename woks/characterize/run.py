@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------------------------------------------
 
 import argparse
-import json
 import os
 import re
 import sys
@@ -203,11 +202,10 @@ def characterize(names, corners_wanted, extracted, lef, out, work_root, workers,
             raise CharacterizeError(f"no extracted netlist {netlists[cell.name]} (run signoff extract first)")
     areas = {cell.name: area(Path(lef) / f"{cell.name}.lef") for cell in chosen}
 
-    work, owners = [], []
+    work = []
     for corner in corners_wanted:
         for job in plan(chosen, netlists, corner):
             work.append((corner, job, Path(work_root) / corner.name / folder_name(job)))
-            owners.append(corner.name)
     results = run_all(work, workers)
 
     written = []
