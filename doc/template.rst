@@ -139,8 +139,9 @@ FILL1    1      1.95          rails, wells, implants and hvntm only
 FILL4    4      7.81          rails, wells, implants and hvntm only
 =======  =====  ============  ==================================================================
 
-INV_1 starts from the schematic ratio of 2.8 (Wp = 2.1 um for Wn = 0.75 um). The ngspice sizing study that fixes the
-ratio for the g5v0d10v5 devices at 3.3 V has not been run yet. TAP, FILL1 and FILL4 are drawn from the primitives.
+INV_1 has a pull-up to pull-down width ratio of 2.8 (Wp = 2.1 um for Wn = 0.75 um). The sizing study in
+``doc/sizing.rst`` (``python -m woks.sizing``) balanced rise and fall delay at a ratio of 2.79 at tt, which rounds to
+this ratio, so INV_1 kept its widths. TAP, FILL1 and FILL4 are drawn from the primitives.
 
 
 6 Combinational cells from lclayout
