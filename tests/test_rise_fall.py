@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from woks import logic, rise_fall
+from woks import logic, rise_fall, tools
 from woks.rise_fall import Case, Edge, Measured, RiseFallError
 
 ROOT      = Path(__file__).parent.parent
@@ -213,7 +213,7 @@ def plain_measure(folder, header, netlist):
     shutil.copy(header, folder / "header.spice")
     shutil.copy(netlist, folder / "INV_1.spice")
     shutil.copy(CASES / "inv_1_meas.sp", folder / "inv_1_meas.sp")
-    (folder / ".spiceinit").write_text(rise_fall.SPICEINIT)
+    (folder / ".spiceinit").write_text(tools.SPICEINIT)
     process = subprocess.run(["ngspice", "-b", "inv_1_meas.sp"], cwd=folder, capture_output=True, text=True,
                              timeout=rise_fall.TIMEOUT)
     assert process.returncode == 0, process.stdout + process.stderr

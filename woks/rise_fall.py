@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import logic
 from .netlist import NetlistError, subcircuits
-from .tools import run_logged
+from . import tools
 
 PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
 TIMEOUT   = 600           # s, a guard against a hung ngspice only
@@ -34,9 +34,7 @@ LOW       = 0.2
 HIGH      = 0.8
 SETTLED   = 0.1           # share of VDD an output may lie from its rail at the end of each half
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-DECK      = "rise_fall.sp"
-LOG       = "rise_fall.log"
+DECK_NAME = "rise_fall"
 REPORT    = "rise_fall.json"
 CLOSING   = "RISE_FALL_DONE"
 RESULT    = re.compile(r"^RESULT\s+(\d+)\s+(\w+)\s+(\S+)\s*$")
@@ -365,14 +363,10 @@ def run(settings, cells=None):
     ports = subcircuits(settings.netlist.read_text(errors="replace"))
     all_cases = cases(cells, ports)
 
-    settings.folder.mkdir(parents=True, exist_ok=True)
-    (settings.folder / ".spiceinit").write_text(SPICEINIT)
-    (settings.folder / DECK).write_text(deck(settings.corner, settings.vdd, settings.header, settings.netlist,
-                                             all_cases, ports))
-    log_path = settings.folder / LOG
-    run_logged(["ngspice", "-b", DECK], log_path, settings.folder, TIMEOUT, RiseFallError, "ngspice", PDK_ROOT)
+    text = deck(settings.corner, settings.vdd, settings.header, settings.netlist, all_cases, ports)
+    output = tools.run_ngspice(text, settings.folder, DECK_NAME, TIMEOUT, RiseFallError, PDK_ROOT)
 
-    values = parse_output(log_path.read_text(errors="replace"), all_cases)
+    values = parse_output(output, all_cases)
     results = measured(values, all_cases, settings.vdd)
     (settings.folder / REPORT).write_text(json.dumps(record(results, settings), indent=2) + "\n")
     return results

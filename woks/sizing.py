@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from .tools import run_logged
+from . import tools
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK      = os.environ.get("PDK", "sky130A")
@@ -54,7 +54,6 @@ MAX_STEP   = 10e-12       # s
 # 10 %, and swapping the edges at the first sweep point moves both by about a third.
 TOLERANCE = 0.02
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
 CLOSING   = "SIZING_DONE"
 POINT     = re.compile(r"^POINT\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SUPPLY    = re.compile(r"^SUPPLY\s+(\S+)\s*$")
@@ -279,13 +278,7 @@ def models():
 
 
 def run_ngspice(text, out_dir, name):
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / ".spiceinit").write_text(SPICEINIT)
-    (out_dir / f"{name}.sp").write_text(text)
-    log_path = out_dir / f"{name}.log"
-    run_logged(["ngspice", "-b", f"{name}.sp"], log_path, out_dir, TIMEOUT, SizingError, "ngspice", PDK_ROOT)
-    return log_path.read_text(errors="replace")
+    return tools.run_ngspice(text, out_dir, name, TIMEOUT, SizingError, PDK_ROOT)
 
 
 def run_sweep(corner, bench_text, out_dir):

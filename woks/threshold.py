@@ -12,7 +12,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import run_logged
+from . import tools
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK      = os.environ.get("PDK", "sky130A")
@@ -43,7 +43,6 @@ TOLERANCE = 0.01
 
 REPORT_KEY = "spec.switching_threshold_tt18"
 REPORT_CORNER = "tt18"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
 POINT = re.compile(r"^POINT\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 CLOSING = "THRESHOLD_DONE"
 
@@ -167,13 +166,7 @@ def parse_output(text, gates):
 
 
 def run_ngspice(text, out_dir):
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / ".spiceinit").write_text(SPICEINIT)
-    (out_dir / "threshold.sp").write_text(text)
-    log_path = out_dir / "threshold.log"
-    run_logged(["ngspice", "-b", "threshold.sp"], log_path, out_dir, TIMEOUT, ThresholdError, "ngspice", PDK_ROOT)
-    return log_path.read_text(errors="replace")
+    return tools.run_ngspice(text, out_dir, "threshold", TIMEOUT, ThresholdError, PDK_ROOT)
 
 
 def estimate(corner="tt18", n_width=N_WIDTH, p_width=P_WIDTH, out_dir=None):

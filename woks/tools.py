@@ -5,6 +5,10 @@
 import os
 import shutil
 import subprocess
+from pathlib import Path
+
+# Every ngspice run has one thread, because the callers already run one process per core.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
 
 
 def run_logged(command, log_path, cwd, timeout, error, name, pdk_root):
@@ -26,3 +30,14 @@ def run_logged(command, log_path, cwd, timeout, error, name, pdk_root):
 
     if process.returncode != 0:
         raise error(f"{name} exit status {process.returncode}, see {log_path}")
+
+
+def run_ngspice(text, folder, name, timeout, error, pdk_root):
+    """Run deck `text` as folder/name.sp in batch mode with the project's .spiceinit; return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    run_logged(["ngspice", "-b", f"{name}.sp"], log_path, folder, timeout, error, "ngspice", pdk_root)
+    return log_path.read_text(errors="replace")

@@ -8,14 +8,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..netlist import NetlistError, subcircuits
-from ..tools import run_logged
+from .. import tools
 from . import measure
 from .measure import MeasureError
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK      = os.environ.get("PDK", "sky130A")
 MODELS   = f"{PDK_ROOT}/{PDK}/libs.tech/combined/sky130.lib.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 TIMEOUT  = 1800           # s, a guard against a hung ngspice only
 
 MAX_STEP = 10e-12          # s
@@ -284,12 +283,8 @@ def run_deck(text, folder, points):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.txt"):
         stale.unlink()
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(text)
-    log = folder / "ngspice.log"
-    run_logged(["ngspice", "-b", "deck.sp"], log, folder, TIMEOUT, CharacterizeError, "ngspice", PDK_ROOT)
-    output = log.read_text()
-    return check_output(output, points, log)
+    output = tools.run_ngspice(text, folder, "deck", TIMEOUT, CharacterizeError, PDK_ROOT)
+    return check_output(output, points, folder / "deck.log")
 
 
 def check_output(output, points, log="ngspice output"):
