@@ -12,8 +12,8 @@ SIGNOFF ?= signoff
 INSTALL := $(VENV)/.installed
 TESTING := $(VENV)/.testing
 
-CELLS   := INV_1 TAP FILL1 FILL4
-LOGIC   := INV_1
+CELLS   := INV_1 MAJ3_1 TAP FILL1 FILL4
+LOGIC   := INV_1 MAJ3_1
 SOURCES := $(wildcard woks/*.py woks/*.toml woks/cells/*.py cells/placements/*.json)
 CHARACTERISER := $(wildcard woks/characterize/*.py) woks/logic.py woks/library.toml
 PLACED  := INV_1
@@ -26,6 +26,8 @@ MODELS  := $(LOGIC:%=build/verilog/%.v)
 .PHONY: all venv gds lef extract lib verilog placements views rules sizing unit checks signoff test clean
 
 all: gds lef lib verilog
+
+include block/sim.mk
 
 # ---- python environment ----------------------------------------------------------------------------------------
 

@@ -72,3 +72,22 @@ def test_frame_spans_the_cell():
         frame(template, 1.0)
     with pytest.raises(TemplateError, match="kind"):
         frame(template, 0.96, kind="nokit")
+
+
+def test_frame_width_limit():
+    template = row_template.load(rules=RULES)
+    assert frame(template, template.width(58)).bbox("boundary").x1 == pytest.approx(27.84)
+    with pytest.raises(TemplateError, match="59 sites"):
+        frame(template, template.width(59))
+
+
+def test_every_row_cell_within_the_width_limit():
+    from woks.cells import GENERATORS, build
+
+    template = row_template.load(rules=RULES)
+    for name in GENERATORS:
+        drawing = build(name, RULES, template)
+        outline = drawing.bbox("boundary")
+        if outline is None:
+            continue
+        assert round(outline.width / template.site_width) <= template.max_sites, name

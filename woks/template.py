@@ -110,6 +110,9 @@ def frame(template, width, kind="logic"):
     sites = width / template.site_width
     if abs(sites - round(sites)) > 1e-6:
         raise TemplateError(f"cell width {width} is not a whole number of sites")
+    if round(sites) > template.max_sites:
+        raise TemplateError(f"cell of {round(sites)} sites is wider than the {template.max_sites} sites "
+                            "that TAPs on both sides reach")
 
     height = template.height
     drawing = Drawing()

@@ -2,12 +2,14 @@
 # __init__.py                           cell generators by name
 # ---------------------------------------------------------------------------------------------------------------
 
+from .majority import majority
 from .placed import placed_cell
 from .tap import fill, tap
 from .tutorial import inverter
 
 GENERATORS = {
     "INV_1": lambda rules, template: placed_cell("INV_1", rules, template),
+    "MAJ3_1": majority,
     "TAP":   tap,
     "FILL1": lambda rules, template: fill(rules, template, 1),
     "FILL4": lambda rules, template: fill(rules, template, 4),
