@@ -23,11 +23,11 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS    := build/lib/woks__tt_025C_3v30.lib build/lib/woks__ss_100C_3v00.lib
 MODELS  := $(LOGIC:%=build/verilog/%.v)
 
-.PHONY: all venv gds lef extract lib verilog placements views rules sizing unit checks signoff test clean
+.PHONY: all venv gds lef extract lib verilog placements views rules sizing unit checks arrangements signoff test clean
 
 all: gds lef lib verilog
 
-include block/sim.mk
+include block/sim.mk block/flow.mk
 
 # ---- python environment ----------------------------------------------------------------------------------------
 
@@ -115,13 +115,16 @@ unit: gds $(TESTING)
 
 checks: gds $(INSTALL)
 	$(PYTHON) -m woks.checks.npc $(GDS)
-	$(PYTHON) -m woks.junction --gds build/gds --out build/junction
 
-signoff: all placements rules sizing $(TESTING)
+# Where the routed block holds the arrangements of cells that the row template was set against
+arrangements: block
+	$(PYTHON) -m woks.arrangements $(BLOCK_OUT)/6_final.def --lef lef/*.lef
+
+signoff: all placements rules sizing block $(TESTING)
 	$(SIGNOFF) run signoff/woks.toml
 	$(SIGNOFF) run signoff/tutorial_inverter.toml
 
-test: all unit checks signoff
+test: all unit checks block-sim arrangements signoff
 	$(PYTHON) -m woks.threshold --report build/signoff/tutorial_inverter/report.json
 	$(PYTHON) -m woks.crosscheck --lib lib/woks__tt_025C_3v30.lib --bench build/signoff/woks/spec/rise_fall/tt/rise_fall.json
 	$(PYTHON) -m woks.crosscheck --lib lib/woks__ss_100C_3v00.lib --bench build/signoff/woks/spec/rise_fall/ss/rise_fall.json

@@ -6,8 +6,9 @@ Before design work, reviewers who had no part in the plan worked concrete cases 
 they could show, and the plan was fixed. The table in
 section 1 keeps each finding with the test or run that covers it in this repository. Section 2 holds cases of a
 second reading of the plan, section 3 the faults found while the first cells were drawn, which changed the row
-template, section 4 the review of that template and section 5 the faults found by the rule table study. "Not yet built" means that the part which carries the fix has not been drawn or written yet, and the item
-is on ``signoff/pending``.
+template, section 4 the review of that template, section 5 the faults found by the rule table study and section 6
+the review of the amended plan. "Not yet built" means that the part which carries the fix has not been drawn or
+written yet, and the item is on ``signoff/pending``.
 
 
 1 Review of the plan
@@ -28,7 +29,7 @@ The findings of the first review are listed below.
      - n diffusion 0.15 from a cell edge beside a TAP p tap 0.15 from its edge gives 0.30 against diff/tap.15b (0.37); TAP between hvntm cells leaves a 0.48 gap; the p tap beside a neighbour's p diffusion breaks diff/tap.20
      - high
      - implants over the full width of every cell, TAP tap diffusion well inside its edges, hvntm kept 0.185 off the p tap, margins set for every layer pair at every junction (``doc/template.rst``)
-     - ``signoff run`` abutment and drc; ``woks.junction`` test row INV_1, TAP, INV_1, FILL1, TAP, FILL4 in three flips through Magic full rules and the KLayout deck
+     - ``signoff run`` abutment and drc; ``signoff run`` routed, whose block ``counter4_tmr`` holds TAP between INV_1, MAJ3_1, FILL1 and FILL4 in both flips and is clean in Magic's full rules and the KLayout deck
    * - R2
      - no step draws npc, and neither deck reports it outside the core
      - high
@@ -38,12 +39,12 @@ The findings of the first review are listed below.
      - gaps of whole sites in a routed row break nwell.2a, hvi.2a, hvntm.2 and nwell.8
      - high
      - FILL1 and FILL4 drawn with the central cells; no clock tree in the early block
-     - FILL1 and FILL4 in ``signoff run`` drc and abutment; routed check not yet built
+     - FILL1 and FILL4 in ``signoff run`` drc and abutment; ``signoff run`` routed on stage 1 of ``counter4_tmr``, every gap filled with FILL4 and FILL1
    * - R4
      - the tutorial DRC script stays in drc(fast); lone devices fail latch-up rules; Magic ignores drawn hvntm and npc; a Tcl error hangs Magic
      - high
      - the Magic batch runner ``woks.drc`` sets and checks drc(full), runs with stdin from /dev/null and the body in ``catch``, prints one TOTAL per cell and a closing line; every rule study copy sits in a frame of contacted taps; rows on layers that Magic rebuilds or ignores run through the KLayout deck or the own npc check and are listed as not checkable in Magic
-     - ``make rules``, whose frames (thick and thin oxide) and nominal copies must report Magic TOTAL=0 in drc(full) (``doc/rule_study.rst``); ``tests/test_drc.py`` with a crashed run, a missing TOTAL, a garbled line and the wrong style; the junction row now runs through the same runner
+     - ``make rules``, whose frames (thick and thin oxide) and nominal copies must report Magic TOTAL=0 in drc(full) (``doc/rule_study.rst``); ``tests/test_drc.py`` with a crashed run, a missing TOTAL, a garbled line and the wrong style; the routed block runs through sign-off's own Magic
    * - R5
      - ``[[rebuilt]]`` pairs files by name, and the plan's built and committed names differed
      - medium
@@ -63,7 +64,7 @@ The findings of the first review are listed below.
      - a fault rebuilt through ``make`` characterises again; a generator fault without a build is never caught; a finger fault inside ``Fet`` reaches every device
      - high
      - ``make gds`` rebuilds layouts alone; generator faults name their cell's item; the finger fault is planted at one call of two or more fingers
-     - ``signoff run`` faults: ``via_stack_no_cut`` builds with ``make gds`` and fails ``lvs:INV_1``; finger fault not yet built
+     - ``signoff run`` faults: ``via_stack_no_cut`` builds with ``make gds`` and fails ``lvs:INV_1``; finger fault not yet planted (MAJ3_1 draws its strips as six-finger ``Fet`` calls, whose fingers carry different gates)
    * - R9
      - one inverted clock drives the pass gates of a sensitive pair, so a strike on it writes both nodes
      - high
@@ -122,9 +123,10 @@ the pending list.
 3 Faults found while drawing the first cells
 ============================================
 
-The first signoff runs and the junction test row of INV_1, TAP, FILL1 and FILL4 found the faults below in the
-template of the plan. Each was fixed in ``woks/template.toml`` and the cells. The drc and abutment checks of
-``signoff run signoff/woks.toml`` and the junction test row now pass with all four cells.
+The first signoff runs and a junction test row of INV_1, TAP, FILL1 and FILL4 found the faults below in the
+template of the plan. Each was fixed in ``woks/template.toml`` and the cells. The test row was retired once the
+routed block passed sign-off's routed check, which runs the same decks on a placed block. ``python -m
+woks.arrangements`` (run by ``make test``) names where the block holds the arrangements the row was built for.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +161,7 @@ template of the plan. Each was fixed in ``woks/template.toml`` and the cells. Th
      - INV_1 at a row end has p diffusion 0.185 um inside the end of its nwell, against 0.33 (diff/tap.17); the pairwise abutment check never leaves a row end open
      - medium
      - nwell and hvi reach 0.19 um past both side edges of every cell
-     - ``woks.junction`` test row, which starts with INV_1
+     - not run any more: the block flow puts TAP at both ends of every row (V1), so no logic or fill cell sits at a row end in the routed block; on the pending list
 
 
 4 Review of the row template
@@ -181,8 +183,8 @@ cells and ran them through Magic's full rules and the KLayout deck. The faults f
    * - V1
      - TAPs at a 25 um pitch from the left of a row leave the cells before the right row end 22.6 um from a tap contact, against the 15 um reach of LU.2 and LU.3 (Magic)
      - medium
-     - the block flow must place a TAP at both ends of every row as well as at most 25 um apart
-     - not yet built (routed block); on the pending list
+     - the block flow must place a TAP at both ends of every row as well as along it, at the pitch of A1
+     - ``block/flow.tcl`` (``tapcell`` with TAP as end cap and tap); ``python -m woks.arrangements`` names the TAP at both ends of every row; ``signoff run`` routed
    * - V2
      - a via on the outer tracks of a 1.0 um pin gets 0.055 um of met1 at the pin end, against 0.085 (via.5a)
      - medium
@@ -192,7 +194,7 @@ cells and ran them through Magic's full rules and the KLayout deck. The faults f
      - INV_1 cells of two rows that share VGND, meeting corner to corner, give Magic's regenerated HVNTM a notch 0.695 um wide against 0.70 (hvntm.2). The drawn hvntm is continuous and the KLayout deck is clean
      - medium
      - n diffusion from 0.25 um, so Magic's grown hvntm of the two rows lies 0.13 um apart and any gap left after its closing is 0.70 um or more. The same arrangement and three random blocks of seven rows were then clean in Magic
-     - ``woks.junction``, whose second group is this arrangement; the template refuses a band that brings the fault back (``tests/test_template.py``)
+     - ``signoff run`` routed, whose block holds INV_1 and MAJ3_1 corner to corner across VGND (``python -m woks.arrangements``); the template refuses a band that brings the fault back (``tests/test_template.py``)
    * - V4
      - a latch column with two gates on different nets, both contacted in the 0.67 um gap, cannot meet poly.2 and licon.9 together
      - low
@@ -223,3 +225,55 @@ The rule table study (``make rules``, reported in ``doc/rule_study.rst``) found 
      - medium
      - a ``fet_width`` row of 0.42 um (diff/tap.2), which ``Fet`` applies to both oxides; diff/tap.14 stays in the table for lclayout's diffusion
      - ``make rules`` row ``fet_width``; ``tests/test_primitives.py`` at 0.415 and 0.42 um
+
+
+6 Review of the amended plan
+============================
+
+The plan was amended after the first cells were drawn, and a reviewer who had no part in it was given the
+specification, the plan, the template document, this table and the rule table. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - TAP is 2.40 um wide, so a 25 um tap pitch leaves 22.6 um of row, and a flip-flop of 23.5 to 26.5 um cannot be placed between taps
+     - high
+     - no cell wider than 58 sites; the in-row tap pitch at least the widest cell plus 2.40 um and at most 30.6 um
+     - the frame refuses a cell of more than 58 sites (``tests/test_template.py`` at 58 and 59 sites, and every row cell built); ``block/flow.tcl`` at a 28.80 um in-row pitch (``tapcell`` rounds to whole TAP widths), against 11 sites plus TAP (7.68 um) for MAJ3_1; ``signoff run`` routed
+   * - A2
+     - the separation check measured storage drains only, so a clock-inverter drain 0.9 um from X3 passes while a strike across both flips the cell
+     - high
+     - node groups hold every drain of Xi and of CKB_i, kept 2.0 um from every other group
+     - not yet built (DLXDICE_1 and the separation check); on the pending list as ``case:S1``
+   * - A3
+     - Qcrit held within a factor of 2 of C VDD + I tf cannot catch a factor of 2
+     - medium
+     - the ratio must lie within 0.75 to 1.4, and the injected charge is integrated in the same run
+     - not yet built (SEU bench); on the pending list as ``study:seu``
+   * - A4
+     - LATCH_REF with ``row = false`` is treated as a block with its wells tied inside, but drawn without taps
+     - medium
+     - LATCH_REF holds its own taps at both ends and has a CLASS BLOCK LEF
+     - not yet built; on the pending list as ``cell:LATCH_REF``
+   * - A5
+     - the planted X1-X3 short merges two labels, so a bench that strikes X3 by name crashes and the fault is not caught
+     - medium
+     - a storage node missing from the extracted netlist is reported and counted as undisturbed, and the merged net is struck
+     - not yet built (SEU bench); on the pending list as ``fault:dice_nodes_shorted``
+   * - A6
+     - Q taken from X2 through one inverter gives a D to Q ratio of 0.74
+     - medium
+     - Q's tap and output stage are chosen for both arcs
+     - not yet built (DLXDICE_1); on the pending list as ``woks:spec:DLXDICE_1_Q_ratio``
+   * - A7
+     - the trialled flip-flop needs five diffusion strips, 62 sites against the 58-site limit
+     - high
+     - single-finger buffers from master to slave, 30 gates in three strips, about 53 sites
+     - not yet built (DFFDICE_1); on the pending list as ``cell:DFFDICE_1``. A flip-flop over 55 sites would also need taps placed at a wider pitch than ``tapcell`` gives

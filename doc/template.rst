@@ -57,7 +57,7 @@ beside TAP and at a row end. The table gives the band edges of a logic cell and 
 ==========================  ========  ==================================================================
 Edge                        y (um)    Reason
 ==========================  ========  ==================================================================
-n diffusion bottom          0.25      Magic's rebuilt hvntm of two rows keeps 0.12 um apart across VGND (hvntm.2)
+n diffusion bottom          0.25      Magic's rebuilt hvntm of two rows keeps 0.13 um apart across VGND (hvntm.2)
 n diffusion top             1.00      0.34 below nwell (diff/tap.9)
 nwell bottom                1.34      HV nwells of two rows 2.68 apart across VGND (nwell.8)
 p diffusion bottom          1.67      0.33 inside nwell (diff/tap.17)
@@ -100,9 +100,12 @@ cell, which breaks nsd.1 and psd.1 in the abutment check.
 ==========
 
 TAP ties the nwell to VPWR and the substrate to VGND. Logic cells hold no taps. TAP is 5 sites (2.40 um) wide. The
-block flow must place one at both ends of every row and at most 25 um apart between them, because a tap contact
-reaches about 16 um across a TAP and the cells beyond it (LU.2 and LU.3 allow 15 um from any diffusion). Its
-figures are given below.
+block flow places one at both ends of every row and along it, because LU.2 and LU.3 allow 15 um from any diffusion to
+a tap contact. The p tap sits 0.885 um inside TAP, so a cell between two TAPs is covered while W/2 + 0.885 <= 15 um.
+No cell is therefore wider than 58 sites (27.84 um, ``max_sites`` in ``woks/template.toml``, which the frame
+refuses to exceed), and the in-row tap pitch lies between the widest cell plus 2.40 um and 30.6 um. ``tapcell``
+rounds its in-row pitch to whole TAP widths, so the block flow asks for 28.80 um, which holds cells up to 55 sites
+between two TAPs. Its figures are given below.
 
 =================================  =============================================================
 Item                               Value

@@ -123,10 +123,15 @@ def test_library_is_loaded():
     assert (cells["TAP"].role, cells["TAP"].supplies) == ("tap", ("VGND", "VPWR"))
 
 
-def test_project_library_holds_the_inverter_and_the_fillers():
+def test_project_library_holds_the_drawn_cells():
     cells = logic.load()
-    assert {name: cell.role for name, cell in cells.items()} == {"INV_1": "logic", "TAP": "tap",
+    assert {name: cell.role for name, cell in cells.items()} == {"INV_1": "logic", "MAJ3_1": "logic", "TAP": "tap",
                                                                 "FILL1": "filler", "FILL4": "filler"}
+    majority = cells["MAJ3_1"].function("X")
+    for a in (0, 1):
+        for b in (0, 1):
+            for c in (0, 1):
+                assert majority({"A": a, "B": b, "C": c}) == int(a + b + c >= 2)
 
 
 @pytest.mark.parametrize("name, message", [("library_unknown_input.toml", r"X uses unknown inputs \['B'\]"),

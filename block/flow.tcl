@@ -1,0 +1,191 @@
+# ---------------------------------------------------------------------------------------------------------------
+# flow.tcl                              place and route of the WOKS block
+# ---------------------------------------------------------------------------------------------------------------
+
+# -- inputs -----------------------------------------------------------------------------------------------------
+
+foreach name {BLOCK_OUT BLOCK_NETLIST BLOCK_TOP PDK_ROOT} {
+    if {![info exists ::env($name)]} {
+        puts stderr "flow.tcl: $name is not set"
+        exit 2
+    }
+}
+set out     $::env(BLOCK_OUT)
+set netlist $::env(BLOCK_NETLIST)
+set top     $::env(BLOCK_TOP)
+set techlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+file mkdir $out
+
+set site          woks3v3
+set tap           TAP
+set fillers       {FILL4 FILL1}
+set signal_layers met1-met4
+
+# tapcell rounds its in-row pitch (twice the distance) down to whole TAP widths, so the template's 30.24 um (the
+# widest allowed cell of 58 sites plus TAP) comes out as 28.80 um whatever distance between 14.4 and 15.6 is asked.
+# The distance is therefore given as 14.40. A 28.80 um pitch keeps every diffusion within 14.1 um of a p tap (the
+# kit allows 15 um) and leaves room for cells up to 55 sites between two taps.
+set tap_distance 14.40
+
+set_thread_count 2
+
+# -- libraries and netlist --------------------------------------------------------------------------------------
+
+read_lef $techlef
+read_lef lef/$site.lef
+foreach lef [lsort [glob lef/*.lef]] {
+    if {[file tail $lef] ne "$site.lef"} {
+        read_lef $lef
+    }
+}
+read_verilog $netlist
+link_design $top
+
+# -- floorplan --------------------------------------------------------------------------------------------------
+
+# The core is sized with the taps counted, because in a block this small they take as much area as the logic.
+# Each row holds two end taps and, on average, one more for every 2 x tap_distance of its width.
+set row_height 4.07
+set site_width 0.48
+set tap_width  2.40
+set density    0.45
+
+set logic_area 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    set logic_area [expr {$logic_area + [$master getWidth] * double([$master getHeight]) / 1e6}]
+}
+
+set best_rows  0
+set best_sites 0
+for {set rows 1} {$rows <= 100} {incr rows} {
+    set width [expr {($logic_area / ($rows * $row_height) + 2 * $tap_width)
+                     / ($density - $tap_width / (2 * $tap_distance))}]
+    set sites [expr {int(ceil($width / $site_width))}]
+    if {$best_rows == 0 || abs($sites * $site_width - $rows * $row_height)
+                           < abs($best_sites * $site_width - $best_rows * $row_height)} {
+        set best_rows  $rows
+        set best_sites $sites
+    }
+}
+
+# Margins are whole sites across and whole rows up, so the tracks, counted from the die corner, fall on the pin
+# lines of every placed cell. The floorplan snaps a core corner to the row grid anyway.
+set margin_x [expr {4 * $site_width}]
+set margin_y $row_height
+set core_x   [expr {$best_sites * $site_width}]
+set core_y   [expr {$best_rows * $row_height}]
+initialize_floorplan -site $site \
+    -die_area  [list 0 0 [expr {$core_x + 2 * $margin_x}] [expr {$core_y + 2 * $margin_y}]] \
+    -core_area [list $margin_x $margin_y [expr {$margin_x + $core_x}] [expr {$margin_y + $core_y}]]
+
+# -- tracks -----------------------------------------------------------------------------------------------------
+
+make_tracks li1  -x_offset 0.24  -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met1 -x_offset 0.24  -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met2 -x_offset 0.24  -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met3 -x_offset 0.24  -x_pitch 0.96 -y_offset 0.185 -y_pitch 0.74
+make_tracks met4 -x_offset 0.24  -x_pitch 0.96 -y_offset 0.185 -y_pitch 0.74
+make_tracks met5 -x_offset 0.24  -x_pitch 0.96 -y_offset 1.665 -y_pitch 3.33
+
+# -- taps -------------------------------------------------------------------------------------------------------
+
+tapcell -tapcell_master $tap -endcap_master $tap -distance $tap_distance
+
+# -- power grid -------------------------------------------------------------------------------------------------
+
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name core -voltage_domains CORE -pins met4
+add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met4 -width 1.60 -pitch 13.44 -offset 3.36
+add_pdn_connect -grid core -layers {met1 met4}
+pdngen
+
+# -- placement --------------------------------------------------------------------------------------------------
+
+global_placement -skip_io
+place_pins -hor_layers met3 -ver_layers met2
+global_placement
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+
+# -- routing ----------------------------------------------------------------------------------------------------
+
+set_routing_layers -signal $signal_layers
+global_route -verbose
+detailed_route -output_drc $out/5_route_drc.rpt -verbose 1
+set violations [detailed_route_num_drvs]
+
+# -- fill -------------------------------------------------------------------------------------------------------
+
+filler_placement $fillers
+global_connect
+check_placement -verbose
+check_power_grid -net VPWR
+check_power_grid -net VGND
+
+# -- results ----------------------------------------------------------------------------------------------------
+
+write_db      $out/6_final.odb
+write_def     $out/6_final.def
+write_verilog $out/6_final.v
+
+# -- report -----------------------------------------------------------------------------------------------------
+
+set block [ord::get_db_block]
+set dbu   [$block getDbUnitsPerMicron]
+
+proc microns {value} {
+    global dbu
+    return [format %.3f [expr {double($value) / $dbu}]]
+}
+
+set die  [$block getDieArea]
+set core [$block getCoreArea]
+
+set cell_area 0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    dict incr counts [$master getName]
+    if {[$master getType] ne "CORE_SPACER"} {
+        set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight]}]
+    }
+}
+
+# one signal net a line after a header (tool net total_wl pins)
+report_wire_length -net * -detailed_route -file $out/6_wire_length.txt
+set table [open $out/6_wire_length.txt]
+gets $table
+set length 0.0
+while {[gets $table line] >= 0} {
+    set length [expr {$length + [lindex $line 2]}]
+}
+close $table
+
+set report [open $out/report.txt w]
+puts $report "block               $top"
+puts $report "die (um)            [microns [$die dx]] x [microns [$die dy]]"
+puts $report "core (um)           [microns [$core dx]] x [microns [$core dy]]"
+puts $report "rows                [llength [$block getRows]]"
+puts $report "cells and taps (%)  [format %.1f [expr {100.0 * $cell_area / ([$core dx] * double([$core dy]))}]]"
+puts $report "wire length (um)    [format %.2f $length]"
+puts $report "route violations    $violations"
+puts $report ""
+puts $report "master              count"
+foreach name [lsort [dict keys $counts]] {
+    puts $report [format "%-19s %d" $name [dict get $counts $name]]
+}
+puts $report [format "%-19s %d" total [llength [$block getInsts]]]
+close $report
+
+if {$violations != 0} {
+    puts stderr "flow.tcl: $violations detailed-route violations, see $out/5_route_drc.rpt"
+    exit 1
+}

@@ -3,8 +3,9 @@
 WOKS is a Python package that draws SKY130 thick-oxide device primitives (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`,
 substrate and well taps, via stacks) and builds from them a library of soft-error-hardened 3.3 V standard cells on a
 4.07 um row. The row, its site `woks3v3` and the rule table behind every dimension are described in
-`doc/template.rst`. The first cells are INV_1, TAP, FILL1 and FILL4. The DICE latch and flip-flop, the majority
-voter and the remaining cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
+`doc/template.rst`. The cells drawn so far are INV_1, the majority voter MAJ3_1, TAP, FILL1 and FILL4, and they are
+placed and routed in the first stage of the block `counter4_tmr` (`block/`). The DICE latch and flip-flop and the
+remaining cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
 
 The primitives also draw the thin-oxide `nfet_01v8` and `pfet_01v8`. With them the 1.8 V inverter of the Magic
 tutorial is regenerated as `INV_TUTORIAL`, the first regression of the primitives against Magic and netgen
@@ -47,6 +48,16 @@ The placer lclayout places and routes the combinational cells (`pip install ".[l
 committed in `cells/placements/`, so `make` needs no lclayout, while `make test` runs it again and sign-off compares
 the two.
 
+MAJ3_1 falls back to the primitives (`woks/cells/majority.py`). lclayout puts the gate of column i at i + 1 unit
+cells, so with the li1 tracks on site centres only a cell of one column (INV_1) has its gates on the routing grid.
+With a unit cell of two sites and the grid moved to the site edges, lclayout 0.0.18 placed the mirror stage in six
+columns but routed its inner node N2 into VGND and could not meet the minimum areas, and its own LVS failed
+(`lclayout --cell MAJ3_1` with that technology file, run while MAJ3_1 was drawn).
+
+The block flow (`make block`) runs plain OpenROAD on `block/flow.tcl` with the kit's hd technology LEF, places and
+routes the block, and streams `build/block/6_final.gds` with KLayout from the cells' own GDS. Sign-off's routed
+check runs both DRC decks and LVS on it.
+
 ## 3 Repository
 
 The table lists where things are.
@@ -60,6 +71,7 @@ The table lists where things are.
 | `lef/`            | committed LEF, rebuilt and compared by sign-off                    |
 | `lib/`            | committed Liberty at tt and ss, rebuilt and compared by sign-off   |
 | `verilog/`        | functional models with `specify` delays, generated from the tt Liberty |
+| `block/`          | block netlist, behavioural model and testbench, OpenROAD flow and KLayout stream-out |
 | `benches/`        | SPICE benches (supply current, tutorial inverter, width ratio sweep) |
 | `signoff/`        | sign-off configuration, locked limits, pending list                |
 | `doc/`            | row template, rule study, tutorial inverter, sizing study, characterisation, design review table |
