@@ -113,8 +113,25 @@ rise_power + fall_power (fJ)    42.4      33.1
 TAP, FILL1 and FILL4 hold no device, so their Liberty cells carry area, supply pins, ``dont_use`` and
 ``dont_touch`` and a leakage of 0.
 
-On two cores (``taskset -c 0,1``) the characterisation of both corners took 21 s, in four ngspice runs (one timing
-job of 49 transients and one leakage job for each corner).
+On two cores (``taskset -c 0,1``) the characterisation of INV_1 and the cells with no logic at both corners took
+21 s, in four ngspice runs (one timing job of 49 transients and one leakage job for each corner).
+
+MAJ3_1 is a mirror stage (XN = !(AB + BC + CA), two devices deep on every path) and an inverter, with every
+n-channel device at 0.75 um and every p-channel device at 2.1 um (``cdl/MAJ3_1.cdl``). It is 11 sites wide
+(5.28 um, 21.49 um2). Each table holds the slower of the two side states at every entry. The run ``python -m
+woks.characterize INV_1 MAJ3_1 TAP FILL1 FILL4`` (``make lib``) gave the figures below at 0.2 ns and 0.01 pF.
+
+==============================  ========  ========
+Figure                          tt        ss
+==============================  ========  ========
+A, B, C capacitance (fF)        10.48, 11.21, 5.64   10.29, 10.99, 5.53
+leakage, least to most (pW)     4.41 to 23.71        86.8 to 316.7
+A to X rise / fall (ps)         342.7 / 355.5        491.2 / 481.4
+B to X rise / fall (ps)         382.2 / 355.5        538.1 / 476.7
+C to X rise / fall (ps)         338.3 / 334.3        471.2 / 448.2
+==============================  ========  ========
+
+A and B each drive four gates and C two, because C sits in the middle of both networks.
 
 
 7 Rise/fall ratio
@@ -131,6 +148,22 @@ Cell     Corner     rise delay (ps)  fall delay (ps)  ratio
 INV_1    tt         165.3            169.0            0.978
 INV_1    ss         222.0            231.8            0.958
 =======  =========  ===============  ===============  =====
+
+MAJ3_1 has two sensitive side states per input, and its ``MAJ3_1_X_ratio`` is taken over all six. The same run gave
+the figures below.
+
+=====================  ======================  ======================
+Arc and side state     tt rise / fall (ps)     ss rise / fall (ps)
+=====================  ======================  ======================
+A to X, B=0 C=1        391.2 / 396.3 (0.987)   559.5 / 552.9 (1.012)
+A to X, B=1 C=0        400.4 / 400.4 (1.000)   574.4 / 559.8 (1.026)
+B to X, A=0 C=1        354.9 / 393.1 (0.903)   503.3 / 549.5 (0.916)
+B to X, A=1 C=0        445.4 / 399.3 (1.115)   635.3 / 560.8 (1.133)
+C to X, A=0 B=1        342.2 / 352.2 (0.972)   483.4 / 490.7 (0.985)
+C to X, A=1 B=0        381.2 / 361.7 (1.054)   541.6 / 508.2 (1.066)
+=====================  ======================  ======================
+
+The ratio farthest from 1 is B to X with A = 1 and C = 0, 1.115 at tt, within the specification's 0.8 to 1.25.
 
 
 8 Second calculations
@@ -164,6 +197,11 @@ tt          fall          0.871               fall         1.161
 ss          rise          1.015               rise         1.182
 ss          fall          0.880               fall         1.164
 ==========  ============  ==================  ===========  ==================
+
+The table above is INV_1's. MAJ3_1's six arc states give 24 comparisons at each corner (``make test``). Their
+delays lie at 0.82 to 1.03 of the table at tt (0.81 to 1.03 at ss) and their slews at 1.09 to 1.17 (1.09 to 1.17).
+A table entry holds the slower of an input's two side states, so the faster state lies below it, B to X with A = 0
+and C = 1 the most.
 
 At this load INV_1's rise and fall delays differ by only 2 %, so this comparison cannot tell a swapped edge of the
 bench. The bench's own test compares each of its delays with a plain ``.meas`` deck of the same circuit within
