@@ -9,36 +9,22 @@ from pathlib import Path
 
 import klayout.db as db
 
+from woks.layout import LABELS, LAYERS, PINS
+
 
 # -- sky130 layers ----------------------------------------------------------------------------------------------
 
 # Names are those that KLayout gives to DEF shapes: the LEF layer, with .PIN and .LABEL for the block's ports.
-ROUTING = {
-    "li1":  67,
-    "met1": 68,
-    "met2": 69,
-    "met3": 70,
-    "met4": 71,
-    "met5": 72,
-}
-CUTS = {
-    "mcon": (67, 44),
-    "via":  (68, 44),
-    "via2": (69, 44),
-    "via3": (70, 44),
-    "via4": (71, 44),
-}
-DRAWING  = 20
-PIN      = 16
-LABEL    = 5
-BOUNDARY = (235, 4)
+ROUTING  = ("li1", "met1", "met2", "met3", "met4", "met5")
+CUTS     = ("mcon", "via", "via2", "via3", "via4")
 
-GDS_LAYERS = {"OUTLINE": BOUNDARY}
-for name, number in ROUTING.items():
-    GDS_LAYERS[name]            = (number, DRAWING)
-    GDS_LAYERS[f"{name}.PIN"]   = (number, PIN)
-    GDS_LAYERS[f"{name}.LABEL"] = (number, LABEL)
-GDS_LAYERS.update(CUTS)
+GDS_LAYERS = {"OUTLINE": LAYERS["boundary"]}
+for name in ROUTING:
+    GDS_LAYERS[name]            = LAYERS[name]
+    GDS_LAYERS[f"{name}.PIN"]   = PINS[name]
+    GDS_LAYERS[f"{name}.LABEL"] = LABELS[name]
+for name in CUTS:
+    GDS_LAYERS[name] = LAYERS[name]
 
 
 def layer_map():
