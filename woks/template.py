@@ -49,6 +49,15 @@ class Template:
         return [round(self.mcon_offset + index * self.mcon_pitch, 3) for index in range(count)
                 if self.mcon_offset + index * self.mcon_pitch < width]
 
+    def pin_landing(self, x, y_first, y_last):
+        """A signal pin's met1 over tracks y_first to y_last at x, where a via lands on any of them."""
+        from .layout import Box
+
+        rules = self.rules
+        half = rules.via_size / 2 + rules.met1_via_enclosure
+        reach = rules.via_size / 2 + rules.met1_via_enclosure_end
+        return Box(x - half, y_first - reach, x + half, y_last + reach)
+
     def met1_tracks(self, y0, y1):
         tracks, y = [], self.met1_offset
         while y < y1:

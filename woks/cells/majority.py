@@ -32,14 +32,6 @@ def _mcon(rules, drawing, x, y, along="x"):
     return cut.grown(rules.met1_mcon_enclosure, rules.met1_mcon_enclosure_end)
 
 
-def _access(rules, template, x, first, last):
-    """A signal pin's via landing, 0.26 um wide at a site centre over met1 tracks first to last."""
-    tracks = [template.met1_offset + index * template.met1_pitch for index in (first, last)]
-    reach = rules.via_size / 2 + rules.met1_via_enclosure_end
-    half = rules.via_size / 2 + rules.met1_via_enclosure
-    return Box(x - half, tracks[0] - reach, x + half, tracks[1] + reach)
-
-
 def majority(rules, template):
     width = template.width(SITES)
     drawing = frame(template, width)
@@ -123,11 +115,15 @@ def majority(rules, template):
     def centre(site):
         return template.mcon_offset + site * template.site_width
 
+    def landing(site, first, last):
+        return template.pin_landing(centre(site), *(template.met1_offset + index * template.met1_pitch
+                                                    for index in (first, last)))
+
     landings = {
-        "A": [_access(rules, template, centre(1), 3, 5)],
-        "B": [_access(rules, template, centre(3), 6, 7), _access(rules, template, centre(6), 7, 8)],
-        "C": [_access(rules, template, centre(4), 5, 5)],
-        "X": [_access(rules, template, centre(10), 7, 8)],
+        "A": [landing(1, 3, 5)],
+        "B": [landing(3, 6, 7), landing(6, 7, 8)],
+        "C": [landing(4, 5, 5)],
+        "X": [landing(10, 7, 8)],
     }
 
     for net in ("N2", "P2", "XN"):

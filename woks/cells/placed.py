@@ -12,7 +12,6 @@ from ..primitives import ViaStack
 from ..template import frame
 
 PLACEMENTS = Path(__file__).resolve().parents[2] / "cells" / "placements"
-PIN_WIDTH  = 0.26
 
 COPIED = {"diff": "diff", "poly": "poly", "licon.poly": "licon", "li1": "li1", "mcon": "mcon", "met1": "met1"}
 
@@ -120,7 +119,6 @@ def placed_cell(name, rules, template, folder=PLACEMENTS):
     # pins on the template's tracks, up to three tracks long, with via.5a room at the outer ones
     tracks = template.met1_tracks(template.met1_margin + rules.met1_spacing,
                                   template.height - template.met1_margin - rules.met1_spacing)
-    reach = rules.via_size / 2 + rules.met1_via_enclosure_end
     spacing = round(rules.met1_spacing / DBU)
     met1 = region(shapes.get("met1", []), drawing.boxes("met1"))
     for net, (x, y) in sorted(data["pins"].items()):
@@ -136,7 +134,7 @@ def placed_cell(name, rules, template, folder=PLACEMENTS):
                  for first in sorted(range(nearest - length + 1, nearest + 1), key=lambda f: abs(2 * f + length - 1 - 2 * nearest))
                  if first >= 0 and first + length - 1 < len(tracks)]
         for first, last in spans:
-            box = Box(centre - PIN_WIDTH / 2, tracks[first] - reach, centre + PIN_WIDTH / 2, tracks[last] + reach)
+            box = template.pin_landing(centre, tracks[first], tracks[last])
             pin = region(boxes=[box])
             if pin.separation_check(others, spacing).is_empty() and (pin & others).is_empty():
                 break
