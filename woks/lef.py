@@ -6,7 +6,7 @@ from .layout import Box, box_of, region
 
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
-CLASSES = {"TAP": "CORE WELLTAP", "FILL1": "CORE SPACER", "FILL4": "CORE SPACER"}
+CLASSES = {"TAP": "CORE WELLTAP", "FILL1": "CORE SPACER", "FILL4": "CORE SPACER", "LATCH_REF": "BLOCK"}
 DIRECTIONS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "D": "INPUT", "GATE": "INPUT", "CLK": "INPUT",
               "Y": "OUTPUT", "X": "OUTPUT", "Q": "OUTPUT", "HI": "OUTPUT", "LO": "OUTPUT"}
 SUPPLIES = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
@@ -34,9 +34,12 @@ def site_text(template):
 
 def cell_text(name, drawing, template):
     outline = drawing.bbox("boundary")
-    lines = [HEADER, f"MACRO {name}", f"  CLASS {CLASSES.get(name, 'CORE')} ;", f"  FOREIGN {name} ;",
+    kind = CLASSES.get(name, "CORE")
+    lines = [HEADER, f"MACRO {name}", f"  CLASS {kind} ;", f"  FOREIGN {name} ;",
              "  ORIGIN 0.000 0.000 ;", f"  SIZE {_number(outline.width)} BY {_number(outline.height)} ;",
-             "  SYMMETRY X Y ;", f"  SITE {template.site} ;"]
+             "  SYMMETRY X Y ;"]
+    if kind != "BLOCK":
+        lines.append(f"  SITE {template.site} ;")
 
     # pins in name order, supplies with their wells
     pins = {}
