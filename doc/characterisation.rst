@@ -42,6 +42,12 @@ between points.
 Where an arc is sensitive in more than one side state (two per input of a majority gate), every state is simulated
 and each table entry is the slowest state's delay, or the greatest slew or energy.
 
+A latch has two arcs into Q. The data arc is measured like a combinational one, with the enable held high. The
+enable arc is a rising edge, so each of its transients first opens the latch with D = 1 and closes it at the
+table's slew, waits 1 ns, moves D with a sharp edge, waits 3 ns more and then opens the latch at the table's slew,
+once with D = 0 and once with D = 1. A window fails unless Q sits at the opposite rail when the enable starts to
+rise, so that the edge measured is the one that the enable makes.
+
 All transients of one arc and side state run in one ngspice process with one thread, because loading the combined
 models takes about 5.5 s. A job holds at most 49 transients, the jobs of both corners share one pool of workers
 (one per core), and each job has its own run folder under ``build/char/CORNER/``.
@@ -78,17 +84,24 @@ also taken off, so ``rise_power`` and ``fall_power`` hold the cell's own energy 
 cycle beyond the load. A falling output can draw less than the leakage, through the input's coupling into the
 supplies, so small negative values are normal.
 
-Leakage is found by an operating point in every input state, with all cells of a corner in one ngspice process.
-The operating point is taken with ``gmin`` at 1e-15 S. The default of 1e-12 S adds about 10 pW at 3.3 V to each
-state, more than the devices themselves leak at tt. ``cell_leakage_power`` is the mean over the states.
+Leakage is found by an operating point in every input state, with all combinational cells of a corner in one
+ngspice process. The operating point is taken with ``gmin`` at 1e-15 S. The default of 1e-12 S adds about 10 pW at
+3.3 V to each state, more than the devices themselves leak at tt. ``cell_leakage_power`` is the mean over the states.
+
+An operating point cannot tell which value a closed latch holds, so each latch has a leakage job of its own. A
+transient with Gear integration walks through the six states of D, GATE and the stored value, writing each one
+through the open latch, and reads the supply current 5 ns into each state. The enable pin's ``rise_capacitance``
+comes from the openings and its ``fall_capacitance`` from the closings.
 
 
 5 Verilog delays
 ================
 
 Each Verilog model is written from ``woks/library.toml`` (function and pins) and the tt Liberty. Its ``specify``
-block gives one ``(input => output) = (rise, fall)`` line per arc. Both values are the ``cell_rise`` and
-``cell_fall`` entries at the fourth slew and the fourth load of the cell's drive (0.2 ns and 0.01 pF at drive 1).
+block gives one ``(input => output) = (rise, fall)`` line per combinational arc and one ``(posedge GATE => (Q +:
+D)) = (rise, fall)`` line for a latch's enable. Both values are the ``cell_rise`` and ``cell_fall`` entries at the
+fourth slew and the fourth load of the cell's drive (0.2 ns and 0.01 pF at drive 1). A latch model stores D in a
+``reg`` while its enable is high. LATCH_REF has no Liberty view, so its model has no ``specify`` block.
 
 
 6 Results for INV_1
@@ -133,6 +146,9 @@ C to X rise / fall (ps)         338.3 / 334.3        471.2 / 448.2
 
 A and B each drive four gates and C two, because C sits in the middle of both networks.
 
+DLXDICE_1's figures are given in ``doc/dlxdice.rst``. Its three jobs at each corner (the data arc, the enable arc
+and the latch leakage) bring the run to 22 ngspice processes for both corners, which took 96 s on eight cores.
+
 
 7 Rise/fall ratio
 =================
@@ -164,6 +180,10 @@ C to X, A=1 B=0        381.2 / 361.7 (1.054)   541.6 / 508.2 (1.066)
 =====================  ======================  ======================
 
 The ratio farthest from 1 is B to X with A = 1 and C = 0, 1.115 at tt, within the specification's 0.8 to 1.25.
+
+DLXDICE_1 is measured on both of its arcs. The data arc runs with GATE high. For the enable arc, D is set and the
+latch written to the opposite value before each GATE edge, and the bench's transient runs to 21 ns in place of
+11 ns. Its ``DLXDICE_1_Q_ratio`` is 0.915 at tt and ss, from D to Q (``doc/dlxdice.rst``).
 
 
 8 Second calculations
@@ -201,7 +221,8 @@ ss          fall          0.880               fall         1.164
 The table above is INV_1's. MAJ3_1's six arc states give 24 comparisons at each corner (``make test``). Their
 delays lie at 0.82 to 1.03 of the table at tt (0.81 to 1.03 at ss) and their slews at 1.09 to 1.17 (1.09 to 1.17).
 A table entry holds the slower of an input's two side states, so the faster state lies below it, B to X with A = 0
-and C = 1 the most.
+and C = 1 the most. DLXDICE_1's two arcs give 8 more, with delays at 1.00 to 1.02 of the table and slews at 1.13
+to 1.18 at both corners, so that ``python -m woks.crosscheck`` makes 38 comparisons at each corner.
 
 At this load INV_1's rise and fall delays differ by only 2 %, so this comparison cannot tell a swapped edge of the
 bench. The bench's own test compares each of its delays with a plain ``.meas`` deck of the same circuit within

@@ -12,7 +12,7 @@ from woks import logic
 from woks.characterize import grid, jobs, liberty, measure, run
 from woks.characterize.bisect import BisectError, bisect
 from woks.characterize.grid import GridError, Table
-from woks.characterize.jobs import CharacterizeError, Corner, Edge, Point, Timing
+from woks.characterize.jobs import CharacterizeError, Corner, Edge, Leakage, Opening, Point, Timing
 from woks.characterize.liberty import ArcView, CellView, LibertyError, PinView
 from woks.characterize.measure import MeasureError, Waveforms
 
@@ -23,6 +23,8 @@ TT    = Corner("tt", "tt", 3.3, 25)
 
 INV  = logic.Cell("INV_1", inputs=("A",), outputs={"Y": "!A"})
 MAJ3 = logic.Cell("MAJ3_1", inputs=("A", "B", "C"), outputs={"X": "A&B | A&C | B&C"})
+DICE = logic.Cell("DLXDICE_1", inputs=("D", "GATE"), outputs={"Q": "IQ"}, latch=logic.Latch("GATE", "D", "IQ"))
+DICE_DATA, DICE_ENABLE = DICE.arcs()
 
 
 # ---- helpers ---------------------------------------------------------------------------------------------------
@@ -692,3 +694,357 @@ def test_liberty_table_with_a_non_number_fails():
     timing = liberty.read(text).one("cell", "INV_1").one("pin", "Y").one("timing")
     with pytest.raises(LibertyError, match="table cell_rise"):
         timing.table("cell_rise")
+
+
+# ---- latch openings --------------------------------------------------------------------------------------------
+
+def opening_job(netlist="dlxdice_1.spice", points=(POINT,)):
+    return Opening(DICE, DICE_ENABLE, tuple(points), CASES / netlist)
+
+
+def level_at(plan, pin, moment):
+    values = plan.waveforms[pin]
+    return numpy.interp(moment, values[0::2], values[1::2])
+
+
+def test_openings_find_the_other_value_stored():
+    plan = jobs.schedule(opening_job(), POINT, VDD)
+    ramp = 0.1 * NS
+    (first_state, first, first_stop), (second_state, second, second_stop) = plan.openings
+    (close_1, hold_1), (close_2, hold_2) = plan.closings
+
+    # the latch starts open with D = 1, so the opening with D = 0 finds 1 stored, and the next one 0
+    assert (first_state, second_state) == ((("D", 0),), (("D", 1),))
+    assert (level_at(plan, "GATE", 0.0), level_at(plan, "D", 0.0)) == (VDD, VDD)
+
+    # close, hold, move the data sharply, wait SETUP, open with the table's ramp
+    assert close_1 == jobs.START and close_2 == near(first_stop)
+    for close, hold, opening, data in ((close_1, hold_1, first, 0.0), (close_2, hold_2, second, VDD)):
+        assert hold - close == near(ramp + jobs.HOLD)
+        assert level_at(plan, "GATE", close + ramp) == 0.0
+        assert level_at(plan, "D", hold) != data
+        assert level_at(plan, "D", hold + measure.ramp_time(jobs.SHARP) * 1.001) == pytest.approx(data, abs=1e-9)
+        assert opening - hold == near(jobs.SETUP)
+        assert level_at(plan, "GATE", opening) == 0.0
+        assert level_at(plan, "GATE", opening + ramp) == VDD
+    assert first_stop - first == near(jobs.window(POINT, 1.0))
+    assert second_stop - second == near(jobs.window(POINT, 1.0))
+    assert plan.end == near(second_stop + jobs.TAIL)
+
+
+def test_openings_that_do_not_chain_fail():
+    arc = logic.Arc("GATE", "Q", "negative_unate", ((("D", 0),), (("D", 0),)), ("negative_unate",) * 2, "rising_edge")
+    job = Opening(DICE, arc, (POINT,), CASES / "dlxdice_1.spice")
+    with pytest.raises(CharacterizeError, match="does not find the other value stored"):
+        jobs.schedule(job, POINT, VDD)
+
+
+def test_opening_deck_sets_both_inputs_for_every_point():
+    points = [POINT, Point(3 * NS, 0.15e-12, 6, 6)]
+    lines = jobs.opening_deck(opening_job(points=points), TT).splitlines()
+
+    assert "xdut d gate vgnd vnb vpb vpwr q DLXDICE_1" in lines
+    assert len([line for line in lines if line.startswith("alter @vin_gate[pwl]")]) == 2
+    assert len([line for line in lines if line.startswith("alter @vin_d[pwl]")]) == 2
+    assert len([line for line in lines if line.startswith("tran ")]) == 2
+    assert "wrdata point001.txt v(d) v(gate) v(q) i(vpwr) i(vpb) i(vin_gate)" in lines
+    assert lines[-4:] == ["echo CHAR_DONE", "quit", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("make, job", [
+    (jobs.opening_deck, opening_job("inv_1.spice")),
+    (jobs.timing_deck, Timing(DICE, DICE_DATA, DICE_DATA.states[0], (POINT,), CASES / "inv_1.spice")),
+    (jobs.leakage_deck, Leakage((DICE,), {"DLXDICE_1": CASES / "inv_1.spice"}))], ids=["opening", "data", "leakage"])
+def test_netlist_without_the_latch_fails(make, job):
+    with pytest.raises(CharacterizeError, match="no subcircuit DLXDICE_1"):
+        make(job, TT)
+
+
+# Latch waveforms drawn around the openings of POINT (ramp 0.1 ns). Q falls 300 ps after the first opening's 50 %
+# point with a 0.2 ns ramp and rises 250 ps after the second's with a 0.3 ns ramp. The supply draws a triangle on
+# the rise, and the enable's source a triangle on each of its edges.
+OPEN_FALL, OPEN_RISE = 300e-12, 250e-12
+
+
+def latch_waveforms(final_share=0.0, early=False):
+    plan = jobs.schedule(opening_job(), POINT, VDD)
+    ramp, end = 0.1 * NS, plan.end
+    (_, first, _), (_, second, second_stop) = plan.openings
+    fall_middle = first + ramp / 2 + OPEN_FALL
+    if early:
+        fall_middle = plan.closings[0][1] + 0.5 * NS
+    rise_middle = second + ramp / 2 + OPEN_RISE
+    rise_start, rise_end = rise_middle - RISE_RAMP / 2, rise_middle + RISE_RAMP / 2
+    top = VDD * (1 - final_share)
+    output = [(0.0, VDD), (fall_middle - FALL_RAMP / 2, VDD), (fall_middle + FALL_RAMP / 2, 0.0),
+              (rise_start, 0.0), (rise_end, top), (end, top)]
+    supply = [(0.0, 0.0), (rise_start, 0.0), (rise_middle, -SUPPLY_PEAK), (rise_end, 0.0), (end, 0.0)]
+    source = [(0.0, 0.0)]
+    for close, _ in plan.closings:
+        source += [(close, 0.0), (close + ramp / 2, INPUT_PEAK_FALL), (close + ramp, 0.0)]
+    for _, opening, _ in plan.openings:
+        source += [(opening, 0.0), (opening + ramp / 2, -INPUT_PEAK_RISE), (opening + ramp, 0.0)]
+    source = sorted(source) + [(end, 0.0)]
+
+    breaks = [point for shape in (output, supply, source) for point, _ in shape]
+    breaks += plan.waveforms["D"][0::2] + plan.waveforms["GATE"][0::2]
+    time = numpy.unique(numpy.concatenate((numpy.linspace(0.0, end, 8001), breaks)))
+    vectors = {"v(d)":        piecewise(time, list(zip(plan.waveforms["D"][0::2], plan.waveforms["D"][1::2]))),
+               "v(gate)":     piecewise(time, list(zip(plan.waveforms["GATE"][0::2], plan.waveforms["GATE"][1::2]))),
+               "v(q)":        piecewise(time, output),
+               "i(vpwr)":     piecewise(time, supply) - LEAK,
+               "i(vpb)":      numpy.full_like(time, -WELL_LEAK),
+               "i(vin_gate)": piecewise(time, source)}
+    return Waveforms(time, vectors)
+
+
+def test_openings_give_the_drawn_figures():
+    plan = jobs.schedule(opening_job(), POINT, VDD)
+    (_, first, first_stop), (_, second, second_stop) = plan.openings
+    (fall, rise), closings = jobs.measure_opening(latch_waveforms(), opening_job(), POINT, VDD)
+
+    assert (fall.input_rising, fall.output_rising, fall.state) == (True, False, (("D", 0),))
+    assert fall.delay == near(OPEN_FALL)
+    assert fall.slew == near(0.6 * FALL_RAMP)
+    assert fall.energy == near(VDD * (LEAK + WELL_LEAK) * (first_stop - first))
+    assert fall.charge == near(INPUT_PEAK_RISE * 0.05 * NS)
+    assert fall.length == near(first_stop - first)
+
+    assert (rise.input_rising, rise.output_rising, rise.state) == (True, True, (("D", 1),))
+    assert rise.delay == near(OPEN_RISE)
+    assert rise.slew == near(0.6 * RISE_RAMP)
+    assert rise.energy == near(VDD * (SUPPLY_PEAK * RISE_RAMP / 2 + (LEAK + WELL_LEAK) * (second_stop - second)))
+    assert closings == [near(-INPUT_PEAK_FALL * 0.05 * NS)] * 2
+
+
+def test_opening_within_the_settled_share_passes():
+    [_, rise], _ = jobs.measure_opening(latch_waveforms(final_share=0.019), opening_job(), POINT, VDD)
+    assert rise.delay > 0
+
+
+def test_opening_just_past_the_settled_share_fails():
+    with pytest.raises(MeasureError, match="not settled to 3.3 V"):
+        jobs.measure_opening(latch_waveforms(final_share=0.021), opening_job(), POINT, VDD)
+
+
+def test_output_that_moves_with_the_data_rather_than_the_enable_fails():
+    with pytest.raises(MeasureError, match="before the opening with .*D.*0"):
+        jobs.measure_opening(latch_waveforms(early=True), opening_job(), POINT, VDD)
+
+
+# ---- latch views -----------------------------------------------------------------------------------------------
+
+DICE_LEAKAGE = {"DLXDICE_1": [1e-9 * (number + 1) for number in range(6)]}
+
+
+def latch_timing(leave_out=None):
+    """A data job with GATE at 1, made up as in slow_state_delay, and an opening job whose Q rises 0.1 ns sooner
+    than it falls."""
+    points = grid_points()
+    timing = synthetic_timing(logic.Cell("DLXDICE_1", inputs=("D", "GATE"), outputs={"Q": "D & GATE"}),
+                              slow_state_delay)
+    [(job, results)] = [(job, results) for job, results in timing if job.arc.input == "D"]
+    timing = [(Timing(DICE, DICE_DATA, DICE_DATA.states[0], job.points, job.netlist), results)]
+
+    opening = Opening(DICE, DICE_ENABLE, points, CASES / "dlxdice_1.spice")
+    results = []
+    for point in points:
+        edges = []
+        for state, rising in zip(DICE_ENABLE.states, (False, True)):
+            if state == leave_out:
+                continue
+            charge = (6.6e-15 if rising else 4.95e-15) if (point.row, point.column) == (3, 3) else 1e-15
+            delay = ((0.25 if rising else 0.35) + 0.01 * point.row + 0.001 * point.column) * NS
+            edges.append(Edge(True, rising, delay, 50e-12, 0.3e-12 if rising else 0.05e-12, charge, 2 * NS, state))
+        closings = [-3.3e-15, -1.65e-15] if (point.row, point.column) == (3, 3) else [-1e-15, -1e-15]
+        results.append((edges, closings))
+    return timing + [(opening, results)]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["data_first", "opening_first"])
+def test_latch_view_takes_each_opening_edge_from_its_state(reverse):
+    timing = latch_timing()
+    if reverse:
+        timing.reverse()
+    view = run.cell_view(DICE, timing, DICE_LEAKAGE, TT, 46.8864)
+
+    assert view.latch == ("IQ", "IQ_N", "D", "GATE")
+    assert [(pin.name, pin.direction, pin.clock) for pin in view.pins] == [
+        ("D", "input", "false"), ("GATE", "input", "true"), ("Q", "output", "")]
+    output = view.pins[2]
+    assert output.function == "IQ"
+    assert [(arc.related, arc.sense, arc.kind) for arc in output.arcs] == [
+        ("D", "positive_unate", "combinational"), ("GATE", "non_unate", "rising_edge")]
+    data, opening = output.arcs
+    for row in range(7):
+        for column in range(7):
+            assert opening.cell_rise.values[row][column] == pytest.approx(0.25 + 0.01 * row + 0.001 * column)
+            assert opening.cell_fall.values[row][column] == pytest.approx(0.35 + 0.01 * row + 0.001 * column)
+    assert data.cell_rise.values[2][5] == pytest.approx(0.2 + 0.02 + 0.005)
+    assert [when for when, _ in view.leakage] == ["!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE&!Q", "D&!GATE&!Q",
+                                                  "D&!GATE&Q", "D&GATE&Q"]
+
+
+def test_latch_enable_capacitance_from_openings_and_closings():
+    view = run.cell_view(DICE, latch_timing(), DICE_LEAKAGE, TT, 46.8864)
+    gate = view.pins[1]
+    # the larger opening charge, 6.6 fC, and the larger closing charge, 3.3 fC, over 3.3 V
+    assert (gate.rise_capacitance, gate.fall_capacitance) == (pytest.approx(0.002), pytest.approx(0.001))
+
+
+def test_latch_opening_energy_loses_the_leakage_of_its_own_state():
+    # at (3, 3): rise with D = 1 (D&GATE&Q leaks 6 nW), fall with D = 0 (!D&GATE&!Q leaks 3 nW), 2 ns windows
+    view = run.cell_view(DICE, latch_timing(), DICE_LEAKAGE, TT, 46.8864)
+    opening = view.pins[2].arcs[1]
+    assert opening.rise_power.values[3][3] == pytest.approx(0.3 - 0.012e-3 - 0.01 * 3.3 ** 2)
+    assert opening.fall_power.values[3][3] == pytest.approx(0.05 - 0.006e-3)
+
+
+@pytest.mark.parametrize("leave_out", [(("D", 0),), (("D", 1),)], ids=["D0", "D1"])
+def test_latch_missing_an_opening_state_fails(leave_out):
+    with pytest.raises(CharacterizeError, match="GATE to Q: side states"):
+        run.cell_view(DICE, latch_timing(leave_out), DICE_LEAKAGE, TT, 46.8864)
+
+
+def test_cell_without_liberty_is_not_characterised(tmp_path):
+    cells = {"LATCH_REF": logic.Cell("LATCH_REF", inputs=("D", "GATE"), outputs={"Q": "IQ"},
+                                     latch=logic.Latch("GATE", "D", "IQ"), liberty=False)}
+    with pytest.raises(CharacterizeError, match="no Liberty view"):
+        run.characterize(["LATCH_REF"], [TT], tmp_path, tmp_path, tmp_path, tmp_path, 1, cells)
+
+
+def test_latch_jobs_and_leakage_of_their_own():
+    netlists = {cell.name: CASES / "inv_1.spice" for cell in (INV, DICE)}
+    work = run.plan([INV, DICE], netlists, TT)
+    leakage = [job for job in work if isinstance(job, Leakage)]
+    assert [[cell.name for cell in job.cells] for job in leakage] == [["INV_1"], ["DLXDICE_1"]]
+    assert [run.folder_name(job) for job in leakage] == ["leakage", "leakage-latches"]
+    assert [type(job).__name__ for job in work if getattr(job, "cell", None) is DICE] == ["Timing", "Opening"]
+    assert run.folder_name([job for job in work if isinstance(job, Opening)][0]) == "DLXDICE_1-GATE-Q-D0D1-00"
+
+
+# ---- latch leakage ---------------------------------------------------------------------------------------------
+
+def replay(plan, vdd, cell):
+    """Inputs and stored value at each read time, from the PWL values taken step by step."""
+    waveforms, reads = plan
+    times = sorted({moment for values in waveforms.values() for moment in values[0::2]} | set(reads))
+    stored, found = None, []
+    for moment in times:
+        levels = {pin: int(numpy.interp(moment, values[0::2], values[1::2]) > vdd / 2)
+                  for pin, values in waveforms.items()}
+        if levels[cell.latch.enable]:
+            stored = levels[cell.latch.data_in]
+        if moment in reads:
+            found.append({**levels, cell.latch.state: stored})
+    return found
+
+
+def test_latch_leakage_plan_reads_every_state_settled():
+    plan = jobs.latch_leakage_plan(DICE, VDD)
+    assert replay(plan, VDD, DICE) == list(DICE.states())
+
+    waveforms, reads = plan
+    edges = [moment for values in waveforms.values() for moment in values[0::2][1:-1]]
+    for moment in reads:
+        assert moment - max(edge for edge in edges if edge < moment) >= jobs.LEAK_HOLD
+
+
+def test_leakage_deck_keeps_latches_out_of_the_operating_points():
+    job = Leakage((INV, DICE), {"INV_1": CASES / "inv_1.spice", "DLXDICE_1": CASES / "dlxdice_1.spice"})
+    lines = jobs.leakage_deck(job, TT).splitlines()
+    _, reads = jobs.latch_leakage_plan(DICE, VDD)
+
+    assert [line for line in lines if line.startswith("vdlxdice_1_d ")][0].startswith("vdlxdice_1_d dlxdice_1_d 0 pwl(")
+    assert lines.index("option method=gear") > max(index for index, line in enumerate(lines) if line == "op")
+    assert not any("alter vdlxdice_1" in line for line in lines)
+    for number, moment in enumerate(reads):
+        assert f"meas tran leak_dlxdice_1_{number} find power_dlxdice_1 at={moment:.12g}" in lines
+        assert f"echo LEAKAGE DLXDICE_1 {number} $&leak_dlxdice_1_{number}" in lines
+
+
+def test_latch_leakage_log_is_read():
+    job = Leakage((DICE,), {"DLXDICE_1": CASES / "dlxdice_1.spice"})
+    text = jobs.check_output((CASES / "leakage_latch_good.log").read_text(), 0)
+    assert jobs.read_leakage(text, job, "test") == {"DLXDICE_1": [4.76299e-11, 1.18525e-10, 4.76305e-11,
+                                                                  9.49382e-11, 7.12224e-11, 7.12224e-11]}
+
+
+@pytest.mark.parametrize("name, message", [("leakage_latch_missing.log", "no leakage for DLXDICE_1 state 4"),
+                                           ("leakage_latch_not_finite.log", "no finite number"),
+                                           ("leakage_latch_garbled.log", "holds no number"),
+                                           ("leakage_latch_unfinished.log", "no CHAR_DONE")])
+def test_incomplete_latch_leakage_log_fails(name, message):
+    job = Leakage((DICE,), {"DLXDICE_1": CASES / "dlxdice_1.spice"})
+    with pytest.raises(CharacterizeError, match=message):
+        jobs.read_leakage(jobs.check_output((CASES / name).read_text(), 0), job, "test")
+
+
+# ---- latch in ngspice ------------------------------------------------------------------------------------------
+
+@pytest.fixture
+def quick_models(tmp_path, monkeypatch):
+    """The kit's tt section, with its files included one by one, which ngspice loads in about a second."""
+    root = Path(jobs.PDK_ROOT) / jobs.PDK / "libs.tech" / "combined"
+    lines = [".lib tt"] + [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                                         "process_mc_factor=1", "mismatch_factor=1")]
+    lines += [f'.include "{root}/continuous/{name}.spice"' for name in
+              ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
+               "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f'.include "{root}/{name}.spice"' for name in
+              ("corners/tt", "corners/tt/specialized_cells", "rescap/res_typical__cap_typical",
+               "rescap/res_typical__cap_typical__lin")]
+    path = tmp_path / "models.lib"
+    path.write_text("\n".join(lines + [".endl tt", ""]))
+    monkeypatch.setattr(jobs, "MODELS", str(path))
+
+
+def test_latch_opens_in_ngspice_with_the_output_at_the_other_rail_first(tmp_path, quick_models):
+    points = (Point(0.2 * NS, 0.01e-12, 3, 3), Point(3 * NS, 0.0005e-12, 6, 0))
+    [(fall, rise), _], [(slow_fall, slow_rise), _] = jobs.run_opening(opening_job(points=points), TT, tmp_path)
+
+    assert (fall.output_rising, rise.output_rising) == (False, True)
+    for edge in (fall, rise):
+        assert 0.2 * NS < edge.delay < 0.5 * NS
+    # a 3 ns ramp reaches the opening threshold later than a 0.2 ns one, beyond its own 50 % point
+    assert slow_fall.delay > fall.delay and slow_rise.delay > rise.delay
+
+
+def test_latch_leakage_agrees_with_an_operating_point_while_open(tmp_path, quick_models):
+    latched = jobs.run_leakage(Leakage((DICE,), {"DLXDICE_1": CASES / "dlxdice_1.spice"}), TT, tmp_path / "latch")
+    plain = logic.Cell("DLXDICE_1", inputs=("D", "GATE"), outputs={"Q": "D"})
+    operating = jobs.run_leakage(Leakage((plain,), {"DLXDICE_1": CASES / "dlxdice_1.spice"}), TT, tmp_path / "op")
+
+    states = list(DICE.states())
+    for inputs, value in zip(plain.states(), operating["DLXDICE_1"]):
+        if inputs["GATE"]:
+            number = states.index(DICE.settled(inputs))
+            assert latched["DLXDICE_1"][number] == pytest.approx(value, rel=1e-3)
+    # with the latch closed, the stored value changes the leakage
+    values = dict(zip(map(DICE.when, states), latched["DLXDICE_1"]))
+    assert values["D&!GATE&!Q"] != pytest.approx(values["D&!GATE&Q"], rel=0.05)
+
+
+def test_latch_liberty_round_trip():
+    view = run.cell_view(DICE, latch_timing(), DICE_LEAKAGE, TT, 46.8864)
+    cell = liberty.read(liberty_text([inverter_view(), view])).one("cell", "DLXDICE_1")
+    latch = cell.one("latch")
+    pin = cell.one("pin", "Q")
+
+    assert latch.names == ["IQ", "IQ_N"]
+    assert (latch.value("data_in"), latch.value("enable")) == ("D", "GATE")
+    assert (cell.one("pin", "D").value("clock"), cell.one("pin", "GATE").value("clock")) == ("false", "true")
+    assert pin.value("function") == "IQ"
+    assert [(timing.value("related_pin"), timing.value("timing_sense"), timing.value("timing_type"))
+            for timing in pin.find("timing")] == [("D", "positive_unate", "combinational"),
+                                                  ("GATE", "non_unate", "rising_edge")]
+    assert [group.value("related_pin") for group in pin.find("internal_power")] == ["D", "GATE"]
+    assert [group.value("when") for group in cell.find("leakage_power")] == [when for when, _ in view.leakage]
+    read = pin.find("timing")[1].table("cell_fall").values
+    assert numpy.allclose(read, view.pins[2].arcs[1].cell_fall.values, rtol=1e-6, atol=0)
+
+
+def test_combinational_cell_text_has_no_latch_or_clock():
+    text = liberty_text([inverter_view()])
+    assert "clock" not in text and "latch" not in text
+    assert text.count('timing_type : "combinational";') == 1

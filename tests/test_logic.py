@@ -108,9 +108,62 @@ def test_input_that_cannot_change_the_output_has_no_arc():
     assert [arc.input for arc in cell.arcs()] == ["A"]
 
 
+def test_combinational_arcs_are_of_type_combinational():
+    cells = logic.load()
+    assert {arc.kind for name in ("INV_1", "MAJ3_1") for arc in cells[name].arcs()} == {"combinational"}
+
+
 def test_states_count_with_the_first_input_most_significant():
     cell = Cell("NAND2_1", inputs=("A", "B"), outputs={"Y": "!(A & B)"})
     assert list(cell.states()) == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+
+
+# ---- latches ---------------------------------------------------------------------------------------------------
+
+LATCHES = logic.load(CASES / "library_latch.toml")
+
+
+def test_latch_data_arc_is_taken_open():
+    data, enable = LATCHES["DLX_1"].arcs()
+    assert (data.input, data.output, data.sense, data.kind) == ("D", "Q", "positive_unate", "combinational")
+    assert data.states == ((("GATE", 1),),)
+    assert data.senses == ("positive_unate",)
+    assert (enable.input, enable.output, enable.sense, enable.kind) == ("GATE", "Q", "non_unate", "rising_edge")
+    assert enable.states == ((("D", 0),), (("D", 1),))
+    assert enable.senses == ("negative_unate", "positive_unate")
+
+
+def test_inverted_latch_output_swaps_the_senses():
+    data, enable = LATCHES["DLXN_1"].arcs()
+    assert (data.output, data.sense) == ("Q_N", "negative_unate")
+    assert enable.senses == ("positive_unate", "negative_unate")
+    assert LATCHES["DLXN_1"].when({"D": 1, "GATE": 1, "IQ": 1}) == "D&GATE&!Q_N"
+
+
+def test_latch_states_are_the_six_reachable_ones():
+    cell = LATCHES["DLX_1"]
+    assert [cell.when(state) for state in cell.states()] == [
+        "!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE&!Q", "D&!GATE&!Q", "D&!GATE&Q", "D&GATE&Q"]
+    assert all(state["IQ"] == state["D"] for state in cell.states() if state["GATE"])
+
+
+def test_open_latch_takes_its_data_and_a_closed_one_keeps_its_value():
+    cell = LATCHES["DLX_1"]
+    assert cell.settled({"D": 1, "GATE": 1}, stored=0) == {"D": 1, "GATE": 1, "IQ": 1}
+    assert cell.settled({"D": 1, "GATE": 0}, stored=0) == {"D": 1, "GATE": 0, "IQ": 0}
+    with pytest.raises(LogicError, match="stored value is not known"):
+        cell.settled({"D": 1, "GATE": 0})
+
+
+def test_latch_without_liberty():
+    cell = LATCHES["DLX_REF"]
+    assert (cell.liberty, cell.supplies) == (False, ("VGND", "VPWR"))
+    assert LATCHES["DLX_1"].liberty
+
+
+def test_single_name_function_has_no_parentheses_in_liberty():
+    assert Function("IQ").liberty() == "IQ"
+    assert Function("!IQ").liberty() == "(!IQ)"
 
 
 # ---- library.toml ----------------------------------------------------------------------------------------------
@@ -125,8 +178,15 @@ def test_library_is_loaded():
 
 def test_project_library_holds_the_drawn_cells():
     cells = logic.load()
-    assert {name: cell.role for name, cell in cells.items()} == {"INV_1": "logic", "MAJ3_1": "logic", "TAP": "tap",
-                                                                "FILL1": "filler", "FILL4": "filler"}
+    assert {name: cell.role for name, cell in cells.items()} == {"INV_1": "logic", "MAJ3_1": "logic",
+                                                                "DLXDICE_1": "logic", "LATCH_REF": "logic",
+                                                                "TAP": "tap", "FILL1": "filler", "FILL4": "filler"}
+    for name in ("DLXDICE_1", "LATCH_REF"):
+        assert cells[name].latch == logic.Latch("GATE", "D", "IQ")
+        assert [(arc.input, arc.kind) for arc in cells[name].arcs()] == [("D", "combinational"),
+                                                                         ("GATE", "rising_edge")]
+    assert (cells["DLXDICE_1"].supplies, cells["DLXDICE_1"].liberty) == (logic.SUPPLIES, True)
+    assert (cells["LATCH_REF"].supplies, cells["LATCH_REF"].liberty) == (("VGND", "VPWR"), False)
     majority = cells["MAJ3_1"].function("X")
     for a in (0, 1):
         for b in (0, 1):
@@ -134,10 +194,20 @@ def test_project_library_holds_the_drawn_cells():
                 assert majority({"A": a, "B": b, "C": c}) == int(a + b + c >= 2)
 
 
-@pytest.mark.parametrize("name, message", [("library_unknown_input.toml", r"X uses unknown inputs \['B'\]"),
-                                           ("library_unknown_key.toml", r"unknown keys \['width'\]"),
-                                           ("library_tap_with_pin.toml", "is a tap and has signal pins"),
-                                           ("missing.toml", "No such file")])
+@pytest.mark.parametrize("name, message", [
+    ("library_unknown_input.toml", r"X uses unknown inputs \['B'\]"),
+    ("library_unknown_key.toml", r"unknown keys \['width'\]"),
+    ("library_tap_with_pin.toml", "is a tap and has signal pins"),
+    ("library_latch_unknown_key.toml", r"latch has unknown keys \['clear'\]"),
+    ("library_latch_no_enable.toml", "latch has no enable"),
+    ("library_latch_enable_not_input.toml", "latch enable 'CLK' is not an input"),
+    ("library_latch_same_pin.toml", "enable and data_in are both D"),
+    ("library_latch_state_is_pin.toml", "latch state Q is also the name of a pin"),
+    ("library_latch_unknown_state.toml", r"Q uses unknown inputs \['IQX'\]"),
+    ("library_latch_filler.toml", "is a filler and has a latch"),
+    ("library_latch_not_table.toml", "latch must be a table"),
+    ("library_liberty_not_bool.toml", "liberty must be true or false"),
+    ("missing.toml", "No such file")])
 def test_bad_library_fails(name, message):
     with pytest.raises(LogicError, match=message):
         logic.load(CASES / name)

@@ -20,12 +20,15 @@ PDK       = "/opt/pdk/sky130A/libs.tech/combined"
 
 CELLS = logic.load()
 INV_CASE = Case(1, "INV_1", "A", "Y", (), 1, 0)
+STAND_IN  = ROOT / "tests" / "cases" / "characterize" / "dlxdice_1.spice"
+DICE_PORTS = {"INV_1": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+              "DLXDICE_1": ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q")}
 
 
 # -- helpers ----------------------------------------------------------------------------------------------------
 
-def result(rise_ps, fall_ps, cell="INV_1", output="Y", index=1):
-    case = Case(index, cell, "A", output, (), 1, 0)
+def result(rise_ps, fall_ps, cell="INV_1", output="Y", index=1, case=None):
+    case = case or Case(index, cell, "A", output, (), 1, 0)
     return Measured(case, Edge(rise_ps * 1e-12, 60e-12, 220e-12, "fall"),
                     Edge(fall_ps * 1e-12, 57e-12, 240e-12, "rise"))
 
@@ -243,3 +246,162 @@ def test_extracted_inverter_agrees_with_a_plain_measure(tmp_path, capsys):
         assert arc[edge]["input_slew_ps"] == pytest.approx(plain[input_slew] * 1e12, rel=0.01)
         assert arc[edge]["output_slew_ps"] == pytest.approx(plain[output_slew] * 1e12, rel=0.01)
     assert report["corner"] == "tt" and report["vdd"] == 3.3
+
+
+# -- latch ------------------------------------------------------------------------------------------------------
+
+def latch_cases():
+    return rise_fall.cases(CELLS, DICE_PORTS)
+
+
+def test_latch_has_a_data_case_and_an_opening_case():
+    inverter, data, opening = latch_cases()
+    assert (data.cell, data.input, data.output, data.side, data.kind) == (
+        "DLXDICE_1", "D", "Q", (("GATE", 1),), "combinational")
+    assert (data.after_fall, data.after_rise) == (0, 1)
+    assert (opening.input, opening.kind, opening.side, opening.rising) == (
+        "GATE", "rising_edge", (("D", 0), ("D", 1)), (False, True))
+    assert opening.side_text == "D:0 for fall, D:1 for rise"
+
+
+def test_openings_wait_for_the_data_and_each_window_ends_at_a_closing():
+    _, data, opening = latch_cases()
+    first, half, stop = rise_fall.FIRST, rise_fall.HALF, rise_fall.STOP
+    assert data.windows() == (("fall", "fall", first, first + half, 0), ("rise", "rise", first + half, stop, 1))
+    (fall_key, fall_edge, fall_start, fall_end, fall_level), rise = opening.windows()
+    assert (fall_key, fall_edge, fall_level) == ("fall", "rise", 0)
+    assert fall_start == pytest.approx(rise_fall.FIRST + rise_fall.CLOSED + rise_fall.LEAD)
+    assert fall_end == pytest.approx(fall_start + rise_fall.HALF)
+    assert rise[:2] == ("rise", "rise") and rise[4] == 1
+    assert rise[2] == pytest.approx(fall_end + rise_fall.CLOSED + rise_fall.LEAD)
+    assert opening.stop() == pytest.approx(21e-9)
+
+
+def test_opening_sources_close_move_the_data_and_open():
+    _, _, opening = latch_cases()
+    lines = rise_fall.circuit(opening, DICE_PORTS)
+    assert "Vc3 c3_source 0 pwl(0 0 1e-09 0 1.1e-09 {vdd} 6e-09 {vdd} 6.1e-09 0 1.1e-08 0 1.11e-08 {vdd} " \
+           "1.6e-08 {vdd} 1.61e-08 0)" in lines
+    assert "Vc3_side_D c3_side_D 0 pwl(0 {vdd} 2e-09 {vdd} 2.1e-09 0 1.2e-08 0 1.21e-08 {vdd})" in lines
+    assert "Xc3_dut c3_side_D c3_pin 0 0 vdd vdd c3_out DLXDICE_1" in lines
+
+    text = "\n".join(rise_fall.measures(opening, 3.3))
+    assert "meas tran c3_fall_delay trig v(c3_pin) val=1.65 td=6e-09 rise=1 targ v(c3_out) val=1.65 td=6e-09 " \
+           "fall=1" in text
+    assert "meas tran c3_rise_delay trig v(c3_pin) val=1.65 td=1.6e-08 rise=1 targ v(c3_out) val=1.65 " \
+           "td=1.6e-08 rise=1" in text
+    assert "meas tran c3_rise_level find v(c3_out) at=2.1e-08" in text
+
+
+def test_deck_runs_until_the_last_window_ends():
+    inverter, _, opening = latch_cases()
+    header, netlist = Path("header.spice"), Path("netlist.spice")
+    assert "tran 1e-11 1.1e-08 0 1e-11" in rise_fall.deck("tt", 3.3, header, netlist, [inverter], DICE_PORTS)
+    assert "tran 1e-11 2.1e-08 0 1e-11" in rise_fall.deck("tt", 3.3, header, netlist, [inverter, opening],
+                                                           DICE_PORTS)
+
+
+def test_latch_output_is_read():
+    all_cases = latch_cases()
+    values = rise_fall.parse_output((CASES / "latch_good.log").read_text(), all_cases)
+    _, data, opening = rise_fall.measured(values, all_cases, 3.3)
+    assert (data.rise.delay, data.fall.delay) == (pytest.approx(481.257e-12), pytest.approx(515.55e-12))
+    assert (opening.rise.delay, opening.fall.delay) == (pytest.approx(365.383e-12), pytest.approx(315.875e-12))
+    assert (opening.rise.input_edge, opening.fall.input_edge) == ("rise", "rise")
+
+
+@pytest.mark.parametrize("name, message", [("latch_unfinished.log", "did not finish"),
+                                           ("latch_failed_measure.log", "cannot read")])
+def test_incomplete_latch_output_fails(name, message):
+    with pytest.raises(RiseFallError, match=message):
+        rise_fall.parse_output((CASES / name).read_text(), latch_cases())
+
+
+def test_latch_left_at_the_wrong_level_after_an_opening_fails():
+    values = rise_fall.parse_output((CASES / "latch_wrong_level.log").read_text(), latch_cases())
+    with pytest.raises(RiseFallError, match="Q sits at 3.300 V after its GATE rises with side D:0 for fall"):
+        rise_fall.measured(values, latch_cases(), 3.3)
+
+
+@pytest.mark.parametrize("share, passes", [(0.0997, True), (0.1003, False)], ids=["within", "just_past"])
+def test_opening_level_at_the_settled_limit(share, passes):
+    all_cases = latch_cases()
+    values = rise_fall.parse_output((CASES / "latch_good.log").read_text(), all_cases)
+    values[(3, "fall_level")] = share * 3.3
+    if passes:
+        assert rise_fall.measured(values, all_cases, 3.3)[2].fall.delay > 0
+    else:
+        with pytest.raises(RiseFallError, match="sits at 0.331 V"):
+            rise_fall.measured(values, all_cases, 3.3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["data_first", "opening_first"])
+@pytest.mark.parametrize("data, opening, expected", [((90, 100), (120, 100), 1.2), ((80, 100), (110, 100), 0.8)],
+                         ids=["opening_farther", "data_farther"])
+def test_latch_ratio_is_the_farther_of_its_two_arcs(order, data, opening, expected):
+    _, data_case, opening_case = latch_cases()
+    candidates = [result(*data, case=data_case), result(*opening, case=opening_case)]
+    lines = rise_fall.report_lines([candidates[i] for i in order])
+    assert figures(lines) == {"DLXDICE_1_Q_ratio": pytest.approx(expected)}
+    arc = "GATE->Q rising_edge side D:0 for fall, D:1 for rise" if expected == 1.2 else "D->Q side GATE:1"
+    assert any(line.startswith(f"worst of DLXDICE_1 Q: arc DLXDICE_1 {arc} ") for line in lines)
+
+
+def test_latch_record_gives_each_opening_its_data():
+    _, data_case, opening_case = latch_cases()
+    settings = rise_fall.Settings(Path("h"), Path("n"), Path("f"), "tt", 3.3, 25, "tt")
+    data, opening = rise_fall.record([result(90, 100, case=data_case), result(120, 100, case=opening_case)],
+                                     settings)["arcs"]
+    assert (data["timing_type"], data["side"]) == ("combinational", {"GATE": 1})
+    assert (opening["timing_type"], opening["side"]) == ("rising_edge", {})
+    assert (opening["rise"]["side"], opening["fall"]["side"]) == ({"D": 1}, {"D": 0})
+
+
+def test_latch_missing_a_port_fails():
+    ports = {**DICE_PORTS, "DLXDICE_1": ("D", "VGND", "VNB", "VPB", "VPWR", "Q")}
+    with pytest.raises(RiseFallError, match="DLXDICE_1 in the netlist has no port GATE"):
+        rise_fall.cases(CELLS, ports)
+
+
+def test_netlist_without_the_latch_gives_no_latch_figure():
+    # sign-off then finds no DLXDICE_1_Q_ratio, and its specification row fails
+    found = rise_fall.cases(CELLS, {"INV_1": DICE_PORTS["INV_1"]})
+    assert [case.cell for case in found] == ["INV_1"]
+
+
+def plain_latch_measure(folder, header, netlist):
+    """Delays of DLXDICE_1, in s, from a separate deck written with .meas lines."""
+    folder.mkdir()
+    shutil.copy(header, folder / "header.spice")
+    shutil.copy(netlist, folder / "INV_1.spice")
+    shutil.copy(STAND_IN, folder / "DLXDICE_1.spice")
+    shutil.copy(CASES / "dlxdice_1_meas.sp", folder / "dlxdice_1_meas.sp")
+    (folder / ".spiceinit").write_text(tools.SPICEINIT)
+    process = subprocess.run(["ngspice", "-b", "dlxdice_1_meas.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=rise_fall.TIMEOUT)
+    assert process.returncode == 0, process.stdout + process.stderr
+    found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)", process.stdout, re.MULTILINE))
+    names = ("d_tplh", "d_tphl", "g_tplh", "g_tphl", "gq_before_fall", "gq_before_rise")
+    assert set(names) <= set(found), process.stdout
+    return {name: float(found[name]) for name in names}
+
+
+def test_latch_bench_agrees_with_a_plain_measure(tmp_path, capsys):
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make and signoff extract signoff/woks.toml INV_1"
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(EXTRACTED.read_text() + STAND_IN.read_text())
+    header = signoff_header(tmp_path)
+
+    folder = tmp_path / "bench"
+    assert rise_fall.main(environment(header, netlist, folder)) == 0
+    printed = figures(capsys.readouterr().out.splitlines())
+    _, data, opening = json.loads((folder / rise_fall.REPORT).read_text())["arcs"]
+
+    plain = plain_latch_measure(tmp_path / "plain", header, EXTRACTED)
+    # the latch holds the other value up to each opening
+    assert (plain["gq_before_fall"], plain["gq_before_rise"]) == (pytest.approx(3.3), pytest.approx(0, abs=1e-3))
+    for arc, rise, fall in ((data, "d_tplh", "d_tphl"), (opening, "g_tplh", "g_tphl")):
+        assert arc["rise"]["delay_ps"] == pytest.approx(plain[rise] * 1e12, rel=0.01)
+        assert arc["fall"]["delay_ps"] == pytest.approx(plain[fall] * 1e12, rel=0.01)
+    ratios = [plain["d_tplh"] / plain["d_tphl"], plain["g_tplh"] / plain["g_tphl"]]
+    assert printed["DLXDICE_1_Q_ratio"] == pytest.approx(max(ratios, key=rise_fall.distance), rel=0.01)

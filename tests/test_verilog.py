@@ -119,3 +119,118 @@ def test_simulated_delays_follow_the_output_edge(tmp_path):
     assert result.returncode == 0, result.stderr
     found = dict(re.findall(r"^(RISE|FALL) (\S+)$", result.stdout, re.MULTILINE))
     assert (float(found["RISE"]), float(found["FALL"])) == pytest.approx((RISE_NS, FALL_NS))
+
+
+# ---- latch -----------------------------------------------------------------------------------------------------
+
+DICE = logic.load()["DLXDICE_1"]
+
+# D to Q at the specify point: 1.33 ns rising, 2.33 ns falling; GATE to Q: 3.33 ns rising, 4.33 ns falling.
+LATCH_BENCH = """\
+`timescale 1ns / 1ps
+
+module bench;
+    reg  D = 1'b0, GATE = 1'b1;
+    wire Q;
+    real moment;
+
+    DLXDICE_1 dut (.D(D), .GATE(GATE), .Q(Q));
+
+    task edge_after(input [8*8-1:0] name);
+        begin
+            moment = $realtime;
+            @(Q) $display("%0s %0.3f %b", name, $realtime - moment, Q);
+        end
+    endtask
+
+    initial begin
+        #20 D = 1'b1;
+        edge_after("D_RISE");
+        #20 D = 1'b0;
+        edge_after("D_FALL");
+        #20 GATE = 1'b0;
+        #20 D = 1'b1;
+        #20 $display("HELD %b", Q);
+        GATE = 1'b1;
+        edge_after("G_RISE");
+        #20 GATE = 1'b0;
+        #20 D = 1'b0;
+        #20 $display("HELD %b", Q);
+        GATE = 1'b1;
+        edge_after("G_FALL");
+        $finish;
+    end
+endmodule
+"""
+
+
+def latch_view(opening_kind="rising_edge"):
+    def arc(related, offset, sense, kind):
+        return ArcView(related, sense, cell_rise=table(offset), cell_fall=table(offset + 1),
+                       rise_transition=table(5), fall_transition=table(6), rise_power=table(7),
+                       fall_power=table(8), kind=kind)
+
+    output = PinView("Q", "output", function="IQ", max_capacitance=0.15,
+                     arcs=[arc("D", 1, "positive_unate", "combinational"), arc("GATE", 3, "non_unate", opening_kind)])
+    pins = [PinView("D", "input", capacitance=0.01, max_transition=3.0, clock="false"),
+            PinView("GATE", "input", capacitance=0.004, max_transition=3.0, clock="true"), output]
+    return CellView("DLXDICE_1", 46.8864, logic.SUPPLIES, leakage=[("!D&!GATE&!Q", 1.0)], pins=pins,
+                    latch=("IQ", "IQ_N", "D", "GATE"))
+
+
+def test_latch_model_holds_a_register_and_two_paths(tmp_path):
+    library = liberty.read(write_liberty(tmp_path / "tt.lib", latch_view()).read_text())
+    arcs = verilog.delays(library, DICE)
+    assert arcs == [("D", "Q", pytest.approx(1.33), pytest.approx(2.33)),
+                    ("GATE", "Q", pytest.approx(3.33), pytest.approx(4.33))]
+
+    lines = verilog.module(DICE, arcs, "tt.lib").splitlines()
+    assert lines[lines.index("    reg IQ;") + 2:lines.index("    reg IQ;") + 6] == [
+        "    always @*", "        if (GATE)", "            IQ = D;", ""]
+    assert "    assign Q = IQ;" in lines
+    assert "        (D => Q) = (1.330, 2.330);" in lines
+    assert "        (posedge GATE => (Q +: D)) = (3.330, 4.330);" in lines
+
+
+@pytest.mark.parametrize("options", [("-g2012", "-gspecify"), ("-g2012", "-gspecify", "-DUSE_POWER_PINS")],
+                         ids=["signal_pins", "power_pins"])
+def test_latch_model_compiles_with_specify(tmp_path, options):
+    lib = write_liberty(tmp_path / "tt.lib", latch_view())
+    assert verilog.main(["DLXDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
+    assert iverilog(tmp_path, tmp_path / "DLXDICE_1.v", options=options).is_file()
+
+
+def test_latch_follows_while_open_and_holds_while_closed(tmp_path):
+    lib = write_liberty(tmp_path / "tt.lib", latch_view())
+    assert verilog.main(["DLXDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
+    (tmp_path / "bench.v").write_text(LATCH_BENCH)
+    model = iverilog(tmp_path, tmp_path / "bench.v", tmp_path / "DLXDICE_1.v", options=("-g2012", "-gspecify"))
+
+    result = subprocess.run(["vvp", "-n", str(model)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    edges = {name: (float(delay), level) for name, delay, level in
+             re.findall(r"^\s*(\w+) (\S+) ([01])$", result.stdout, re.MULTILINE)}
+    assert edges == {"D_RISE": (pytest.approx(1.33), "1"), "D_FALL": (pytest.approx(2.33), "0"),
+                     "G_RISE": (pytest.approx(3.33), "1"), "G_FALL": (pytest.approx(4.33), "0")}
+    assert re.findall(r"^HELD (\S+)$", result.stdout, re.MULTILINE) == ["0", "1"]
+
+
+def test_latch_with_a_combinational_enable_arc_fails(tmp_path, capsys):
+    lib = write_liberty(tmp_path / "tt.lib", latch_view(opening_kind="combinational"))
+    assert verilog.main(["DLXDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 1
+    assert "GATE to Q is combinational in the Liberty file, rising_edge by library.toml" in capsys.readouterr().err
+
+
+def test_latch_without_liberty_has_no_specify_block(tmp_path):
+    assert verilog.main(["LATCH_REF", "--out", str(tmp_path)]) == 0
+    text = (tmp_path / "LATCH_REF.v").read_text()
+    assert "specify" not in text
+    assert "        if (GATE)" in text.splitlines()
+    assert text.splitlines()[1].endswith("LATCH_REF, generated from python -m woks.verilog")
+    iverilog(tmp_path, tmp_path / "LATCH_REF.v", options=("-g2012", "-gspecify", "-DUSE_POWER_PINS"))
+
+
+def test_timed_cell_without_a_liberty_file_fails(tmp_path, capsys):
+    assert verilog.main(["DLXDICE_1", "LATCH_REF", "--out", str(tmp_path)]) == 1
+    assert "no --lib, the tt Liberty file that gives the delays of DLXDICE_1" in capsys.readouterr().err
+    assert not (tmp_path / "LATCH_REF.v").exists()

@@ -110,7 +110,9 @@ def delays(library, report):
     for arc in arcs:
         try:
             cell, source, output = arc["cell"], arc["input"], arc["output"]
-            side = ",".join(f"{pin}={value}" for pin, value in sorted(arc["side"].items())) or "no side input"
+            side = ",".join(f"{pin}={value}" for pin, value in sorted(arc["side"].items()))
+            if not side:
+                side = "side input per edge" if arc.get("timing_type") == "rising_edge" else "no side input"
             edges = [(edge, arc[edge]) for edge in ("rise", "fall")]
         except (KeyError, AttributeError, TypeError) as error:
             raise CrossCheckError(f"bench report entry {arc!r} lacks {error}") from error

@@ -29,6 +29,11 @@ HALF      = 5e-9
 STOP      = FIRST + 2 * HALF
 MAX_STEP  = 10e-12
 
+# A latch's opening: the latch closes, its data moves CLOSED later, and it opens LEAD after that, far beyond its
+# setup time. Each opening is measured over HALF, and the latch closes again at the end of it.
+CLOSED    = 1e-9
+LEAD      = 4e-9
+
 HALFWAY   = 0.5
 LOW       = 0.2
 HIGH      = 0.8
@@ -55,22 +60,46 @@ class RiseFallError(Exception):
 
 @dataclass(frozen=True)
 class Case:
-    """One delay arc in one side-input state."""
+    """One delay arc in one side-input state, or a latch's opening in each state of its data in turn."""
     index:  int
     cell:   str
     input:  str
     output: str
-    side:   tuple                   # (pin, value) pairs
-    after_fall: int                 # output level once the input has fallen
+    side:   tuple                   # (pin, value) pairs; for an opening, the data of each opening in turn
+    after_fall: int                 # output level once the input has fallen, or after the opening that lowers it
     after_rise: int
+    kind:   str = "combinational"   # or rising_edge
+    rising: tuple = ()              # for an opening, whether each one raises the output
+
+    @property
+    def opening(self):
+        return self.kind != "combinational"
 
     @property
     def side_text(self):
+        if self.opening:
+            return ", ".join(f"{pin}:{value} for {'rise' if rising else 'fall'}"
+                             for (pin, value), rising in zip(self.side, self.rising))
         return " ".join(f"{pin}:{value}" for pin, value in self.side) or "-"
 
     @property
     def net(self):
         return f"c{self.index}"
+
+    def windows(self):
+        """(key, input edge, start, end, output level at the end) of each measured window, in time order."""
+        if not self.opening:
+            return (("fall", "fall", FIRST, FIRST + HALF, self.after_fall),
+                    ("rise", "rise", FIRST + HALF, STOP, self.after_rise))
+        found, moment = [], FIRST
+        for rising in self.rising:
+            opening = moment + CLOSED + LEAD
+            found.append(("rise" if rising else "fall", "rise", opening, opening + HALF, int(rising)))
+            moment = opening + HALF
+        return tuple(found)
+
+    def stop(self):
+        return max(window[3] for window in self.windows())
 
 
 def cases(cells, ports):
@@ -86,14 +115,30 @@ def cases(cells, ports):
             continue
         check_ports(cell, ports[name])
         for arc in cell.arcs():
-            function = cell.function(arc.output)
+            if arc.kind != "combinational":
+                found.append(opening_case(len(found) + 1, cell, arc))
+                continue
             for state in arc.states:
                 side = dict(state)
                 found.append(Case(len(found) + 1, name, arc.input, arc.output, tuple(state),
-                                  int(function({**side, arc.input: 0})), int(function({**side, arc.input: 1}))))
+                                  cell.level(arc.output, cell.settled({**side, arc.input: 0})),
+                                  cell.level(arc.output, cell.settled({**side, arc.input: 1}))))
     if not found:
         raise RiseFallError(f"no cell with logic in the netlist ({', '.join(ports) or 'empty'})")
     return found
+
+
+def opening_case(index, cell, arc):
+    """The latch opens once in each state of its data, each time with the other value stored before."""
+    data = cell.latch.data_in
+    if len(arc.states) != 2 or any(len(state) != 1 or state[0][0] != data for state in arc.states):
+        raise RiseFallError(f"{cell.name} {arc.input}->{arc.output}: the openings depend on inputs other than "
+                            f"{data}, which the bench does not set")
+    rising = tuple(sense == "positive_unate" for sense in arc.senses)
+    if set(rising) != {True, False}:
+        raise RiseFallError(f"{cell.name} {arc.input}->{arc.output} does not switch its output both ways")
+    side = tuple(state[0] for state in arc.states)
+    return Case(index, cell.name, arc.input, arc.output, side, 0, 1, arc.kind, rising)
 
 
 def check_ports(cell, ports):
@@ -112,18 +157,26 @@ def instance(name, cell, ports, nets):
     return f"X{name} " + " ".join(SUPPLY[port] if port in SUPPLY else nets[port] for port in ports) + f" {cell}"
 
 
+def level(value):
+    return "{vdd}" if value else "0"
+
+
 def circuit(case, ports):
     net = case.net
     source, pin, out = f"{net}_source", f"{net}_pin", f"{net}_out"
-    lines = [f"* {case.cell} {case.input}->{case.output} side {case.side_text}",
-             f"V{net} {source} 0 pwl(0 0 {FIRST:g} 0 {FIRST + RAMP:g} {{vdd}} "
-             f"{FIRST + HALF:g} {{vdd}} {FIRST + HALF + RAMP:g} 0)",
-             instance(f"{net}_driver", DRIVER, ports[DRIVER], {"A": source, "Y": pin})]
+    lines = [f"* {case.cell} {case.input}->{case.output} side {case.side_text}"]
+    if case.opening:
+        lines += opening_sources(case)
+    else:
+        lines.append(f"V{net} {source} 0 pwl(0 0 {FIRST:g} 0 {FIRST + RAMP:g} {{vdd}} "
+                     f"{FIRST + HALF:g} {{vdd}} {FIRST + HALF + RAMP:g} 0)")
+    lines.append(instance(f"{net}_driver", DRIVER, ports[DRIVER], {"A": source, "Y": pin}))
 
     nets = {case.input: pin}
     for side, value in case.side:
         nets[side] = f"{net}_side_{side}"
-        lines.append(f"V{net}_side_{side} {nets[side]} 0 {'{vdd}' if value else '0'}")
+        if not case.opening:
+            lines.append(f"V{net}_side_{side} {nets[side]} 0 {level(value)}")
     for output in logic_outputs(case, ports):
         nets[output] = out if output == case.output else f"{net}_open_{output}"
     lines.append(instance(f"{net}_dut", case.cell, ports[case.cell], nets))
@@ -133,21 +186,41 @@ def circuit(case, ports):
     return lines
 
 
+def opening_sources(case):
+    """The driver's input (the enable inverted) and the data source of a latch's openings.
+
+    The latch starts open with the data that stores the other value than the first opening's. Each closing is
+    followed CLOSED later by the data of the next opening.
+    """
+    net = case.net
+    enable = [0.0, "0"]
+    data, first = case.side[0]
+    data_points = [0.0, level(1 - first)]
+    closing = FIRST
+    for (_, value), (_, _, opening, end, _) in zip(case.side, case.windows()):
+        enable += [closing, "0", closing + RAMP, "{vdd}", opening, "{vdd}", opening + RAMP, "0"]
+        moved = closing + CLOSED
+        data_points += [moved, data_points[-1], moved + RAMP, level(value)]
+        closing = end
+    enable_text, data_text = (" ".join(f"{value:g}" if isinstance(value, float) else value for value in points)
+                              for points in (enable, data_points))
+    return [f"V{net} {net}_source 0 pwl({enable_text})", f"V{net}_side_{data} {net}_side_{data} 0 pwl({data_text})"]
+
+
 def logic_outputs(case, ports):
     return [port for port in ports[case.cell] if port not in SUPPLY and port != case.input
             and port not in dict(case.side)]
 
 
 def measures(case, vdd):
-    """Control lines for one case. The cell's input falls first, then rises."""
+    """Control lines for one case. A combinational input falls first, then rises; an enable rises in each window."""
     net = case.net
     pin, out = f"v({net}_pin)", f"v({net}_out)"
     half, low, high = HALFWAY * vdd, LOW * vdd, HIGH * vdd
-    windows = (("fall", FIRST, FIRST + HALF, case.after_fall), ("rise", FIRST + HALF, STOP, case.after_rise))
     lines = []
-    for edge, start, end, level in windows:
+    for key, edge, start, end, level in case.windows():
         out_edge = "rise" if level else "fall"
-        name = f"{net}_{edge}"
+        name = f"{net}_{key}"
         first, second = (low, high) if edge == "rise" else (high, low)
         out_first, out_second = (low, high) if level else (high, low)
         lines += [
@@ -174,7 +247,8 @@ def deck(corner, vdd, header, netlist, all_cases, ports):
              ""]
     for case in all_cases:
         lines += circuit(case, ports) + [""]
-    lines += [".control", f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}"]
+    stop = max(case.stop() for case in all_cases)
+    lines += [".control", f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}"]
     for case in all_cases:
         lines += measures(case, vdd)
     lines += [f'echo "{CLOSING}"', "quit", ".endc", ".end", ""]
@@ -246,15 +320,15 @@ def measured(values, all_cases, vdd):
             raise RiseFallError(f"the deck ran at VDD {supply:g} V, the corner is at {vdd:g} V")
 
         edges = {}
-        for edge, level in (("fall", case.after_fall), ("rise", case.after_rise)):
-            settled = values[(case.index, f"{edge}_level")]
+        for key, edge, _, _, level in case.windows():
+            settled = values[(case.index, f"{key}_level")]
             if abs(settled - level * vdd) > SETTLED * vdd:
                 raise RiseFallError(f"{case.cell} {case.output} sits at {settled:.3f} V after its "
                                     f"{case.input} {edge}s with side {case.side_text}, not at {level}")
             out_edge = "rise" if level else "fall"
-            edges[out_edge] = Edge(values[(case.index, f"{edge}_delay")],
-                                   values[(case.index, f"{edge}_input_slew")],
-                                   values[(case.index, f"{edge}_output_slew")], edge)
+            edges[out_edge] = Edge(values[(case.index, f"{key}_delay")],
+                                   values[(case.index, f"{key}_input_slew")],
+                                   values[(case.index, f"{key}_output_slew")], edge)
         if set(edges) != {"rise", "fall"}:
             raise RiseFallError(f"{case.cell} {case.input}->{case.output} side {case.side_text} does not switch "
                                 "its output both ways")
@@ -284,7 +358,8 @@ def worst_by_output(results):
 
 def arc_line(result):
     case = result.case
-    return (f"arc {case.cell} {case.input}->{case.output} side {case.side_text} "
+    kind = f" {case.kind}" if case.opening else ""
+    return (f"arc {case.cell} {case.input}->{case.output}{kind} side {case.side_text} "
             f"rise {result.rise.delay * 1e12:.1f} ps fall {result.fall.delay * 1e12:.1f} ps "
             f"ratio {result.ratio:.4f}")
 
@@ -315,14 +390,25 @@ def record(results, settings):
         "temp":    settings.temp,
         "load":    f"{LOADS} {DRIVER} inputs",
         "driver":  DRIVER,
-        "arcs": [{"cell":   result.case.cell,
-                  "input":  result.case.input,
-                  "output": result.case.output,
-                  "side":   dict(result.case.side),
-                  "rise":   edge(result.rise),
-                  "fall":   edge(result.fall),
-                  "ratio":  result.ratio} for result in results],
+        "arcs": [arc_record(result, edge) for result in results],
     }
+
+
+def arc_record(result, edge):
+    """An opening's side inputs differ between its edges, so they are given with each edge."""
+    case = result.case
+    found = {"cell":        case.cell,
+             "input":       case.input,
+             "output":      case.output,
+             "timing_type": case.kind,
+             "side":        {} if case.opening else dict(case.side),
+             "rise":        edge(result.rise),
+             "fall":        edge(result.fall),
+             "ratio":       result.ratio}
+    if case.opening:
+        for (pin, value), rising in zip(case.side, case.rising):
+            found["rise" if rising else "fall"]["side"] = {pin: value}
+    return found
 
 
 # ---- bench -----------------------------------------------------------------------------------------------------

@@ -46,6 +46,10 @@ def delays(library, cell):
             timing = [group for group in pin.find("timing") if group.attributes.get("related_pin") == arc.input]
             if len(timing) != 1:
                 raise VerilogError(f"{cell.name} {output}: {len(timing)} timing groups from {arc.input}")
+            kind = timing[0].attributes.get("timing_type", "combinational")
+            if kind != arc.kind:
+                raise VerilogError(f"{cell.name} {arc.input} to {output} is {kind} in the Liberty file, "
+                                   f"{arc.kind} by library.toml")
             rise, fall = timing[0].table("cell_rise"), timing[0].table("cell_fall")
             for table in (rise, fall):
                 if len(table.index_1) <= row or len(table.index_2) <= column:
@@ -54,7 +58,26 @@ def delays(library, cell):
     return result
 
 
+def storage_lines(cell):
+    latch = cell.latch
+    lines = [f"    reg {latch.state};", ""]
+    if any(latch.inverse in cell.function(output).names for output in cell.outputs):
+        lines += [f"    wire {latch.inverse} = ~{latch.state};", ""]
+    lines += ["    always @*", f"        if ({latch.enable})", f"            {latch.state} = {latch.data_in};", ""]
+    return lines
+
+
+def path_line(cell, pin, output, rise, fall):
+    kinds = {(arc.input, arc.output): arc.kind for arc in cell.arcs()}
+    if kinds.get((pin, output)) != "rising_edge":
+        return f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});"
+    stored = {cell.latch.state: 1}
+    polarity = "+" if cell.level(output, stored) else "-"
+    return f"        (posedge {pin} => ({output} {polarity}: {cell.latch.data_in})) = ({rise:.3f}, {fall:.3f});"
+
+
 def module(cell, arcs, source):
+    """Text of the model; `arcs` None leaves out the specify block."""
     function_lines = [f"    assign {output} = {expression(cell.function(output).tree)};" for output in cell.outputs]
     ports = [f"    input  {pin}," for pin in cell.inputs] + [f"    output {pin}," for pin in cell.outputs]
     ports[-1] = ports[-1].rstrip(",")
@@ -72,35 +95,45 @@ def module(cell, arcs, source):
              *ports,
              ");",
              "",
+             *(storage_lines(cell) if cell.latch else []),
              *function_lines,
-             "",
-             "    specify"]
-    lines += [f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});" for pin, output, rise, fall in arcs]
-    lines += ["    endspecify", "", "endmodule", ""]
+             ""]
+    if arcs is not None:
+        lines += ["    specify", *(path_line(cell, *arc) for arc in arcs), "    endspecify", ""]
+    lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m woks.verilog")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--lib", required=True, help="the tt Liberty file")
+    parser.add_argument("--lib", help="the tt Liberty file, for every cell that has a Liberty view")
     parser.add_argument("--out", default="build/verilog")
     args = parser.parse_args(argv)
 
     try:
         cells = logic.load()
-        try:
-            library = liberty.read(Path(args.lib).read_text())
-        except OSError as error:
-            raise VerilogError(f"cannot read {args.lib}: {error}") from error
-        Path(args.out).mkdir(parents=True, exist_ok=True)
         for name in args.cells:
             if name not in cells:
                 raise VerilogError(f"{name} is not in library.toml")
-            cell = cells[name]
-            if cell.role != "logic":
+            if cells[name].role != "logic":
                 raise VerilogError(f"{name} has no logic and no Verilog model")
-            text = module(cell, delays(library, cell), f"python -m woks.verilog and {Path(args.lib).name}")
+        timed = [name for name in args.cells if cells[name].liberty]
+        library = None
+        if timed and not args.lib:
+            raise VerilogError(f"no --lib, the tt Liberty file that gives the delays of {', '.join(timed)}")
+        if timed:
+            try:
+                library = liberty.read(Path(args.lib).read_text())
+            except OSError as error:
+                raise VerilogError(f"cannot read {args.lib}: {error}") from error
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        for name in args.cells:
+            cell = cells[name]
+            if cell.liberty:
+                text = module(cell, delays(library, cell), f"python -m woks.verilog and {Path(args.lib).name}")
+            else:
+                text = module(cell, None, "python -m woks.verilog")
             path = Path(args.out) / f"{name}.v"
             path.write_text(text)
             print(f"wrote {path}")

@@ -2,6 +2,7 @@
 # jobs.py                               ngspice decks and their measurements
 # ---------------------------------------------------------------------------------------------------------------
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -24,6 +25,18 @@ C_SELF   = 10e-15          # F at drive 1, the cell's own output capacitance
 SETTLE   = 8               # time constants allowed for an output to reach its rail
 MIN_HOLD = 1e-9            # s
 TAIL     = 20e-12          # s simulated past the last window, which wrdata's rounding of time would cut
+
+# Latch openings. Data moves with a sharp edge HOLD after the latch has closed and SETUP before it opens again,
+# both far beyond the latch's own hold and setup times.
+SHARP    = 0.01e-9         # s, 20 % to 80 %
+HOLD     = 1e-9            # s
+SETUP    = 3e-9            # s
+
+# Leakage of a latch. Its stored value is set by a transient (an operating point could settle on either value),
+# and each state is held for LEAK_HOLD before its supply current is read. Gear integration is used because the
+# trapezoidal rule rings in the supply currents long after an edge.
+LEAK_STEP = 1e-9           # s for each vector that writes the latch
+LEAK_HOLD = 4e-9           # s
 
 DONE     = "CHAR_DONE"
 POINT_DONE = re.compile(r"^POINT_DONE (\d+)\s*$")
@@ -120,6 +133,15 @@ def source_name(pin):
     return f"vin_{pin.lower()}"
 
 
+def dut_nets(cell, pins):
+    nets = []
+    for pin in pins:
+        if pin not in POWER and pin not in cell.inputs and pin not in cell.outputs:
+            raise CharacterizeError(f"{cell.name}: port {pin} is neither a supply nor a pin of library.toml")
+        nets.append(pin.lower())
+    return nets
+
+
 def timing_deck(job, corner):
     pins = ports(job.netlist, job.cell.name)
     side = dict(job.state)
@@ -133,19 +155,11 @@ def timing_deck(job, corner):
             lines.append(f"{source_name(pin)} {pin.lower()} 0 {corner.vdd if side[pin] else 0:g}")
     for pin in job.cell.outputs:
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 1f")
-    nets = []
-    for pin in pins:
-        if pin in POWER:
-            nets.append(pin.lower())
-        elif pin in job.cell.inputs or pin in job.cell.outputs:
-            nets.append(pin.lower())
-        else:
-            raise CharacterizeError(f"{job.cell.name}: port {pin} is neither a supply nor a pin of library.toml")
-    lines.append(f"xdut {' '.join(nets)} {job.cell.name}")
+    lines.append(f"xdut {' '.join(dut_nets(job.cell, pins))} {job.cell.name}")
 
     source = source_name(job.arc.input)
     load = f"cload_{job.arc.output.lower()}"
-    vectors = f"v({job.arc.input.lower()}) v({job.arc.output.lower()}) i(vpwr) i(vpb) i({source})"
+    vectors = " ".join(timing_vectors(job))
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for number, point in enumerate(job.points):
         waveform, _, end = edges(point, job.cell.drive, corner.vdd)
@@ -168,6 +182,7 @@ class Edge:
     energy:  float             # J from VPWR and VPB over the window, leakage included
     charge:  float             # C delivered into the input
     length:  float             # s, the window
+    state:   tuple = None      # side inputs of an opening, where one transient passes through several
 
 
 def measure_point(waves, job, point, vdd):
@@ -192,23 +207,161 @@ def measure_point(waves, job, point, vdd):
     return results
 
 
+def timing_vectors(job):
+    return [f"v({job.arc.input.lower()})", f"v({job.arc.output.lower()})", "i(vpwr)", "i(vpb)",
+            f"i({source_name(job.arc.input)})"]
+
+
 def run_timing(job, corner, folder):
+    return run_points(job, corner, folder, timing_deck(job, corner), timing_vectors(job), measure_point)
+
+
+def run_points(job, corner, folder, deck, vectors, measurer):
+    """Run a deck of one transient per point and measure each point's wrdata file."""
     folder = Path(folder)
-    run_deck(timing_deck(job, corner), folder, len(job.points))
+    run_deck(deck, folder, len(job.points))
     results = []
     for number, point in enumerate(job.points):
         path = folder / f"point{number:03d}.txt"
         waves = measure.read_wrdata(path)
-        expected = {f"v({job.arc.input.lower()})", f"v({job.arc.output.lower()})", "i(vpwr)", "i(vpb)",
-                    f"i({source_name(job.arc.input)})"}
-        if set(waves.vectors) != expected:
-            raise CharacterizeError(f"{path}: vectors {sorted(waves.vectors)}, expected {sorted(expected)}")
+        if set(waves.vectors) != set(vectors):
+            raise CharacterizeError(f"{path}: vectors {sorted(waves.vectors)}, expected {sorted(vectors)}")
         try:
-            results.append(measure_point(waves, job, point, corner.vdd))
+            results.append(measurer(waves, job, point, corner.vdd))
         except MeasureError as error:
             raise CharacterizeError(f"{job.name} point {number} (slew {point.slew:g} s, load {point.load:g} F): "
                                     f"{error}") from error
     return results
+
+
+# ---- latch openings --------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Opening:
+    """The opening edge of a latch in every state of its arc, one transient per grid point passing through all."""
+    cell:    object             # woks.logic.Cell
+    arc:     object             # woks.logic.Arc of the enable
+    points:  tuple
+    netlist: Path
+
+    @property
+    def name(self):
+        side = "".join(f"{pin}{value}" for state in self.arc.states for pin, value in state)
+        return f"{self.cell.name}-{self.arc.input}-{self.arc.output}-{side}-{self.points[0].row}{self.points[0].column}"
+
+    def rising(self, state):
+        return self.arc.senses[self.arc.states.index(state)] == "positive_unate"
+
+
+@dataclass
+class Schedule:
+    waveforms: dict             # input pin: PWL values, time and level in turn
+    closings:  list             # (start, stop) of each closing edge of the enable
+    openings:  list             # (side state, start, stop) of each measured opening
+    end:       float
+
+
+def schedule(job, point, vdd):
+    """Inputs of one transient: close, move the data, open with the table's slew, and so on for every state.
+
+    The transient starts open, with data_in at the level that stores the opposite of the first state's value, so
+    every opening finds the other value stored.
+    """
+    latch, enable = job.cell.latch, job.arc.input
+    ramp, sharp = measure.ramp_time(point.slew), measure.ramp_time(SHARP)
+    first = dict(job.arc.states[0])
+    levels = {pin: first.get(pin, 0) for pin in job.cell.inputs}
+    levels[enable], levels[latch.data_in] = 1, 1 - first[latch.data_in]
+    stored = levels[latch.data_in]
+    points = {pin: [0.0, levels[pin] * vdd] for pin in job.cell.inputs}
+
+    def move(pin, level, at, length):
+        points[pin] += [at, levels[pin] * vdd, at + length, level * vdd]
+        levels[pin] = level
+
+    closings, openings, moment = [], [], START
+    for state in job.arc.states:
+        side = dict(state)
+        if stored != 1 - side[latch.data_in]:
+            raise CharacterizeError(f"{job.name}: the state {state} does not find the other value stored")
+        if levels[enable]:
+            move(enable, 0, moment, ramp)
+            closings.append((moment, moment + ramp + HOLD))
+            moment += ramp + HOLD
+        for pin, level in side.items():
+            if levels[pin] != level:
+                move(pin, level, moment, sharp)
+        moment += SETUP
+        move(enable, 1, moment, ramp)
+        stop = moment + window(point, job.cell.drive)
+        openings.append((state, moment, stop))
+        stored, moment = side[latch.data_in], stop
+
+    end = moment + TAIL
+    for pin in points:
+        points[pin] += [end, levels[pin] * vdd]
+    return Schedule(points, closings, openings, end)
+
+
+def opening_deck(job, corner):
+    pins = ports(job.netlist, job.cell.name)
+    lines = [f"* {job.cell.name} {job.arc.input} to {job.arc.output} opening at {corner.name}"]
+    lines += header(corner, [job.netlist])
+    lines += ["vpwr vpwr 0 {vdd}", "vpb vpb 0 {vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0"]
+    lines += [f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in job.cell.inputs]
+    lines += [f"cload_{pin.lower()} {pin.lower()} 0 1f" for pin in job.cell.outputs]
+    lines.append(f"xdut {' '.join(dut_nets(job.cell, pins))} {job.cell.name}")
+
+    load = f"cload_{job.arc.output.lower()}"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, point in enumerate(job.points):
+        plan = schedule(job, point, corner.vdd)
+        for pin in job.cell.inputs:
+            values = " ".join(f"{value:.12g}" for value in plan.waveforms[pin])
+            lines.append(f"alter @{source_name(pin)}[pwl] = [ {values} ]")
+        lines += [f"alter {load} = {point.load:.6g}",
+                  f"tran {MAX_STEP:.3g} {plan.end:.12g} 0 {MAX_STEP:.3g}",
+                  f"wrdata point{number:03d}.txt {' '.join(opening_vectors(job))}",
+                  f"echo POINT_DONE {number}"]
+    lines += [f"echo {DONE}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def opening_vectors(job):
+    pins = [*job.cell.inputs, job.arc.output]
+    return [f"v({pin.lower()})" for pin in pins] + ["i(vpwr)", "i(vpb)", f"i({source_name(job.arc.input)})"]
+
+
+def measure_opening(waves, job, point, vdd):
+    """Edges of the measured openings, and the charge into the enable at each closing."""
+    plan = schedule(job, point, vdd)
+    signal = waves.time
+    enable = waves[f"v({job.arc.input.lower()})"]
+    output = waves[f"v({job.arc.output.lower()})"]
+    supply = waves["i(vpwr)"] + waves["i(vpb)"]
+    drive = waves[f"i({source_name(job.arc.input)})"]
+
+    edges = []
+    for state, start, stop in plan.openings:
+        rising = job.rising(state)
+        try:
+            measure.settled(signal, output, vdd, not rising, start)
+        except MeasureError as error:
+            raise MeasureError(f"before the opening with {state}: {error}") from None
+        measure.settled(signal, output, vdd, rising, stop)
+        edges.append(Edge(
+            True, rising,
+            measure.delay(signal, enable, output, vdd, True, rising, start, stop),
+            measure.slew(signal, output, vdd, rising, start, stop),
+            -vdd * measure.integral(signal, supply, start, stop),
+            -measure.integral(signal, drive, start, stop),
+            stop - start, state))
+    closings = [-measure.integral(signal, drive, start, stop) for start, stop in plan.closings]
+    return edges, closings
+
+
+def run_opening(job, corner, folder):
+    return run_points(job, corner, folder, opening_deck(job, corner), opening_vectors(job), measure_opening)
 
 
 # ---- leakage ---------------------------------------------------------------------------------------------------
@@ -222,15 +375,19 @@ class Leakage:
 def leakage_deck(job, corner):
     lines = [f"* leakage at {corner.name}"]
     lines += header(corner, [job.netlists[cell.name] for cell in job.cells])
-    control = [".control", "option gmin=1e-15"]
+    control, latches = [".control", "option gmin=1e-15"], []
     for cell in job.cells:
         prefix = cell.name.lower()
+        plan = latch_leakage_plan(cell, corner.vdd) if cell.latch else None
         nets = []
         for pin in ports(job.netlists[cell.name], cell.name):
             if pin in ("VPWR", "VPB"):
                 lines.append(f"v{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 {{vdd}}")
             elif pin in ("VGND", "VNB"):
                 lines.append(f"v{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 0")
+            elif pin in cell.inputs and plan:
+                values = " ".join(f"{value:.12g}" for value in plan[0][pin])
+                lines.append(f"v{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 pwl({values})")
             elif pin in cell.inputs:
                 lines.append(f"v{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 0")
             elif pin not in cell.outputs:
@@ -242,18 +399,65 @@ def leakage_deck(job, corner):
                     if pin in ("VPWR", "VPB")]
         if not supplies:
             raise CharacterizeError(f"{cell.name} has no VPWR or VPB port")
+        if plan:
+            latches.append((cell, supplies, plan[1]))
+            continue
         for number, state in enumerate(cell.states()):
             for pin, value in state.items():
                 control.append(f"alter v{prefix}_{pin.lower()} = {corner.vdd if value else 0:g}")
             control += ["op", f"let power = -({' + '.join(supplies)}) * {corner.vdd:g}",
                         f"echo LEAKAGE {cell.name} {number} $&power"]
+
+    # latches, after every operating point
+    if latches:
+        end = max(reads[-1] for _, _, reads in latches) + LEAK_STEP
+        control += ["option method=gear", f"tran {MAX_STEP:.3g} {end:.12g}"]
+        for cell, supplies, reads in latches:
+            prefix = cell.name.lower()
+            control.append(f"let power_{prefix} = -({' + '.join(supplies)}) * {corner.vdd:g}")
+            for number, moment in enumerate(reads):
+                control += [f"meas tran leak_{prefix}_{number} find power_{prefix} at={moment:.12g}",
+                            f"echo LEAKAGE {cell.name} {number} $&leak_{prefix}_{number}"]
     lines += control + [f"echo {DONE}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def latch_leakage_plan(cell, vdd):
+    """PWL values of each input, and the time at which each state of cell.states() is read.
+
+    Each state is written with the latch open, the latch is closed if the state has it closed, and the data is then
+    set to the state's own.
+    """
+    latch, ramp = cell.latch, measure.ramp_time(SHARP)
+    points, levels, reads, moment = {}, None, [], 0.0
+    for state in cell.states():
+        inputs = {pin: state[pin] for pin in cell.inputs}
+        written = {**inputs, latch.enable: 1, latch.data_in: state[latch.state]}
+        closed = {**written, latch.enable: inputs[latch.enable]}
+        for vector in (written, closed, inputs):
+            if vector == levels:
+                continue
+            if levels is None:
+                points = {pin: [0.0, vector[pin] * vdd] for pin in cell.inputs}
+            for pin in cell.inputs:
+                if levels is not None and vector[pin] != levels[pin]:
+                    points[pin] += [moment, levels[pin] * vdd, moment + ramp, vector[pin] * vdd]
+            levels = vector
+            moment += LEAK_STEP
+        moment += LEAK_HOLD
+        reads.append(moment)
+        moment += LEAK_STEP / 10
+    for pin in cell.inputs:
+        points[pin] += [reads[-1] + LEAK_STEP, levels[pin] * vdd]
+    return points, reads
+
+
 def run_leakage(job, corner, folder):
     """Leakage power (W) of every cell in every input state, by state number."""
-    text = run_deck(leakage_deck(job, corner), folder, 0)
+    return read_leakage(run_deck(leakage_deck(job, corner), folder, 0), job, folder)
+
+
+def read_leakage(text, job, folder):
     found = {}
     for line in text.splitlines():
         match = LEAKAGE.match(line.strip())
@@ -263,6 +467,8 @@ def run_leakage(job, corner, folder):
             value = float(match.group(3))
         except ValueError:
             raise CharacterizeError(f"leakage line {line.strip()!r} holds no number") from None
+        if not math.isfinite(value):
+            raise CharacterizeError(f"leakage line {line.strip()!r} holds no finite number")
         found[(match.group(1), int(match.group(2)))] = value
     result = {}
     for cell in job.cells:

@@ -50,6 +50,7 @@ class PinView:
     max_transition: float = 0.0          # ns, inputs
     max_capacitance: float = 0.0         # pF, outputs
     arcs: list = field(default_factory=list)
+    clock: str = ""                      # "true" or "false" on the inputs of a sequential cell
 
 
 @dataclass
@@ -62,6 +63,7 @@ class ArcView:
     fall_transition: Table
     rise_power: Table
     fall_power: Table
+    kind:      str = "combinational"     # timing_type
 
 
 @dataclass
@@ -72,6 +74,7 @@ class CellView:
     role:     str = "logic"
     leakage:  list = field(default_factory=list)     # (when, nW)
     pins:     list = field(default_factory=list)
+    latch:    tuple = ()                 # state, its inverse, data_in and enable
 
     @property
     def cell_leakage(self):
@@ -145,6 +148,10 @@ def cell_lines(cell):
         if when:
             lines += ["        leakage_power () {", f'            when : "{when}";',
                       f"            value : {number(value)};", "        }"]
+    if cell.latch:
+        state, inverse, data_in, enable = cell.latch
+        lines += [f'        latch ("{state}", "{inverse}") {{', f'            data_in : "{data_in}";',
+                  f'            enable : "{enable}";', "        }"]
     for supply in cell.supplies:
         kind, bias = BIAS[supply]
         lines += [f'        pg_pin ("{supply}") {{', f'            pg_type : "{kind}";',
@@ -162,6 +169,8 @@ def cell_lines(cell):
 
 def pin_lines(pin, supplies):
     lines = [f'        pin ("{pin.name}") {{', f"            direction : {pin.direction};"]
+    if pin.clock:
+        lines.append(f'            clock : "{pin.clock}";')
     if "VPWR" in supplies:
         lines.append('            related_power_pin : "VPWR";')
     if "VGND" in supplies:
@@ -176,7 +185,7 @@ def pin_lines(pin, supplies):
                   f"            max_capacitance : {number(pin.max_capacitance)};"]
     for arc in pin.arcs:
         lines += ["            timing () {", f'                related_pin : "{arc.related}";',
-                  f'                timing_sense : "{arc.sense}";', '                timing_type : "combinational";']
+                  f'                timing_sense : "{arc.sense}";', f'                timing_type : "{arc.kind}";']
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             lines += table_lines(kind, TEMPLATE, getattr(arc, kind), 16)
         lines.append("            }")

@@ -13,12 +13,13 @@ from pathlib import Path
 
 from .. import logic
 from . import grid, jobs, liberty
-from .jobs import CharacterizeError, Corner, Leakage, Point, Timing
+from .jobs import CharacterizeError, Corner, Leakage, Opening, Point, Timing
 
 LIMITS = Path("signoff/woks.limits.toml")
 LIBRARY = "woks"
 MAX_POINTS = 49                  # transients per ngspice process
 CAPACITANCE_POINT = (3, 3)       # grid point (slew, load) at which input capacitance is taken
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
 
 
@@ -49,29 +50,41 @@ def area(lef_path):
 # ---- jobs ------------------------------------------------------------------------------------------------------
 
 def plan(cells, netlists, corner):
-    work = [Leakage(tuple(cells), {cell.name: netlists[cell.name] for cell in cells})]
+    # Latches have a leakage job of their own, because any circuit added to a deck moves the other cells' operating
+    # points in the last digits.
+    work = []
+    for group in ([cell for cell in cells if not cell.latch], [cell for cell in cells if cell.latch]):
+        if group:
+            work.append(Leakage(tuple(group), {cell.name: netlists[cell.name] for cell in group}))
     for cell in cells:
         if cell.role != "logic":
             continue
         slews, loads = grid.indices(cell.drive)
         points = [Point(slew * 1e-9, load * 1e-12, row, column)
                   for row, slew in enumerate(slews) for column, load in enumerate(loads)]
+        chunks = [tuple(points[first:first + MAX_POINTS]) for first in range(0, len(points), MAX_POINTS)]
         for arc in cell.arcs():
+            if arc.kind != "combinational":
+                work += [Opening(cell, arc, chunk, netlists[cell.name]) for chunk in chunks]
+                continue
             for state in arc.states:
-                for first in range(0, len(points), MAX_POINTS):
-                    chunk = tuple(points[first:first + MAX_POINTS])
+                for chunk in chunks:
                     work.append(Timing(cell, arc, state, chunk, netlists[cell.name]))
     return work
 
 
 def folder_name(job):
-    return "leakage" if isinstance(job, Leakage) else job.name
+    if isinstance(job, Leakage):
+        return "leakage-latches" if job.cells[0].latch else "leakage"
+    return job.name
 
 
 def execute(item):
     corner, job, folder = item
     if isinstance(job, Leakage):
         return jobs.run_leakage(job, corner, folder)
+    if isinstance(job, Opening):
+        return jobs.run_opening(job, corner, folder)
     return jobs.run_timing(job, corner, folder)
 
 
@@ -89,32 +102,39 @@ def state_number(cell, state):
     raise CharacterizeError(f"{cell.name}: no state {state}")
 
 
-def when(cell, state):
-    return "&".join(pin if state[pin] else "!" + pin for pin in cell.inputs)
-
-
 def arc_tables(job, results, leakage, corner):
-    """Six tables of one arc in one side state, in Liberty units (ns, pF, pJ)."""
+    """Tables of one job by side state, in Liberty units (ns, pF, pJ), and the input capacitance of each edge.
+
+    A combinational job fills the six tables of its own state. An opening job fills, in each state, the tables of
+    the output edge that the state makes.
+    """
     cell = job.cell
     slews, loads = grid.indices(cell.drive)
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    values = {name: [[None] * len(loads) for _ in slews] for name in names}
-    charges = {True: None, False: None}
+    values = {}
+    charges = {True: [], False: []}
 
-    for point, edges in zip(job.points, results):
+    def entry(state, name):
+        tables = values.setdefault(state, {})
+        return tables.setdefault(name, [[None] * len(loads) for _ in slews])
+
+    for point, measured in zip(job.points, results):
+        edges, closings = measured if isinstance(job, Opening) else (measured, [])
         for edge in edges:
-            state = dict(job.state)
-            state[job.arc.input] = 1 if edge.input_rising else 0
-            leak = leakage[cell.name][state_number(cell, state)]
+            state = job.state if edge.state is None else edge.state
+            after = dict(state)
+            after[job.arc.input] = 1 if edge.input_rising else 0
+            leak = leakage[cell.name][state_number(cell, cell.settled(after))]
             energy = edge.energy - leak * edge.length
             if edge.output_rising:
                 energy -= point.load * corner.vdd ** 2
             suffix = "rise" if edge.output_rising else "fall"
-            values[f"cell_{suffix}"][point.row][point.column] = edge.delay * 1e9
-            values[f"{suffix}_transition"][point.row][point.column] = edge.slew * 1e9
-            values[f"{suffix}_power"][point.row][point.column] = energy * 1e12
+            entry(state, f"cell_{suffix}")[point.row][point.column] = edge.delay * 1e9
+            entry(state, f"{suffix}_transition")[point.row][point.column] = edge.slew * 1e9
+            entry(state, f"{suffix}_power")[point.row][point.column] = energy * 1e12
             if (point.row, point.column) == CAPACITANCE_POINT:
-                charges[edge.input_rising] = abs(edge.charge) / corner.vdd * 1e12
+                charges[edge.input_rising].append(abs(edge.charge) / corner.vdd * 1e12)
+        if (point.row, point.column) == CAPACITANCE_POINT:
+            charges[False] += [abs(charge) / corner.vdd * 1e12 for charge in closings]
     return values, charges
 
 
@@ -140,14 +160,19 @@ def cell_view(cell, timing, leakage, corner, cell_area):
     """Liberty view of one cell from its timing jobs' results and its leakage."""
     view = liberty.CellView(cell.name, cell_area, cell.supplies, cell.role)
     states = list(cell.states())
-    view.leakage = [(when(cell, state), power * 1e9) for state, power in zip(states, leakage[cell.name])]
+    view.leakage = [(cell.when(state), power * 1e9) for state, power in zip(states, leakage[cell.name])]
     if cell.role != "logic":
         return view
 
     slews, loads = grid.indices(cell.drive)
     capacitance = {pin: {True: [], False: []} for pin in cell.inputs}
+    clocks = {}
+    if cell.latch:
+        latch = cell.latch
+        view.latch = (latch.state, latch.inverse, latch.data_in, latch.enable)
+        clocks = {pin: "true" if pin == latch.enable else "false" for pin in cell.inputs}
     for pin in cell.inputs:
-        view.pins.append(liberty.PinView(pin, "input", max_transition=slews[-1]))
+        view.pins.append(liberty.PinView(pin, "input", max_transition=slews[-1], clock=clocks.get(pin, "")))
     for output in cell.outputs:
         pin_view = liberty.PinView(output, "output", function=cell.function(output).liberty(),
                                    max_capacitance=loads[-1])
@@ -157,20 +182,22 @@ def cell_view(cell, timing, leakage, corner, cell_area):
                 if job.cell.name != cell.name or job.arc != arc:
                     continue
                 values, charges = arc_tables(job, results, leakage, corner)
-                per_state.setdefault(job.state, []).append(values)
-                for rising, value in charges.items():
-                    if value is not None:
-                        capacitance[arc.input][rising].append(value)
+                for state, parts in values.items():
+                    per_state.setdefault(state, []).append(parts)
+                for rising, found in charges.items():
+                    capacitance[arc.input][rising] += found
             if set(per_state) != set(arc.states):
                 raise CharacterizeError(f"{cell.name} {arc.input} to {output}: side states "
                                         f"{sorted(per_state)} measured, {sorted(arc.states)} needed")
             tables = {}
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
-                         "fall_power"):
+            for name in TABLES:
                 label = f"{cell.name} {arc.input} to {output} {name}"
-                tables[name] = grid.worst(merge([part[name] for part in parts], slews, loads, label)
-                                          for parts in per_state.values())
-            pin_view.arcs.append(liberty.ArcView(arc.input, arc.sense, **tables))
+                measured = [merge([part[name] for part in parts if name in part], slews, loads, label)
+                            for parts in per_state.values() if any(name in part for part in parts)]
+                if not measured:
+                    raise CharacterizeError(f"{label}: no side state makes this edge")
+                tables[name] = grid.worst(measured)
+            pin_view.arcs.append(liberty.ArcView(arc.input, arc.sense, **tables, kind=arc.kind))
         view.pins.append(pin_view)
 
     for pin_view in view.pins:
@@ -196,6 +223,9 @@ def characterize(names, corners_wanted, extracted, lef, out, work_root, workers,
     if missing:
         raise CharacterizeError(f"cells {missing} are not in library.toml")
     chosen = [cells[name] for name in names]
+    unlisted = [cell.name for cell in chosen if not cell.liberty]
+    if unlisted:
+        raise CharacterizeError(f"cells {unlisted} have no Liberty view (liberty = false in library.toml)")
     netlists = {cell.name: Path(extracted) / f"{cell.name}.spice" for cell in chosen}
     for cell in chosen:
         if not netlists[cell.name].is_file():
@@ -212,8 +242,11 @@ def characterize(names, corners_wanted, extracted, lef, out, work_root, workers,
     Path(out).mkdir(parents=True, exist_ok=True)
     for corner in corners_wanted:
         mine = [(item[1], result) for item, result in zip(work, results) if item[0] == corner]
-        leakage = next(result for job, result in mine if isinstance(job, Leakage))
-        timing = [(job, result) for job, result in mine if isinstance(job, Timing)]
+        leakage = {}
+        for job, result in mine:
+            if isinstance(job, Leakage):
+                leakage.update(result)
+        timing = [(job, result) for job, result in mine if isinstance(job, (Timing, Opening))]
         views = [cell_view(cell, timing, leakage, corner, areas[cell.name]) for cell in chosen]
         slews, loads = grid.indices(1)
         note = f"{library_name(corner)}.lib: generated by python -m woks.characterize from extracted netlists"
