@@ -92,6 +92,25 @@ make_tracks met5 -x_offset 0.24  -x_pitch 0.96 -y_offset 1.665 -y_pitch 3.33
 
 tapcell -tapcell_master $tap -endcap_master $tap -distance $tap_distance
 
+# -- fixed corners ----------------------------------------------------------------------------------------------
+
+# Logic cells of the two rows that share the first VGND rail (ROW_1 flipped, ROW_2 upright) are fixed corner to
+# corner, so the routed block always holds that junction. The placer found such pairs only by chance, and one
+# placement of stage 2 had none. tapcell leaves the first 14.40 um after each end cap free in every row, and the
+# second in-row tap of ROW_1 lies 28.80 um in.
+set corner_row [expr {$margin_y + $row_height}]
+set corners {
+    drive1_b  MX  2  0
+    drive0_b  R0  5  1
+    snap0     MX  8  0
+    drive2_b  R0 32  1
+}
+foreach {name orient sites above} $corners {
+    set x [expr {$margin_x + $tap_width + $sites * $site_width}]
+    set y [expr {$corner_row + $above * $row_height}]
+    place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
+}
+
 # -- power grid -------------------------------------------------------------------------------------------------
 
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
