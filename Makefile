@@ -12,8 +12,9 @@ SIGNOFF ?= signoff
 INSTALL := $(VENV)/.installed
 TESTING := $(VENV)/.testing
 
-CELLS   := INV_1 MAJ3_1 TAP FILL1 FILL4
-LOGIC   := INV_1 MAJ3_1
+CELLS   := INV_1 MAJ3_1 DLXDICE_1 TAP FILL1 FILL4 LATCH_REF
+LIBERTY := INV_1 MAJ3_1 DLXDICE_1 TAP FILL1 FILL4
+LOGIC   := INV_1 MAJ3_1 DLXDICE_1 LATCH_REF
 SOURCES := $(wildcard woks/*.py woks/*.toml woks/cells/*.py cells/placements/*.json)
 CHARACTERISER := $(wildcard woks/characterize/*.py) woks/logic.py woks/library.toml
 PLACED  := INV_1
@@ -68,7 +69,7 @@ build/extracted/.stamp: $(GDS) cdl/*.cdl signoff/woks.toml
 lib: build/lib/.stamp
 
 build/lib/.stamp: build/extracted/.stamp build/lef/.stamp $(CHARACTERISER) signoff/woks.limits.toml | $(INSTALL)
-	$(PYTHON) -m woks.characterize $(CELLS) --out build/lib --work build/char
+	$(PYTHON) -m woks.characterize $(LIBERTY) --out build/lib --work build/char
 	touch $@
 
 verilog: build/verilog/.stamp

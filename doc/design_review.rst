@@ -64,12 +64,12 @@ The findings of the first review are listed below.
      - a fault rebuilt through ``make`` characterises again; a generator fault without a build is never caught; a finger fault inside ``Fet`` reaches every device
      - high
      - ``make gds`` rebuilds layouts alone; generator faults name their cell's item; the finger fault is planted at one call of two or more fingers
-     - ``signoff run`` faults: ``via_stack_no_cut`` builds with ``make gds`` and fails ``lvs:INV_1``; finger fault not yet planted (MAJ3_1 draws its strips as six-finger ``Fet`` calls, whose fingers carry different gates)
+     - ``signoff run`` faults: ``via_stack_no_cut`` and ``dice_interlock_cut`` build with ``make gds`` and fail ``lvs:INV_1`` and ``lvs:DLXDICE_1``; finger fault not yet planted (MAJ3_1 and the DICE strips are ``Fet`` calls whose fingers carry different gates)
    * - R9
      - one inverted clock drives the pass gates of a sensitive pair, so a strike on it writes both nodes
      - high
-     - every inner net is struck; each pass-gate pair has its own clock inverter
-     - not yet built (DLXDICE_1)
+     - DLXDICE_1 writes through n-channel pass devices on GATE itself, so it has no inner clock net; every inner net is struck
+     - ``lvs:DLXDICE_1`` against ``cdl/DLXDICE_1.cdl``, whose only gates on GATE are the four pass devices; the strikes on every inner net come with the SEU bench (``study:seu``)
    * - R10
      - setup taken from Q's arrival misses a DICE whose written pair is pulled back
      - medium
@@ -107,12 +107,12 @@ the pending list.
      - a particle across the p drain of X1 and the n drain of X2 flips both, and X3 and X4 regenerate the upset, yet only X1-X3 and X2-X4 are measured
      - high
      - all six pairs of DICE nodes are kept 2.0 um apart, n to p drains included, and no single clock net may control the writes of any two nodes
-     - not yet built (DLXDICE_1, separation check over six pairs)
+     - ``woks.checks.separation`` over all six pairs, as the ``separation`` bench of ``signoff run`` (row ``dice_separation``, 2.035 um for X1-X3 and X2-X4 in DLXDICE_1), with ``tests/test_separation.py``; DFFDICE_1 is not drawn yet
    * - S2
      - one ratio per output hides a GATE-to-Q ratio outside 0.8 to 1.25 behind a D-to-Q ratio of 1.0
      - medium
      - the rise/fall bench measures every Liberty delay arc and side-input state of an output and prints the one farthest from 1 (r against 1/r)
-     - ``rise_fall`` bench in ``signoff run`` and ``tests/test_rise_fall.py`` for combinational cells (INV_1 so far); the latch arcs are not yet built (DLXDICE_1)
+     - ``rise_fall`` bench in ``signoff run`` and ``tests/test_rise_fall.py``, over INV_1, MAJ3_1 and both arcs of DLXDICE_1; the flip-flop's arcs come with DFFDICE_1
    * - S3
      - X1 shorted to X3 behaves as a latch of double capacitance, so strikes at 2 Qcrit may all recover and the short go unseen
      - high
@@ -198,8 +198,8 @@ cells and ran them through Magic's full rules and the KLayout deck. The faults f
    * - V4
      - a latch column with two gates on different nets, both contacted in the 0.67 um gap, cannot meet poly.2 and licon.9 together
      - low
-     - split gates in one column take contacts staggered sideways by at least the pad width plus 0.21 um
-     - not yet built (DLXDICE_1); on the pending list
+     - split gates in one column take contacts staggered sideways by at least the pad width plus 0.21 um; DLXDICE_1 and LATCH_REF need none, because every gate column carries one net through both bands (a storage gate drives the pull-down of one neighbour and the pull-up of the other)
+     - the strip builder ``woks/cells/strips.py`` draws one poly column and one gap contact per gate column and cannot draw a split column; ``signoff run`` drc of DLXDICE_1 and LATCH_REF
 
 The reviewer also ran every site offset of INV_1 and TAP diagonally across both rails (144 cases), every
 three-cell sequence of INV_1, TAP and FILL1 in every mirror, and three random blocks of seven rows through the
@@ -250,8 +250,8 @@ specification, the plan, the template document, this table and the rule table. T
    * - A2
      - the separation check measured storage drains only, so a clock-inverter drain 0.9 um from X3 passes while a strike across both flips the cell
      - high
-     - node groups hold every drain of Xi and of CKB_i, kept 2.0 um from every other group
-     - not yet built (DLXDICE_1 and the separation check); on the pending list as ``case:S1``
+     - node groups hold every drain of Xi and of CKB_i, kept 2.0 um from every other group; DLXDICE_1 has no CKB_i, so its groups are the storage drains
+     - ``woks.checks.separation --clock``, with a test whose CKB_1 lies 1.0 um from X3 and must fail (``tests/test_separation.py``)
    * - A3
      - Qcrit held within a factor of 2 of C VDD + I tf cannot catch a factor of 2
      - medium
@@ -261,7 +261,7 @@ specification, the plan, the template document, this table and the rule table. T
      - LATCH_REF with ``row = false`` is treated as a block with its wells tied inside, but drawn without taps
      - medium
      - LATCH_REF holds its own taps at both ends and has a CLASS BLOCK LEF
-     - not yet built; on the pending list as ``cell:LATCH_REF``
+     - ``signoff run`` drc, lvs and lef of LATCH_REF
    * - A5
      - the planted X1-X3 short merges two labels, so a bench that strikes X3 by name crashes and the fault is not caught
      - medium
@@ -270,8 +270,8 @@ specification, the plan, the template document, this table and the rule table. T
    * - A6
      - Q taken from X2 through one inverter gives a D to Q ratio of 0.74
      - medium
-     - Q's tap and output stage are chosen for both arcs
-     - not yet built (DLXDICE_1); on the pending list as ``woks:spec:DLXDICE_1_Q_ratio``
+     - Q's tap and output stage are chosen for both arcs: a skewed inverter on X2 (Wn 1.5 / Wp 1.6 um)
+     - ``rise_fall`` bench of ``signoff run``, row ``DLXDICE_1_Q_ratio`` over D to Q and GATE to Q
    * - A7
      - the trialled flip-flop needs five diffusion strips, 62 sites against the 58-site limit
      - high

@@ -133,18 +133,22 @@ from its n diffusion (diff/tap.15b asks 0.37).
 The cells drawn so far are listed below. Areas are the ``CELL.area_um2`` figures of ``signoff run
 signoff/woks.toml``.
 
-=======  =====  ============  ==================================================================
-Cell     Sites  Area (um2)    Content
-=======  =====  ============  ==================================================================
-INV_1    3      5.86          nfet W 0.75, pfet W 2.10, L 0.50, one gate through both devices
-TAP      5      9.77          p and n taps, no devices
-FILL1    1      1.95          rails, wells, implants and hvntm only
-FILL4    4      7.81          rails, wells, implants and hvntm only
-=======  =====  ============  ==================================================================
+=========  =====  ============  ================================================================
+Cell       Sites  Area (um2)    Content
+=========  =====  ============  ================================================================
+INV_1      3      5.86          nfet W 0.75, pfet W 2.10, L 0.50, one gate through both devices
+MAJ3_1     11     21.49         mirror stage and inverter, one six-gate strip in each band
+DLXDICE_1  24     46.89         DICE latch, a 14-gate n strip under five p strips
+TAP        5      9.77          p and n taps, no devices
+FILL1      1      1.95          rails, wells, implants and hvntm only
+FILL4      4      7.81          rails, wells, implants and hvntm only
+=========  =====  ============  ================================================================
 
 INV_1 has a pull-up to pull-down width ratio of 2.8 (Wp = 2.1 um for Wn = 0.75 um). The sizing study in
 ``doc/sizing.rst`` (``python -m woks.sizing``) balanced rise and fall delay at a ratio of 2.79 at tt, which rounds to
-this ratio, so INV_1 kept its widths. TAP, FILL1 and FILL4 are drawn from the primitives.
+this ratio, so INV_1 kept its widths. MAJ3_1, DLXDICE_1, TAP, FILL1 and FILL4 are drawn from the primitives.
+DLXDICE_1 is described in ``doc/dlxdice.rst``. Its plain reference latch LATCH_REF is not a row cell: it holds a TAP
+at each end and has a CLASS BLOCK LEF.
 
 
 6 Combinational cells from lclayout

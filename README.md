@@ -3,9 +3,11 @@
 WOKS is a Python package that draws SKY130 thick-oxide device primitives (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`,
 substrate and well taps, via stacks) and builds from them a library of soft-error-hardened 3.3 V standard cells on a
 4.07 um row. The row, its site `woks3v3` and the rule table behind every dimension are described in
-`doc/template.rst`. The cells drawn so far are INV_1, the majority voter MAJ3_1, TAP, FILL1 and FILL4, and they are
-placed and routed in the first stage of the block `counter4_tmr` (`block/`). The DICE latch and flip-flop and the
-remaining cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
+`doc/template.rst`. The cells drawn so far are INV_1, the majority voter MAJ3_1, the DICE latch DLXDICE_1, TAP,
+FILL1 and FILL4, and they are placed and routed in the second stage of the block `counter4_tmr` (`block/`), which
+votes three copies of each bit and holds the result in snapshot latches. LATCH_REF, a plain latch with the write
+path of DLXDICE_1, is drawn as a block for the upset study (`doc/dlxdice.rst`). The DICE flip-flop and the remaining
+cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
 
 The primitives also draw the thin-oxide `nfet_01v8` and `pfet_01v8`. With them the 1.8 V inverter of the Magic
 tutorial is regenerated as `INV_TUTORIAL`, the first regression of the primitives against Magic and netgen
@@ -31,7 +33,9 @@ netlists that `signoff extract` writes, and each Verilog model takes its `specif
 pull-up to pull-down width ratio of the row in `doc/sizing.rst`.
 
 `python -m woks.drc GDS CELL ...` runs Magic's full rules on cells of one GDS and prints each finding in the fix
-order of the tutorial (missing layer, enclosure, spacing, width).
+order of the tutorial (missing layer, enclosure, spacing, width). `python -m woks.checks.separation GDS --cell CELL
+--dice X1,X2,X3,X4` measures the least distance between the drain diffusions of any two storage nodes of a DICE,
+which sign-off judges as the row `dice_separation`.
 
 ## 2 Tools
 
@@ -64,7 +68,7 @@ The table lists where things are.
 
 | Path              | Contents                                                           |
 |-------------------|--------------------------------------------------------------------|
-| `woks/`           | rule table, primitives, template, LEF writer, Magic and deck runners, rule study, own checks |
+| `woks/`           | rule table, primitives, template, LEF writer, Magic and deck runners, rule study, own checks (`woks/checks/`) |
 | `woks/cells/`     | cell generators, lclayout runner and completion step               |
 | `cells/`          | lclayout netlists and placements                                   |
 | `cdl/`            | schematics, written by hand                                        |
@@ -74,5 +78,5 @@ The table lists where things are.
 | `block/`          | block netlist, behavioural model and testbench, OpenROAD flow and KLayout stream-out |
 | `benches/`        | SPICE benches (supply current, tutorial inverter, width ratio sweep) |
 | `signoff/`        | sign-off configuration, locked limits, pending list                |
-| `doc/`            | row template, rule study, tutorial inverter, sizing study, characterisation, design review table |
+| `doc/`            | row template, rule study, tutorial inverter, sizing study, characterisation, DICE latch, design review table |
 | `tests/`          | unit tests, own test inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/` |
