@@ -185,25 +185,38 @@ class Edge:
     state:   tuple = None      # side inputs of an opening, where one transient passes through several
 
 
+@dataclass(frozen=True)
+class ArcWaves:
+    time:   object
+    source: object             # the arc's input
+    output: object
+    supply: object             # VPWR and VPB together
+    drive:  object             # current of the input source
+
+    @classmethod
+    def of(cls, waves, job):
+        return cls(waves.time, waves[f"v({job.arc.input.lower()})"], waves[f"v({job.arc.output.lower()})"],
+                   waves["i(vpwr)"] + waves["i(vpb)"], waves[f"i({source_name(job.arc.input)})"])
+
+    def edge(self, vdd, input_rising, output_rising, start, stop, state=None):
+        return Edge(input_rising, output_rising,
+                    measure.delay(self.time, self.source, self.output, vdd, input_rising, output_rising, start,
+                                  stop),
+                    measure.slew(self.time, self.output, vdd, output_rising, start, stop),
+                    -vdd * measure.integral(self.time, self.supply, start, stop),
+                    -measure.integral(self.time, self.drive, start, stop),
+                    stop - start, state)
+
+
 def measure_point(waves, job, point, vdd):
     _, windows, _ = edges(point, job.cell.drive, vdd)
-    signal = waves.time
-    source = waves[f"v({job.arc.input.lower()})"]
-    output = waves[f"v({job.arc.output.lower()})"]
-    supply = waves["i(vpwr)"] + waves["i(vpb)"]
-    drive = waves[f"i({source_name(job.arc.input)})"]
+    arc = ArcWaves.of(waves, job)
 
     results = []
     for input_rising, (start, stop) in zip((True, False), windows):
         output_rising = input_rising != job.inverting
-        measure.settled(signal, output, vdd, output_rising, stop)
-        results.append(Edge(
-            input_rising, output_rising,
-            measure.delay(signal, source, output, vdd, input_rising, output_rising, start, stop),
-            measure.slew(signal, output, vdd, output_rising, start, stop),
-            -vdd * measure.integral(signal, supply, start, stop),
-            -measure.integral(signal, drive, start, stop),
-            stop - start))
+        measure.settled(arc.time, arc.output, vdd, output_rising, stop)
+        results.append(arc.edge(vdd, input_rising, output_rising, start, stop))
     return results
 
 
@@ -335,28 +348,18 @@ def opening_vectors(job):
 def measure_opening(waves, job, point, vdd):
     """Edges of the measured openings, and the charge into the enable at each closing."""
     plan = schedule(job, point, vdd)
-    signal = waves.time
-    enable = waves[f"v({job.arc.input.lower()})"]
-    output = waves[f"v({job.arc.output.lower()})"]
-    supply = waves["i(vpwr)"] + waves["i(vpb)"]
-    drive = waves[f"i({source_name(job.arc.input)})"]
+    arc = ArcWaves.of(waves, job)
 
     edges = []
     for state, start, stop in plan.openings:
         rising = job.rising(state)
         try:
-            measure.settled(signal, output, vdd, not rising, start)
+            measure.settled(arc.time, arc.output, vdd, not rising, start)
         except MeasureError as error:
             raise MeasureError(f"before the opening with {state}: {error}") from None
-        measure.settled(signal, output, vdd, rising, stop)
-        edges.append(Edge(
-            True, rising,
-            measure.delay(signal, enable, output, vdd, True, rising, start, stop),
-            measure.slew(signal, output, vdd, rising, start, stop),
-            -vdd * measure.integral(signal, supply, start, stop),
-            -measure.integral(signal, drive, start, stop),
-            stop - start, state))
-    closings = [-measure.integral(signal, drive, start, stop) for start, stop in plan.closings]
+        measure.settled(arc.time, arc.output, vdd, rising, stop)
+        edges.append(arc.edge(vdd, True, rising, start, stop, state))
+    closings = [-measure.integral(arc.time, arc.drive, start, stop) for start, stop in plan.closings]
     return edges, closings
 
 
