@@ -210,18 +210,18 @@ def test_failed_ngspice_run_fails(tmp_path, capsys):
     assert not (folder / rise_fall.REPORT).exists()
 
 
-def plain_measure(folder, header, netlist):
-    """Delays and slews of INV_1, in s, from a separate deck written with .meas lines."""
+def plain_measure(folder, header, cells, deck, names):
+    """Figures named `names` from a separate deck written with .meas lines, run beside the given cell netlists."""
     folder.mkdir()
     shutil.copy(header, folder / "header.spice")
-    shutil.copy(netlist, folder / "INV_1.spice")
-    shutil.copy(CASES / "inv_1_meas.sp", folder / "inv_1_meas.sp")
+    for name, netlist in cells.items():
+        shutil.copy(netlist, folder / f"{name}.spice")
+    shutil.copy(CASES / deck, folder / deck)
     (folder / ".spiceinit").write_text(tools.SPICEINIT)
-    process = subprocess.run(["ngspice", "-b", "inv_1_meas.sp"], cwd=folder, capture_output=True, text=True,
+    process = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                              timeout=rise_fall.TIMEOUT)
     assert process.returncode == 0, process.stdout + process.stderr
     found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)", process.stdout, re.MULTILINE))
-    names = ("tplh", "tphl", "slew_a_fall", "slew_a_rise", "slew_y_rise", "slew_y_fall")
     assert set(names) <= set(found), process.stdout
     return {name: float(found[name]) for name in names}
 
@@ -237,7 +237,8 @@ def test_extracted_inverter_agrees_with_a_plain_measure(tmp_path, capsys):
     report = json.loads((folder / rise_fall.REPORT).read_text())
     [arc] = report["arcs"]
 
-    plain = plain_measure(tmp_path / "plain", header, EXTRACTED)
+    plain = plain_measure(tmp_path / "plain", header, {"INV_1": EXTRACTED}, "inv_1_meas.sp",
+                          ("tplh", "tphl", "slew_a_fall", "slew_a_rise", "slew_y_rise", "slew_y_fall"))
     assert printed["INV_1_Y_ratio"] == pytest.approx(plain["tplh"] / plain["tphl"], rel=0.01)
     assert (arc["rise"]["input_edge"], arc["fall"]["input_edge"]) == ("fall", "rise")
     for edge, delay, input_slew, output_slew in (("rise", "tplh", "slew_a_fall", "slew_y_rise"),
@@ -369,23 +370,6 @@ def test_netlist_without_the_latch_gives_no_latch_figure():
     assert [case.cell for case in found] == ["INV_1"]
 
 
-def plain_latch_measure(folder, header, netlist):
-    """Delays of DLXDICE_1, in s, from a separate deck written with .meas lines."""
-    folder.mkdir()
-    shutil.copy(header, folder / "header.spice")
-    shutil.copy(netlist, folder / "INV_1.spice")
-    shutil.copy(STAND_IN, folder / "DLXDICE_1.spice")
-    shutil.copy(CASES / "dlxdice_1_meas.sp", folder / "dlxdice_1_meas.sp")
-    (folder / ".spiceinit").write_text(tools.SPICEINIT)
-    process = subprocess.run(["ngspice", "-b", "dlxdice_1_meas.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=rise_fall.TIMEOUT)
-    assert process.returncode == 0, process.stdout + process.stderr
-    found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)", process.stdout, re.MULTILINE))
-    names = ("d_tplh", "d_tphl", "g_tplh", "g_tphl", "gq_before_fall", "gq_before_rise")
-    assert set(names) <= set(found), process.stdout
-    return {name: float(found[name]) for name in names}
-
-
 def test_latch_bench_agrees_with_a_plain_measure(tmp_path, capsys):
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make and signoff extract signoff/woks.toml INV_1"
     netlist = tmp_path / "netlist.spice"
@@ -397,7 +381,9 @@ def test_latch_bench_agrees_with_a_plain_measure(tmp_path, capsys):
     printed = figures(capsys.readouterr().out.splitlines())
     _, data, opening = json.loads((folder / rise_fall.REPORT).read_text())["arcs"]
 
-    plain = plain_latch_measure(tmp_path / "plain", header, EXTRACTED)
+    cells = {"INV_1": EXTRACTED, "DLXDICE_1": STAND_IN}
+    plain = plain_measure(tmp_path / "plain", header, cells, "dlxdice_1_meas.sp",
+                          ("d_tplh", "d_tphl", "g_tplh", "g_tphl", "gq_before_fall", "gq_before_rise"))
     # the latch holds the other value up to each opening
     assert (plain["gq_before_fall"], plain["gq_before_rise"]) == (pytest.approx(3.3), pytest.approx(0, abs=1e-3))
     for arc, rise, fall in ((data, "d_tplh", "d_tphl"), (opening, "g_tplh", "g_tphl")):
