@@ -24,7 +24,7 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS    := build/lib/woks__tt_025C_3v30.lib build/lib/woks__ss_100C_3v00.lib
 MODELS  := $(LOGIC:%=build/verilog/%.v)
 
-.PHONY: all venv gds lef extract lib verilog placements views rules sizing unit checks arrangements signoff test clean
+.PHONY: all venv gds lef extract lib verilog placements views rules sizing unit checks arrangements signoff seu-study test clean
 
 all: gds lef lib verilog
 
@@ -108,6 +108,14 @@ rules: $(INSTALL)
 # doc/sizing.rst, which sign-off compares with this build.
 sizing: $(INSTALL)
 	$(PYTHON) -m woks.sizing --out build/sizing --report build/doc/sizing.rst
+
+# ---- upset study -----------------------------------------------------------------------------------------------
+
+# The margin of DLXDICE_1 up to 100 Qcrit and the cost of hardening against LATCH_REF, for doc/seu.rst. Neither
+# gates anything, so make test leaves them out.
+seu-study: all
+	$(SIGNOFF) sim signoff/woks.toml seu -D seu_study=--margin --out build/signoff/seu_study
+	$(PYTHON) -m woks.hardening --work build/hardening
 
 # ---- tests -----------------------------------------------------------------------------------------------------
 

@@ -59,7 +59,7 @@ The findings of the first review are listed below.
      - a whole-Qcrit margin sweep fills the sign-off time
      - medium
      - gated bench keeps Qcrit and strikes at 2 Qcrit; margin study moves to the SEU document
-     - not yet built (SEU bench)
+     - ``seu`` bench of ``signoff run``, 13 ngspice runs and about 28 s a corner with both corners at once; margin study by bisection in ``make seu-study`` (``doc/seu.rst``)
    * - R8
      - a fault rebuilt through ``make`` characterises again; a generator fault without a build is never caught; a finger fault inside ``Fet`` reaches every device
      - high
@@ -69,7 +69,7 @@ The findings of the first review are listed below.
      - one inverted clock drives the pass gates of a sensitive pair, so a strike on it writes both nodes
      - high
      - DLXDICE_1 writes through n-channel pass devices on GATE itself, so it has no inner clock net; every inner net is struck
-     - ``lvs:DLXDICE_1`` against ``cdl/DLXDICE_1.cdl``, whose only gates on GATE are the four pass devices; the strikes on every inner net come with the SEU bench (``study:seu``)
+     - ``lvs:DLXDICE_1`` against ``cdl/DLXDICE_1.cdl``, whose only gates on GATE are the four pass devices; ``seu`` bench of ``signoff run``, row ``dice_hold`` over all six inner nets with D at the opposite value, 0 upsets at tt and ss
    * - R10
      - setup taken from Q's arrival misses a DICE whose written pair is pulled back
      - medium
@@ -79,7 +79,7 @@ The findings of the first review are listed below.
      - with the strike polarity swapped nothing upsets, and the bound passes as Qcrit
      - medium
      - bracket shown at both ends, each storage strike must cross VDD/2, Qcrit bounded to 10 to 200 fC and held against a hand estimate
-     - not yet built (SEU bench)
+     - rows ``qcrit``, ``storage_strikes`` and ``qcrit_estimate`` of the ``seu`` bench; ``tests/test_seu.py`` with the strike polarity patched the wrong way
    * - R12
      - the time budget summed to 60 minutes before characterisation and faults were counted
      - high
@@ -117,7 +117,7 @@ the pending list.
      - X1 shorted to X3 behaves as a latch of double capacitance, so strikes at 2 Qcrit may all recover and the short go unseen
      - high
      - the shorted pair of the fault is X1-X3, and storage nodes are also struck at 3 Qcrit, with upsets of both counted in dice_upsets
-     - not yet built (SEU bench and the node-short fault)
+     - ``dice_nodes_shorted`` fault of ``signoff run``: 9 upsets at tt and at ss, 6 of them at 3 Qcrit, and 2 storage strikes at 2 Qcrit that leave X1 and X3 short of VDD/2
 
 
 3 Faults found while drawing the first cells
@@ -256,7 +256,7 @@ specification, the plan, the template document, this table and the rule table. T
      - Qcrit held within a factor of 2 of C VDD + I tf cannot catch a factor of 2
      - medium
      - the ratio must lie within 0.75 to 1.4, and the injected charge is integrated in the same run
-     - not yet built (SEU bench); on the pending list as ``study:seu``
+     - rows ``qcrit_estimate`` (1.307 at tt, 1.348 at ss) and ``strike_charge`` (0.13 %) of the ``seu`` bench; ``tests/test_seu.py`` at ratios 0.7499 and 1.4001
    * - A4
      - LATCH_REF with ``row = false`` is treated as a block with its wells tied inside, but drawn without taps
      - medium
@@ -266,7 +266,7 @@ specification, the plan, the template document, this table and the rule table. T
      - the planted X1-X3 short merges two labels, so a bench that strikes X3 by name crashes and the fault is not caught
      - medium
      - a storage node missing from the extracted netlist is reported and counted as undisturbed, and the merged net is struck
-     - not yet built (SEU bench); on the pending list as ``fault:dice_nodes_shorted``
+     - ``tests/test_seu.py`` on a netlist with X3 merged into X1; the ``dice_nodes_shorted`` fault of ``signoff run``, whose extraction keeps both labels joined by a 1 ohm resistor, caught by ``dice_hold`` (9 upsets at tt and ss)
    * - A6
      - Q taken from X2 through one inverter gives a D to Q ratio of 0.74
      - medium

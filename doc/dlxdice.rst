@@ -138,3 +138,12 @@ output stage and device sizes of DLXDICE_1 and one cross-coupled inverter pair (
 same strip builder in 20 sites. Its ports are D, GATE, Q, VPWR and VGND. It holds a TAP at each end, so its wells
 are tied inside, and its LEF is CLASS BLOCK. It is signed off like any cell with logic against its own Verilog latch
 model, has no Liberty view and is not part of the release.
+
+
+6 Single-node upsets
+====================
+
+The critical charge of LATCH_REF is 40.52 fC at tt and 33.74 fC at ss, on X1 holding 1. Struck on each of its six
+inner nets at twice that charge, and on each storage node also at three times, for both stored values, DLXDICE_1
+kept its bit in all 20 strikes at each corner, and every storage strike drove its node past VDD/2. The method, the
+strike table, the margin study and the cost of hardening are in ``doc/seu.rst``.

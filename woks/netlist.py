@@ -7,20 +7,24 @@ class NetlistError(Exception):
     pass
 
 
-def subcircuits(text):
-    """Port names of every .subckt in a SPICE text, in order, with '+' continuation lines joined."""
+def joined_lines(text):
+    """Lines of a SPICE text with '+' continuation lines joined, and comments and blank lines left out."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = raw.split(";")[0].strip()
         if line.startswith("+"):
             if not lines:
                 raise NetlistError(f"continuation line with nothing to continue: {raw.strip()!r}")
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
 
+
+def subcircuits(text):
+    """Port names of every .subckt in a SPICE text, in order, with '+' continuation lines joined."""
     found = {}
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split(";")[0].split()
         if not words or words[0].lower() != ".subckt":
             continue

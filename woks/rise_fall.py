@@ -3,9 +3,7 @@
 # ---------------------------------------------------------------------------------------------------------------
 
 import json
-import math
 import os
-import re
 import sys
 import time
 from dataclasses import dataclass
@@ -42,14 +40,11 @@ SETTLED   = 0.1           # share of VDD an output may lie from its rail at the 
 DECK_NAME = "rise_fall"
 REPORT    = "rise_fall.json"
 CLOSING   = "RISE_FALL_DONE"
-RESULT    = re.compile(r"^RESULT\s+(\d+)\s+(\w+)\s+(\S+)\s*$")
 KEYS      = ("supply",
              "fall_delay", "fall_input_slew", "fall_output_slew", "fall_level",
              "rise_delay", "rise_input_slew", "rise_output_slew", "rise_level")
 
 IMBALANCE = ("CLKBUF_4", "X")
-VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-             "SIGNOFF_PROCESS")
 
 
 class RiseFallError(Exception):
@@ -282,28 +277,7 @@ class Measured:
 
 def parse_output(text, all_cases):
     """Values of every RESULT line, by case index and key."""
-    lines = text.splitlines()
-    if CLOSING not in (line.strip() for line in lines):
-        raise RiseFallError(f"ngspice output has no {CLOSING} line, the run did not finish")
-
-    values = {}
-    for line in lines:
-        if not line.startswith("RESULT"):
-            continue
-        match = RESULT.match(line)
-        if not match:
-            raise RiseFallError(f"cannot read ngspice line {line.strip()!r}")
-        index, key, text_value = int(match.group(1)), match.group(2), match.group(3)
-        try:
-            value = float(text_value)
-        except ValueError as error:
-            raise RiseFallError(f"cannot read ngspice line {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise RiseFallError(f"ngspice line {line.strip()!r} holds no finite value")
-        if (index, key) in values:
-            raise RiseFallError(f"ngspice gave {key} of case {index} twice")
-        values[(index, key)] = value
-
+    values = tools.read_results(text, CLOSING, RiseFallError)
     for case in all_cases:
         for key in KEYS:
             if (case.index, key) not in values:
@@ -413,32 +387,7 @@ def arc_record(result, edge):
 
 # ---- bench -----------------------------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Settings:
-    header:  Path
-    netlist: Path
-    folder:  Path
-    corner:  str
-    vdd:     float
-    temp:    float
-    process: str
-
-    @classmethod
-    def from_environment(cls, environment):
-        missing = [name for name in VARIABLES if not environment.get(name)]
-        if missing:
-            raise RiseFallError(f"{', '.join(missing)} not set, the bench runs under signoff")
-        numbers = {}
-        for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
-            try:
-                numbers[name] = float(environment[name])
-            except ValueError as error:
-                raise RiseFallError(f"{name} {environment[name]!r} is not a number") from error
-        if not numbers["SIGNOFF_VDD"] > 0:
-            raise RiseFallError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']} is not a positive voltage")
-        return cls(Path(environment["SIGNOFF_HEADER"]).resolve(), Path(environment["SIGNOFF_NETLIST"]).resolve(),
-                   Path(environment["SIGNOFF_DIR"]).resolve(), environment["SIGNOFF_CORNER"],
-                   numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"], environment["SIGNOFF_PROCESS"])
+Settings = tools.BenchSettings
 
 
 def run(settings, cells=None):
@@ -462,7 +411,7 @@ def main(environment=None):
     environment = os.environ if environment is None else environment
     started = time.monotonic()
     try:
-        settings = Settings.from_environment(environment)
+        settings = Settings.from_environment(environment, RiseFallError)
         results = run(settings)
         lines = report_lines(results)
     except (RiseFallError, NetlistError, logic.LogicError) as error:

@@ -6,8 +6,9 @@ substrate and well taps, via stacks) and builds from them a library of soft-erro
 `doc/template.rst`. The cells drawn so far are INV_1, the majority voter MAJ3_1, the DICE latch DLXDICE_1, TAP,
 FILL1 and FILL4, and they are placed and routed in the second stage of the block `counter4_tmr` (`block/`), which
 votes three copies of each bit and holds the result in snapshot latches. LATCH_REF, a plain latch with the write
-path of DLXDICE_1, is drawn as a block for the upset study (`doc/dlxdice.rst`). The DICE flip-flop and the remaining
-cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
+path of DLXDICE_1, is drawn as a block for the upset study (`doc/dlxdice.rst`). The study finds the critical charge
+of LATCH_REF and strikes every inner net of DLXDICE_1 with two and three times it (`doc/seu.rst`). The DICE flip-flop
+and the remaining cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
 
 The primitives also draw the thin-oxide `nfet_01v8` and `pfet_01v8`. With them the 1.8 V inverter of the Magic
 tutorial is regenerated as `INV_TUTORIAL`, the first regression of the primitives against Magic and netgen
@@ -36,6 +37,11 @@ pull-up to pull-down width ratio of the row in `doc/sizing.rst`.
 order of the tutorial (missing layer, enclosure, spacing, width). `python -m woks.checks.separation GDS --cell CELL
 --dice X1,X2,X3,X4` measures the least distance between the drain diffusions of any two storage nodes of a DICE,
 which sign-off judges as the row `dice_separation`.
+
+`python3 -m woks.seu` is the single-node upset bench that sign-off runs on the extracted LATCH_REF and DLXDICE_1 at
+tt and ss, for the rows `qcrit`, `strike`, `dice_hold` and `storage_strikes`. `make seu-study` runs the same bench
+with its margin study and measures the cost of hardening (`python3 -m woks.hardening`), neither of which gates
+anything.
 
 ## 2 Tools
 
