@@ -26,8 +26,8 @@ net at 0 towards VPWR. The polarity of each strike is taken from the level of th
 cell, simulated first.
 
 A source of constant zero carries breakpoints from the strike to 300 ps after it, 2.5 ps apart for the first 50 ps
-and 10 ps apart after that, so the time step is short through the pulse and up to 50 ps elsewhere. With the step
-left to ngspice alone, the integrated charge was 1.8 % above the charge asked for.
+and 10 ps apart after that, so the time step is short through the pulse and up to 50 ps elsewhere. With a plain
+10 ps limit on the step and no such breakpoints, the integrated charge was 1.8 % above the charge asked for.
 
 1.2 Sequence
 ------------
@@ -154,7 +154,7 @@ For each inner net and stored value, the margin study strikes DLXDICE_1 at 100 Q
 bisected between 2 Qcrit and 100 Qcrit to 1 %. The study is not gated.
 
 In ``make seu-study`` every net held its value at 100 Qcrit for both stored values, at tt (4052 fC) and at ss
-(3374 fC), so no bisection was needed. These strikes drive the struck net as far as 13.3 V above VGND and 3.1 V below
+(3374 fC), so no bisection was needed. The bench took 36 s for both corners, the margin included. These strikes drive the struck net as far as 13.3 V above VGND and 3.1 V below
 it at tt, which is far outside what the models are fitted for, because neither junction breakdown nor the gate
 oxide is modelled. The result therefore says that the circuit has no single-node path to an upset in these models,
 not that the cell survives 4 pC. A single current source also cannot show charge collected on two nodes at once,
@@ -181,5 +181,5 @@ leakage (pW)               55.4                 75.2                 1.36
 
 At ss the ratios are 1.14 / 1.25 for D to Q, 1.95 for energy per write and 1.36 for leakage. LATCH_REF is 58.61 um2
 in its LEF because it holds its own taps, and DLXDICE_1 is 46.89 um2 and relies on the row's TAP cells, so the
-comparison of logic is by width. The DICE doubles the storage devices and the pass devices, which gives twice the
-energy of a write.
+comparison of logic is by width. The DICE has twice the storage and pass devices of LATCH_REF, and a write costs
+about twice the energy.

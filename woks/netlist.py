@@ -25,7 +25,7 @@ def subcircuits(text):
     """Port names of every .subckt in a SPICE text, in order, with '+' continuation lines joined."""
     found = {}
     for line in joined_lines(text):
-        words = line.split(";")[0].split()
+        words = line.split()
         if not words or words[0].lower() != ".subckt":
             continue
         if len(words) < 2:

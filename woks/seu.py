@@ -271,7 +271,7 @@ def measure_lines(copy):
     return lines
 
 
-def echo_lines(copy):
+def result_keys(copy):
     keys = []
     for number, _ in enumerate(copy.watched()):
         keys.append(f"n{number}_end")
@@ -279,18 +279,11 @@ def echo_lines(copy):
             keys.append(f"n{number}_before")
     if copy.strike is not None:
         keys += ["peak", "charge"]
-    return [f'echo "RESULT {copy.index} {key} $&c{copy.index}_{key}"' for key in keys]
-
-
-def expected_keys(copy):
-    keys = set()
-    for number, _ in enumerate(copy.watched()):
-        keys.add(f"n{number}_end")
-        if copy.strike is None:
-            keys.add(f"n{number}_before")
-    if copy.strike is not None:
-        keys |= {"peak", "charge"}
     return keys
+
+
+def echo_lines(copy):
+    return [f'echo "RESULT {copy.index} {key} $&c{copy.index}_{key}"' for key in result_keys(copy)]
 
 
 # ---- hand estimate ---------------------------------------------------------------------------------------------
@@ -302,7 +295,6 @@ class Estimate:
     target:  Target
     net:     str
     value:   int                # stored value of the cell
-    level:   int                # level of the net
     levels:  dict               # every storage node's level, for the node set
     device:  Device = None      # the restoring transistor, widths of its parallel fingers summed
     capacitance: float = 0.0
@@ -522,7 +514,7 @@ class Runner:
         settings = self.settings
         text = deck(f"single-node upset, {name}, corner {settings.corner}", settings.header, settings.netlist,
                     copies, settings.vdd, estimates)
-        expected = {copy.index: expected_keys(copy) for copy in copies}
+        expected = {copy.index: set(result_keys(copy)) for copy in copies}
         expected.update({estimate.index: estimate_keys(estimate) for estimate in estimates})
         return parse_output(self.simulate(text, name, copies, estimates), expected)
 
@@ -626,7 +618,7 @@ def estimates_for(reference, helds, start):
     for net in reference.storage:
         for value in (0, 1):
             levels = {node: helds[(reference.name, value)].levels[node] for node in reference.storage}
-            estimate = Estimate(start + len(found), reference, net, value, levels[net], levels)
+            estimate = Estimate(start + len(found), reference, net, value, levels)
             estimate.device = restoring(reference, net, helds[(reference.name, value)].levels)
             found.append(estimate)
     return found
