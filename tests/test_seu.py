@@ -13,13 +13,39 @@ from woks import logic, seu
 from woks.seu import UpsetError
 
 ROOT      = Path(__file__).parent.parent
-LATCHES   = ROOT / "tests" / "cases" / "seu" / "latches.spice"
+SCHEMATICS = [ROOT / "cdl" / "LATCH_REF.cdl", ROOT / "cdl" / "DLXDICE_1.cdl"]
 CONFIG    = ROOT / "signoff" / "woks.toml"
 PDK       = "/opt/pdk/sky130A/libs.tech/combined"
 VDD       = 3.3
 CELLS     = logic.load()
 REFERENCE = ("LATCH_REF", ["X1", "X2"])
 DICE      = ("DLXDICE_1", ["X1", "X2", "X3", "X4"])
+
+
+# ---- netlists -------------------------------------------------------------------------------------------------
+
+def flattened(text):
+    """A schematic with each device of m=N written out N times, as an extracted netlist has it."""
+    lines = []
+    for line in text.splitlines():
+        match = re.search(r"\s+m=(\d+)", line)
+        if not match:
+            lines.append(line)
+            continue
+        bare = line[:match.start()] + line[match.end():]
+        name, rest = bare.split(None, 1)
+        lines += [f"{name}_{number} {rest}" for number in range(1, int(match.group(1)) + 1)]
+    return "\n".join(lines) + "\n"
+
+
+# Both latches from their schematics, with no parasitics
+LATCHES_TEXT = flattened("".join(path.read_text() for path in SCHEMATICS))
+
+
+def netlist_file(folder, text=LATCHES_TEXT, name="latches.spice"):
+    path = folder / name
+    path.write_text(text)
+    return path
 
 
 # ---- a stand-in for ngspice ------------------------------------------------------------------------------------
@@ -94,9 +120,10 @@ class Model:
         return lines
 
 
-def settings(tmp_path, netlist=LATCHES):
+def settings(tmp_path, netlist=None):
     header = tmp_path / "header.spice"
     header.write_text("* stand-in header\n")
+    netlist = netlist or netlist_file(tmp_path)
     return seu.Settings(header, Path(netlist), tmp_path / "run", "tt", VDD, 25, "tt")
 
 
@@ -105,7 +132,7 @@ def plain_qcrit(fc_x1_1=40e-15, fc_x2_0=54e-15):
             ("LATCH_REF", "x2", 0): fc_x2_0, ("LATCH_REF", "x2", 1): 72e-15}
 
 
-def run(tmp_path, model, netlist=LATCHES, margin=False):
+def run(tmp_path, model, netlist=None, margin=False):
     return seu.study(settings(tmp_path, netlist), *REFERENCE, *DICE, cells=CELLS, simulate=model, margin=margin)
 
 
@@ -150,7 +177,7 @@ def test_nets_at_one_are_pulled_down_and_nets_at_zero_up(tmp_path):
 
 
 def test_strike_pulls_current_out_of_a_node_at_one():
-    target = seu.target(seu.parse_netlist(LATCHES.read_text()), CELLS, *REFERENCE, merged_allowed=False)
+    target = seu.target(seu.parse_netlist(LATCHES_TEXT), CELLS, *REFERENCE, merged_allowed=False)
     down = seu.Copy(3, target, 1, seu.Strike("x1", 45e-15, True))
     up = seu.Copy(4, target, 1, seu.Strike("x2", 45e-15, False))
     assert seu.strike_lines(down)[1].startswith("I3 c3_strike 0 exp(0 5.000000e-04 ")
@@ -185,7 +212,7 @@ def test_lower_end_that_upsets_gives_no_value(tmp_path):
 
 
 def test_bisection_stops_at_its_round_count(tmp_path):
-    target = seu.target(seu.parse_netlist(LATCHES.read_text()), CELLS, *REFERENCE, merged_allowed=False)
+    target = seu.target(seu.parse_netlist(LATCHES_TEXT), CELLS, *REFERENCE, merged_allowed=False)
     model = Model(plain_qcrit())
     runner = seu.Runner(settings(tmp_path), model)
     helds = seu.hold(runner, (target,), VDD)
@@ -212,7 +239,7 @@ def test_least_of_two_unequal_nodes_in_both_orders(tmp_path, first, second):
 
 
 def test_least_keeps_the_first_on_a_tie():
-    target = seu.target(seu.parse_netlist(LATCHES.read_text()), CELLS, *REFERENCE, merged_allowed=False)
+    target = seu.target(seu.parse_netlist(LATCHES_TEXT), CELLS, *REFERENCE, merged_allowed=False)
     one, two = seu.Search(target, "x1", 1, 1e-15, 2e-15), seu.Search(target, "x2", 0, 1e-15, 2e-15)
     assert seu.least([one, two]) is one
     assert seu.least([two, one]) is two
@@ -249,7 +276,7 @@ def test_integrated_charge_error_is_the_worst_of_every_strike(tmp_path, scale, e
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_charge_error_of_two_unequal_strikes_in_both_orders(order):
-    target = seu.target(seu.parse_netlist(LATCHES.read_text()), CELLS, *REFERENCE, merged_allowed=False)
+    target = seu.target(seu.parse_netlist(LATCHES_TEXT), CELLS, *REFERENCE, merged_allowed=False)
     results = [seu.Outcome(seu.Copy(0, target, 1, seu.Strike("x1", 40e-15, True)), False, True, 0.5, charge, ())
                for charge in (40.2e-15, 39.4e-15)][::order]
     assert seu.worst_charge_error(results) == pytest.approx(0.015)
@@ -283,7 +310,7 @@ def test_half_and_double_the_critical_charge_fall_outside_the_window(tmp_path):
 
 
 def test_restoring_transistor_of_a_node_at_one_is_its_pull_up(tmp_path):
-    target = seu.target(seu.parse_netlist(LATCHES.read_text()), CELLS, *REFERENCE, merged_allowed=False)
+    target = seu.target(seu.parse_netlist(LATCHES_TEXT), CELLS, *REFERENCE, merged_allowed=False)
     levels = HELD_ONE["LATCH_REF"] | {"vpwr": 1, "vgnd": 0, "gate": 0, "d": 0}
     device = seu.restoring(target, "x1", levels)
     assert (device.kind, device.width, device.length) == ("p", 0.8, 0.5)
@@ -306,14 +333,18 @@ def test_restoring_transistors_in_parallel_add_their_widths():
         seu.restoring(target, "x1", {"x1": 0, "x2": 0, "vpwr": 1, "vgnd": 0})
 
 
+def test_restoring_transistor_of_two_in_parallel_by_m():
+    text = LATCHES_TEXT.replace("XMU1 X1 X2 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5",
+                                "XMU1 X1 X2 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 m=2")
+    target = seu.target(seu.parse_netlist(text), CELLS, *REFERENCE, merged_allowed=False)
+    assert seu.restoring(target, "x1", {"x1": 1, "x2": 0, "vpwr": 1, "vgnd": 0}).width == pytest.approx(1.6)
+
+
 # ---- merged and missing nets -----------------------------------------------------------------------------------
 
 def merged_netlist(tmp_path):
-    text = LATCHES.read_text()
-    head, _, dice = text.partition(".subckt DLXDICE_1")
-    path = tmp_path / "merged.spice"
-    path.write_text(head + ".subckt DLXDICE_1" + re.sub(r"\bx3\b", "x1", dice))
-    return path
+    head, _, dice = LATCHES_TEXT.partition(".SUBCKT DLXDICE_1")
+    return netlist_file(tmp_path, head + ".SUBCKT DLXDICE_1" + re.sub(r"\bX3\b", "X1", dice), "merged.spice")
 
 
 def test_storage_node_merged_onto_another_is_counted_and_every_figure_printed(tmp_path):
@@ -330,33 +361,27 @@ def test_storage_node_merged_onto_another_is_counted_and_every_figure_printed(tm
 
 
 def test_missing_storage_node_of_the_plain_latch_is_an_error(tmp_path):
-    text = LATCHES.read_text()
-    head, _, rest = text.partition(".subckt DLXDICE_1")
-    path = tmp_path / "merged_reference.spice"
-    path.write_text(re.sub(r"\bx2\b", "x1", head) + ".subckt DLXDICE_1" + rest)
+    head, _, rest = LATCHES_TEXT.partition(".SUBCKT DLXDICE_1")
+    path = netlist_file(tmp_path, re.sub(r"\bX2\b", "X1", head) + ".SUBCKT DLXDICE_1" + rest)
     with pytest.raises(UpsetError, match="LATCH_REF has no storage node X2"):
         run(tmp_path, Model(plain_qcrit()), path)
 
 
 def test_missing_port_is_an_error(tmp_path):
-    path = tmp_path / "no_q.spice"
-    path.write_text(LATCHES.read_text().replace(".subckt DLXDICE_1 D GATE VGND VNB VPB VPWR Q",
-                                                ".subckt DLXDICE_1 D GATE VGND VNB VPB VPWR"))
+    path = netlist_file(tmp_path, LATCHES_TEXT.replace(".SUBCKT DLXDICE_1 D GATE VGND VNB VPB VPWR Q",
+                                                       ".SUBCKT DLXDICE_1 D GATE VGND VNB VPB VPWR"))
     with pytest.raises(UpsetError, match="DLXDICE_1 in the netlist has no port Q"):
         run(tmp_path, Model(plain_qcrit()), path)
 
 
 def test_missing_cell_is_an_error(tmp_path):
-    text = LATCHES.read_text()
-    path = tmp_path / "reference_only.spice"
-    path.write_text(text.partition(".subckt DLXDICE_1")[0])
+    path = netlist_file(tmp_path, LATCHES_TEXT.partition(".SUBCKT DLXDICE_1")[0])
     with pytest.raises(UpsetError, match="DLXDICE_1 is not in the netlist"):
         run(tmp_path, Model(plain_qcrit()), path)
 
 
 def test_unlabelled_inner_net_is_an_error(tmp_path):
-    path = tmp_path / "unlabelled.spice"
-    path.write_text(re.sub(r"\bdb\b", "a_120_340#", LATCHES.read_text()))
+    path = netlist_file(tmp_path, re.sub(r"\bDB\b", "a_120_340#", LATCHES_TEXT))
     with pytest.raises(UpsetError, match="carries no label"):
         run(tmp_path, Model(plain_qcrit()), path)
 
@@ -366,14 +391,14 @@ def test_unlabelled_inner_net_is_an_error(tmp_path):
                                   "M9 x1 x2 VGND VGND nmos",
                                   "Cw99 x1 1e-15"])
 def test_garbled_netlist_line_is_an_error(line):
-    text = LATCHES.read_text().replace(".ends LATCH_REF", line + "\n.ends LATCH_REF")
+    text = LATCHES_TEXT.replace(".ENDS", line + "\n.ENDS", 1)
     with pytest.raises(UpsetError):
         seu.parse_netlist(text)
 
 
 def test_netlist_with_an_unclosed_subcircuit_is_an_error():
     with pytest.raises(UpsetError, match="no .ends"):
-        seu.parse_netlist(LATCHES.read_text().replace(".ends DLXDICE_1", ""))
+        seu.parse_netlist(LATCHES_TEXT[:LATCHES_TEXT.rindex(".ENDS")])
 
 
 def test_cell_that_loses_its_value_with_no_strike_is_an_error(tmp_path):
@@ -503,11 +528,11 @@ def kit_header(folder):
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_extracted_plain_latch_in_ngspice(tmp_path):
+def test_plain_latch_schematic_in_ngspice(tmp_path):
     """Half and twice a charge near the critical one of X1 holding 1, and the integral of each strike."""
-    target = seu.target(seu.parse_netlist(LATCHES.read_text()), CELLS, *REFERENCE, merged_allowed=False)
+    target = seu.target(seu.parse_netlist(LATCHES_TEXT), CELLS, *REFERENCE, merged_allowed=False)
     header = kit_header(tmp_path)
-    runner = seu.Runner(seu.Settings(header, LATCHES, tmp_path / "run", "tt", VDD, 25, "tt"))
+    runner = seu.Runner(seu.Settings(header, netlist_file(tmp_path), tmp_path / "run", "tt", VDD, 25, "tt"))
     helds = seu.hold(runner, (target,), VDD)
     assert helds[("LATCH_REF", 1)].levels == {"x1": 1, "x2": 0, "db": 0, "dn": 1, "q": 1}
     held = helds[("LATCH_REF", 1)]

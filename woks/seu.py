@@ -72,8 +72,9 @@ class Device:
     source: str
     bulk:   str
     model:  str
-    width:  float               # um
+    width:  float               # um, of one device
     length: float
+    count:  int = 1             # devices in parallel (m)
 
     @property
     def kind(self):
@@ -141,10 +142,10 @@ def element(subcircuit, line, words):
         raise UpsetError(f"{subcircuit.name}: transistor {words[0]} has {len(nodes)} terminals")
     sizes = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
     try:
-        width, length = float(sizes["w"]), float(sizes["l"])
+        width, length, count = float(sizes["w"]), float(sizes["l"]), int(sizes.get("m", "1"))
     except (KeyError, ValueError) as error:
-        raise UpsetError(f"{subcircuit.name}: transistor {words[0]} has no readable w and l") from error
-    subcircuit.devices.append(Device(words[0], *nodes, model, width, length))
+        raise UpsetError(f"{subcircuit.name}: transistor {words[0]} has no readable w, l and m") from error
+    subcircuit.devices.append(Device(words[0], *nodes, model, width, length, count))
 
 
 # ---- cells under study -----------------------------------------------------------------------------------------
@@ -326,7 +327,7 @@ def restoring(target, net, levels):
         raise UpsetError(f"{target.name} {net}: restoring transistors of lengths {sorted(lengths)}")
     first = found[0]
     return Device("+".join(device.name for device in found), "", "", "", "", first.model,
-                  sum(device.width for device in found), first.length)
+                  sum(device.width * device.count for device in found), first.length)
 
 
 def estimate_lines(estimate):
