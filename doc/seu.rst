@@ -9,8 +9,9 @@ sign-off extracts from their layouts, at tt (3.3 V, 25 C) and ss (3.0 V, 100 C).
 by ``signoff run`` as the command bench ``seu``.
 
 Unless a table says otherwise, its figures come from ``signoff run signoff/woks.toml`` of 2026-12-20, the run of
-``make test`` on the commit that added the bench. The margin study and the cost of hardening come from
-``make seu-study`` on the same commit.
+``make test`` on the commit that added the bench. The margin study and the cost of hardening come from the two
+steps of ``make seu-study``, ``signoff sim signoff/woks.toml seu -D seu_study=--margin`` and ``python3 -m
+woks.hardening``, run on 2026-12-20 with the bench as added.
 
 
 1 Method
@@ -105,8 +106,8 @@ restoring device. The integrated charge differs from the charge asked for by 0.1
 ======================
 
 All 20 strikes at each corner leave the cell holding, and every storage strike drives its node past VDD/2. The table
-gives the extreme voltage of the struck net between the strike and the judging time. The strike charges are
-81.05 fC and 121.57 fC at tt, 67.47 fC and 101.21 fC at ss.
+gives the extreme voltage of the struck net between the strike and the judging time, with the value stored in the
+cell (Q) beside each net. The strike charges are 81.05 fC and 121.57 fC at tt, 67.47 fC and 101.21 fC at ss.
 
 =====  ======  =========  ===========  ===========  ===========  ===========
 Net    Stored  Direction  tt 2 Qcrit   tt 3 Qcrit   ss 2 Qcrit   ss 3 Qcrit
@@ -126,12 +127,14 @@ DN     1       down       2.312 V      none         1.973 V      none
 =====  ======  =========  ===========  ===========  ===========  ===========
 
 The result is ``dice_upsets`` = 0, ``storage_strikes_undisturbed`` = 0 and ``strike_over_qcrit`` = 2.0 at both
-corners. The closest storage strike is X2 at 0 struck at 2 Qcrit, which passes VDD/2 by 0.10 V at tt and 0.29 V at
-ss, because X2 also carries the gate of the output inverter. The strikes on DB and DN leave the cell holding even
-where DB passes VDD/2 (DB at 0 at ss), because the pass devices stay off while GATE is low.
+corners. The closest storage strike is on X2 with 1 stored, where X2 sits at 0. At 2 Qcrit it passes VDD/2 by
+0.10 V at tt and 0.29 V at ss, because X2 also carries the gate of the output inverter. The strikes on DB and DN
+leave the cell holding even where DB passes VDD/2 (with 1 stored, at ss), because the pass devices stay off while
+GATE is low.
 
 The bench makes 13 ngspice runs at each corner: one unstruck run, one run of the bracket ends and the estimates, 10
-bisection rounds and one run of the DICE strikes. Sign-off runs both corners at once, in about 28 s on this machine.
+bisection rounds and one run of the DICE strikes. Sign-off runs both corners at once. The bench took 27.8 s at tt
+and 28.2 s at ss in the run named above, and 21.9 s and 23.0 s in a run of ``.ci/run`` held to two cores.
 
 
 4 Node-short fault
@@ -153,13 +156,13 @@ which four strikes are counted as undisturbed and every figure is still printed.
 For each inner net and stored value, the margin study strikes DLXDICE_1 at 100 Qcrit. A net that upsets there is
 bisected between 2 Qcrit and 100 Qcrit to 1 %. The study is not gated.
 
-In ``make seu-study`` every net held its value at 100 Qcrit for both stored values, at tt (4052 fC) and at ss
-(3374 fC), so no bisection was needed. The bench took 36 s for both corners, the margin included. These strikes drive the struck net as far as 13.3 V above VGND and 3.1 V below
-it at tt, which is far outside what the models are fitted for, because neither junction breakdown nor the gate
-oxide is modelled. The result therefore says that the circuit has no single-node path to an upset in these models,
-not that the cell survives 4 pC. A single current source also cannot show charge collected on two nodes at once,
-which is what upsets a DICE in silicon, and the separation of the node pairs (``doc/dlxdice.rst``) is the guard
-against that case.
+In the margin run every net held its value at 100 Qcrit for both stored values, at tt (4052 fC) and at ss
+(3374 fC), so no bisection was needed. The run took 36 s for both corners, the gated steps included. These strikes
+drive the struck net as far as 13.3 V above VGND and 3.1 V below it at tt, which is far outside what the models are
+fitted for, because neither junction breakdown nor the gate oxide is modelled. The result therefore says that the
+circuit has no single-node path to an upset in these models, not that the cell survives 4 pC. A single current
+source also cannot show charge collected on two nodes at once, which is what upsets a DICE in silicon, and the
+separation of the node pairs (``doc/dlxdice.rst``) is the guard against that case.
 
 
 6 Cost of hardening
