@@ -169,8 +169,9 @@ separation of the node pairs (``doc/dlxdice.rst``) is the guard against that cas
 ===================
 
 The cost is measured by the characteriser's own jobs at its 0.2 ns, 10 fF point, through ``python3 -m
-woks.hardening`` in ``make seu-study``. The energy per write is the internal energy of an opening of GATE that writes
-the other value, less leakage and the charge of the load, averaged over writing 1 and writing 0. The leakage is the
+woks.hardening`` in ``make seu-study``, and read from the Liberty tables that those jobs fill. The energy per write
+is the internal energy of an opening of GATE that writes the other value (leakage and the charge of the load taken
+off as in the Liberty), averaged over writing 1 and writing 0. The leakage is the
 mean over the cell's states. The D to Q delays of DLXDICE_1 equal those of its Liberty, which the same jobs make.
 
 =========================  ===================  ===================  ===========

@@ -18,46 +18,46 @@ CELLS     = logic.load()
 TT        = Corner("tt", "tt", 3.3, 25)
 
 
-def edge(output_rising, delay_ps=500.0, energy_fj=400.0, length_ns=2.0, input_rising=True):
-    return Edge(input_rising, output_rising, delay_ps * 1e-12, 100e-12, energy_fj * 1e-15, 0.0, length_ns * 1e-9)
+def edge(output_rising, delay_ps=500.0, energy_fj=400.0, length_ns=2.0, input_rising=True, state=None):
+    return Edge(input_rising, output_rising, delay_ps * 1e-12, 100e-12, energy_fj * 1e-15, 0.0, length_ns * 1e-9,
+                state)
 
 
-def results(data_edges, write_edges, leakage=(50e-12, 60e-12)):
-    return [{"DLXDICE_1": list(leakage)}, [data_edges], [(write_edges, [])]]
+# DLXDICE_1 leaks 60 pW in each of its six states
+LEAKAGE = {"DLXDICE_1": [60e-12] * 6}
 
 
-def test_rising_output_leaves_out_the_charge_of_its_load():
-    load = hardening.POINT.load
-    rising = hardening.internal_energy(edge(True), 0.0, load, 3.3)
-    falling = hardening.internal_energy(edge(False), 0.0, load, 3.3)
-    assert falling == pytest.approx(400e-15)
-    assert rising == pytest.approx(400e-15 - load * 3.3 ** 2)
+def figures(data_edges, write_edges, tmp_path):
+    items = hardening.work(CELLS["DLXDICE_1"], tmp_path / "DLXDICE_1.spice", TT, tmp_path)
+    return hardening.cost(CELLS["DLXDICE_1"], TT, 46.886, items,
+                          [LEAKAGE, [data_edges], [(write_edges, [])]])
 
 
-def test_leakage_over_the_window_is_taken_off():
-    assert hardening.internal_energy(edge(False), 1e-6, 0.0, 3.3) == pytest.approx(400e-15 - 2e-15)
+def writes(rise_fj=450.0, fall_fj=380.0):
+    return [edge(True, energy_fj=rise_fj, state=(("D", 1),)), edge(False, energy_fj=fall_fj, state=(("D", 0),))]
 
 
-def test_cost_takes_each_edge_by_the_sense_of_q():
-    cell = CELLS["DLXDICE_1"]
-    found = hardening.cost(cell, TT, 46.886, results([edge(True, 503.0), edge(False, 604.0, input_rising=False)],
-                                                     [edge(True, energy_fj=450.0), edge(False, energy_fj=380.0)]))
+def test_cost_takes_each_edge_by_the_sense_of_q(tmp_path):
+    found = figures([edge(True, 503.0), edge(False, 604.0, input_rising=False)], writes(), tmp_path)
     assert (found.data_rise, found.data_fall) == (pytest.approx(503e-12), pytest.approx(604e-12))
+    assert found.leakage == pytest.approx(60e-12)
+
+
+def test_energy_per_write_is_the_liberty_internal_energy(tmp_path):
+    found = figures([edge(True), edge(False, input_rising=False)], writes(), tmp_path)
     load_energy = hardening.POINT.load * 3.3 ** 2
-    leak = 55e-12 * 2e-9
-    assert found.write == pytest.approx((450e-15 - load_energy + 380e-15) / 2 - leak)
-    assert found.leakage == pytest.approx(55e-12)
+    leak = 60e-12 * 2e-9
+    assert found.write == pytest.approx((450e-15 - load_energy - leak + 380e-15 - leak) / 2)
 
 
-def test_data_arc_that_switches_q_one_way_is_an_error():
+def test_data_arc_that_switches_q_one_way_is_an_error(tmp_path):
     with pytest.raises(CharacterizeError, match="both ways"):
-        hardening.cost(CELLS["DLXDICE_1"], TT, 46.886,
-                       results([edge(True), edge(True)], [edge(True), edge(False)]))
+        figures([edge(True), edge(True, input_rising=False)], writes(), tmp_path)
 
 
-def test_one_opening_is_an_error():
+def test_one_opening_is_an_error(tmp_path):
     with pytest.raises(CharacterizeError, match="1 openings measured"):
-        hardening.cost(CELLS["DLXDICE_1"], TT, 46.886, results([edge(True), edge(False)], [edge(True)]))
+        figures([edge(True), edge(False, input_rising=False)], writes()[:1], tmp_path)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -352,7 +352,7 @@ def test_storage_node_merged_onto_another_is_counted_and_every_figure_printed(tm
     report = run(tmp_path, model, merged_netlist(tmp_path))
     lines = seu.report_lines(report, VDD)
     assert report.missing == ("X3",)
-    assert report.undisturbed == 2 * len(seu.MULTIPLES)
+    assert report.undisturbed == 4
     assert not any(result.copy.strike.net == "x3" for result in report.strikes)
     assert sum(result.copy.strike.net == "x1" for result in report.strikes) == 4
     assert any("has no net X3" in line for line in lines)

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import logic
-from .characterize import jobs, run
+from .characterize import run
 from .characterize.jobs import CharacterizeError, Leakage, Opening, Point, Timing
 
 # The Liberty point of the comparison: 0.2 ns input slew (20 % to 80 %) into 10 fF
@@ -33,14 +33,6 @@ class Cost:
                 f"leakage {self.leakage * 1e12:.2f} pW")
 
 
-def internal_energy(edge, leakage, load, vdd):
-    """Energy from the supply over an edge's window less leakage, and less the load's own charge on a rising Q."""
-    energy = edge.energy - leakage * edge.length
-    if edge.output_rising:
-        energy -= load * vdd ** 2
-    return energy
-
-
 def work(cell, netlist, corner, folder):
     """The three characterisation jobs of one cell at one corner, each with its own folder."""
     data = [arc for arc in cell.arcs() if arc.kind == "combinational" and arc.input == cell.latch.data_in]
@@ -52,17 +44,27 @@ def work(cell, netlist, corner, folder):
             (corner, Opening(cell, opening[0], (POINT,), netlist), folder / "opening")]
 
 
-def cost(cell, corner, area, results):
-    leakage_by_state, (data_edges,), ((write_edges, _),) = results
-    leakage = leakage_by_state[cell.name]
-    mean_leakage = sum(leakage) / len(leakage)
-    delays = {edge.output_rising: edge.delay for edge in data_edges}
-    if set(delays) != {True, False}:
+def cost(cell, corner, area, items, results):
+    """Figures of one cell from the Liberty tables that its three jobs fill at POINT.
+
+    The characteriser's own table step takes leakage off each edge's energy, and the load's charge off a rising Q.
+    """
+    data_job, write_job = items[1][1], items[2][1]
+    leakage, data_result, write_result = results
+    row, column = POINT.row, POINT.column
+    data, _ = run.arc_tables(data_job, data_result, leakage, corner)
+    tables = data.get(data_job.state, {})
+    if "cell_rise" not in tables or "cell_fall" not in tables:
         raise CharacterizeError(f"{cell.name} at {corner.name}: D to Q does not switch Q both ways")
-    writes = [internal_energy(edge, mean_leakage, POINT.load, corner.vdd) for edge in write_edges]
-    if len(writes) != 2:
-        raise CharacterizeError(f"{cell.name} at {corner.name}: {len(writes)} openings measured, 2 needed")
-    return Cost(cell.name, corner.name, area, delays[True], delays[False], sum(writes) / 2, mean_leakage)
+    delays = {name: tables[name][row][column] for name in ("cell_rise", "cell_fall")}
+    writes, _ = run.arc_tables(write_job, write_result, leakage, corner)
+    energies = [tables[name][row][column] for tables in writes.values()
+                for name in ("rise_power", "fall_power") if name in tables]
+    if len(energies) != 2:
+        raise CharacterizeError(f"{cell.name} at {corner.name}: {len(energies)} openings measured, 2 needed")
+    mean_leakage = sum(leakage[cell.name]) / len(leakage[cell.name])
+    return Cost(cell.name, corner.name, area, delays["cell_rise"] * 1e-9, delays["cell_fall"] * 1e-9,
+                sum(energies) / 2 * 1e-12, mean_leakage)
 
 
 def compare(names, corners, extracted, lef, folder, workers, cells=None):
@@ -83,7 +85,7 @@ def compare(names, corners, extracted, lef, folder, workers, cells=None):
     costs, start = [], 0
     for corner, cell, count in owners:
         area = run.area(Path(lef) / f"{cell.name}.lef")
-        costs.append(cost(cell, corner, area, results[start:start + count]))
+        costs.append(cost(cell, corner, area, items[start:start + count], results[start:start + count]))
         start += count
     return costs, len(items)
 

@@ -46,6 +46,7 @@ TOLERANCE  = 0.01           # upper over lower end, less one
 ROUNDS     = 20             # bisection rounds, after the bracket's own
 
 MULTIPLES  = (2.0, 3.0)     # every inner net at the first, storage nodes at all
+NODE_STRIKES = 2 * len(MULTIPLES)   # strikes on one storage node, both stored values
 MARGIN     = 100.0          # top of the margin study, in Qcrit
 
 # Second calculations
@@ -677,7 +678,7 @@ class Report:
     @property
     def undisturbed(self):
         storage = [result for result in self.strikes if result.copy.strike.net in result.copy.target.storage]
-        return sum(1 for result in storage if not result.moved) + len(self.missing) * 2 * len(MULTIPLES)
+        return sum(1 for result in storage if not result.moved) + len(self.missing) * NODE_STRIKES
 
     @property
     def strike_over_qcrit(self):
@@ -700,7 +701,7 @@ def study(settings, reference_name, reference_storage, dice_name, dice_storage, 
     vdd = settings.vdd
     runner = Runner(settings, simulate)
     lines = [f"{dice.name} has no net {node}: its label is merged onto another net, and its "
-             f"{2 * len(MULTIPLES)} strikes count as undisturbed" for node in dice.missing]
+             f"{NODE_STRIKES} strikes count as undisturbed" for node in dice.missing]
 
     helds = hold(runner, (reference, dice), vdd)
     searches = [Search(reference, net, value, LOWER, UPPER) for net in reference.storage for value in (0, 1)]
@@ -788,7 +789,7 @@ def report_lines(report, vdd):
     lines.append(f"critical charge over its estimate {ratio:.3f}, "
                  f"{'within' if within(ratio) else 'outside'} {WINDOW[0]:g} to {WINDOW[1]:g}")
     lines += [f"strikes {len(report.strikes)}, storage strikes missed "
-              f"{len(report.missing) * 2 * len(MULTIPLES)}",
+              f"{len(report.missing) * NODE_STRIKES}",
               f"qcrit_fc = {report.qcrit * 1e15:.4f}",
               f"strike_over_qcrit = {report.strike_over_qcrit:.4f}",
               f"dice_upsets = {report.upsets}",
