@@ -12,9 +12,9 @@ SIGNOFF ?= signoff
 INSTALL := $(VENV)/.installed
 TESTING := $(VENV)/.testing
 
-CELLS   := INV_1 MAJ3_1 DLXDICE_1 TAP FILL1 FILL4 LATCH_REF
-LIBERTY := INV_1 MAJ3_1 DLXDICE_1 TAP FILL1 FILL4
-LOGIC   := INV_1 MAJ3_1 DLXDICE_1 LATCH_REF
+CELLS   := INV_1 MAJ3_1 DLXDICE_1 DFFDICE_1 TAP FILL1 FILL4 LATCH_REF
+LIBERTY := INV_1 MAJ3_1 DLXDICE_1 DFFDICE_1 TAP FILL1 FILL4
+LOGIC   := INV_1 MAJ3_1 DLXDICE_1 DFFDICE_1 LATCH_REF
 SOURCES := $(wildcard woks/*.py woks/*.toml woks/cells/*.py cells/placements/*.json)
 CHARACTERISER := $(wildcard woks/characterize/*.py) woks/logic.py woks/library.toml
 PLACED  := INV_1

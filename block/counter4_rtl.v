@@ -1,25 +1,27 @@
 // ---------------------------------------------------------------------------------------------------------------
-// counter4_rtl.v                       behavioural model of the vote and snapshot latch
+// counter4_rtl.v                       behavioural model of the counter and snapshot latch
 // ---------------------------------------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module counter4_rtl (
-    input      [3:0] copy_a,
-    input      [3:0] copy_b,
-    input      [3:0] copy_c,
+    input            CLK,
     input            SNAP,
     output reg [3:0] count
 );
 
-    // ---- vote -------------------------------------------------------------------------------------------------
+    // The block has no reset, so the testbench loads state at the start.
+    reg [3:0] state;
 
-    wire [3:0] majority = (copy_a & copy_b) | (copy_b & copy_c) | (copy_c & copy_a);
+    // ---- counter ----------------------------------------------------------------------------------------------
+
+    always @(posedge CLK)
+        state <= state + 4'd1;
 
     // ---- snapshot latch ---------------------------------------------------------------------------------------
 
     always @*
         if (SNAP)
-            count = majority;
+            count = state;
 
 endmodule

@@ -2,7 +2,7 @@
 # sim.mk                                block model check in Icarus
 # ---------------------------------------------------------------------------------------------------------------
 
-BLOCK_SIM_MODELS ?= verilog/INV_1.v verilog/MAJ3_1.v verilog/DLXDICE_1.v
+BLOCK_SIM_MODELS ?= verilog/INV_1.v verilog/MAJ3_1.v verilog/DLXDICE_1.v verilog/DFFDICE_1.v
 BLOCK_SIM_DIR    := build/block/sim
 BLOCK_SIM_FILES  := block/counter4_rtl.v block/counter4_tmr.v block/counter4_tb.v
 

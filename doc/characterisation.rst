@@ -48,6 +48,10 @@ table's slew, waits 1 ns, moves D with a sharp edge, waits 3 ns more and then op
 once with D = 0 and once with D = 1. A window fails unless Q sits at the opposite rail when the enable starts to
 rise, so that the edge measured is the one that the enable makes.
 
+A flip-flop has one arc into Q, a rising edge of its clock. Each transient first clocks in the other value, then
+moves D at the table's slew and holds it for at least 4 ns before the measured clock edge, so that Q moves on that
+edge. Only the rising clock edge is in the tables, as for the latch's enable.
+
 All transients of one arc and side state run in one ngspice process with one thread, because loading the combined
 models takes about 5.5 s. A job holds at most 49 transients, the jobs of both corners share one pool of workers
 (one per core), and each job has its own run folder under ``build/char/CORNER/``.
@@ -88,20 +92,22 @@ Leakage is found by an operating point in every input state, with all combinatio
 ngspice process. The operating point is taken with ``gmin`` at 1e-15 S. The default of 1e-12 S adds about 10 pW at
 3.3 V to each state, more than the devices themselves leak at tt. ``cell_leakage_power`` is the mean over the states.
 
-An operating point cannot tell which value a closed latch holds, so each latch has a leakage job of its own. A
-transient with Gear integration walks through the six states of D, GATE and the stored value, writing each one
-through the open latch, and reads the supply current 5 ns into each state. The enable pin's ``rise_capacitance``
-comes from the openings and its ``fall_capacitance`` from the closings.
+An operating point cannot tell which value a closed latch holds, so each latch and each flip-flop has a leakage job
+of its own. A transient with Gear integration walks through the six states of D, GATE and the stored value of a
+latch, writing each one through the open latch, or through the eight states of D, CLK and the stored value of a
+flip-flop, writing each value with a clock edge 3 ns after D, and reads the supply current 5 ns into each state. The
+enable pin's ``rise_capacitance`` comes from the openings and its ``fall_capacitance`` from the closings.
 
 
 5 Verilog delays
 ================
 
 Each Verilog model is written from ``woks/library.toml`` (function and pins) and the tt Liberty. Its ``specify``
-block gives one ``(input => output) = (rise, fall)`` line per combinational arc and one ``(posedge GATE => (Q +:
-D)) = (rise, fall)`` line for a latch's enable. Both values are the ``cell_rise`` and ``cell_fall`` entries at the
-fourth slew and the fourth load of the cell's drive (0.2 ns and 0.01 pF at drive 1). A latch model stores D in a
-``reg`` while its enable is high. LATCH_REF has no Liberty view, so its model has no ``specify`` block.
+block gives one ``(input => output) = (rise, fall)`` line per combinational arc and one ``(posedge GATE => (Q +: D))
+= (rise, fall)`` line for a latch's enable or a flip-flop's clock. Both values are the ``cell_rise`` and
+``cell_fall`` entries at the fourth slew and the fourth load of the cell's drive (0.2 ns and 0.01 pF at drive 1). A
+latch model stores D in a ``reg`` while its enable is high, and a flip-flop model on the rising edge of its clock.
+LATCH_REF has no Liberty view, so its model has no ``specify`` block.
 
 
 6 Results for INV_1

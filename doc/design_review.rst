@@ -107,12 +107,12 @@ the pending list.
      - a particle across the p drain of X1 and the n drain of X2 flips both, and X3 and X4 regenerate the upset, yet only X1-X3 and X2-X4 are measured
      - high
      - all six pairs of DICE nodes are kept 2.0 um apart, n to p drains included, and no single clock net may control the writes of any two nodes
-     - ``woks.checks.separation`` over all six pairs, as the ``separation`` bench of ``signoff run`` (row ``dice_separation``, 2.035 um for X1-X3 and X2-X4 in DLXDICE_1), with ``tests/test_separation.py``; DFFDICE_1 is not drawn yet
+     - ``woks.checks.separation`` over all six pairs of each DICE, as the ``separation`` bench of ``signoff run`` over DLXDICE_1 and both DICEs of DFFDICE_1 with CKBi and Bi in the groups of their nodes (row ``dice_separation``, least 2.035 um for X1-X3 and X2-X4 in DLXDICE_1 and S1-S3 and S2-S4 in DFFDICE_1), with ``tests/test_separation.py``
    * - S2
      - one ratio per output hides a GATE-to-Q ratio outside 0.8 to 1.25 behind a D-to-Q ratio of 1.0
      - medium
      - the rise/fall bench measures every Liberty delay arc and side-input state of an output and prints the one farthest from 1 (r against 1/r)
-     - ``rise_fall`` bench in ``signoff run`` and ``tests/test_rise_fall.py``, over INV_1, MAJ3_1 and both arcs of DLXDICE_1; the flip-flop's arcs come with DFFDICE_1
+     - ``rise_fall`` bench in ``signoff run`` and ``tests/test_rise_fall.py``, over INV_1, MAJ3_1, both arcs of DLXDICE_1 and the CLK to Q arc of DFFDICE_1 (1.061 at tt)
    * - S3
      - X1 shorted to X3 behaves as a latch of double capacitance, so strikes at 2 Qcrit may all recover and the short go unseen
      - high
@@ -184,7 +184,7 @@ cells and ran them through Magic's full rules and the KLayout deck. The faults f
      - TAPs at a 25 um pitch from the left of a row leave the cells before the right row end 22.6 um from a tap contact, against the 15 um reach of LU.2 and LU.3 (Magic)
      - medium
      - the block flow must place a TAP at both ends of every row as well as along it, at the pitch of A1
-     - ``block/flow.tcl`` (``tapcell`` with TAP as end cap and tap); ``python -m woks.arrangements`` names the TAP at both ends of every row; ``signoff run`` routed
+     - ``block/flow.tcl``, which places TAP at the start and end of every row and every 62 sites along it; ``python -m woks.arrangements`` fails a row that does not start and end with TAP (``tests/test_arrangements.py``); ``signoff run`` routed
    * - V2
      - a via on the outer tracks of a 1.0 um pin gets 0.055 um of met1 at the pin end, against 0.085 (via.5a)
      - medium
@@ -200,6 +200,11 @@ cells and ran them through Magic's full rules and the KLayout deck. The faults f
      - low
      - split gates in one column take contacts staggered sideways by at least the pad width plus 0.21 um; DLXDICE_1 and LATCH_REF need none, because every gate column carries one net through both bands (a storage gate drives the pull-down of one neighbour and the pull-up of the other)
      - the strip builder ``woks/cells/strips.py`` draws one poly column and one gap contact per gate column and cannot draw a split column; ``signoff run`` drc of DLXDICE_1 and LATCH_REF
+   * - V5
+     - with TAP every 63 sites, stage 3 of the block failed Magic's LU.2 at the middle of every segment that holds a DFFDICE_1. Magic grows each tap licon by 15 um from its centre, not from the edge of the tap diffusion, and the p tap licon's centre lies 1.20 um inside TAP, so the middle of a 58-site segment is 15.12 um away
+     - high
+     - TAP every 62 sites (29.76 um), so every segment is 57 sites with its middle 14.88 um from a licon centre, and no cell wider than 57 sites (W/2 + 1.20 <= 15 um)
+     - ``max_sites = 57`` in ``woks/template.toml``; ``python -m woks.arrangements`` at 57 and 58 sites; stage 3 of the block routed by ``signoff run`` (routed drc in Magic and KLayout)
 
 The reviewer also ran every site offset of INV_1 and TAP diagonally across both rails (144 cases), every
 three-cell sequence of INV_1, TAP and FILL1 in every mirror, and three random blocks of seven rows through the
@@ -246,7 +251,7 @@ specification, the plan, the template document, this table and the rule table. T
      - TAP is 2.40 um wide, so a 25 um tap pitch leaves 22.6 um of row, and a flip-flop of 23.5 to 26.5 um cannot be placed between taps
      - high
      - no cell wider than 58 sites; the in-row tap pitch at least the widest cell plus 2.40 um and at most 30.6 um
-     - the frame refuses a cell of more than 58 sites (``tests/test_template.py`` at 58 and 59 sites, and every row cell built); ``block/flow.tcl`` at a 28.80 um in-row pitch (``tapcell`` rounds to whole TAP widths), against 11 sites plus TAP (7.68 um) for MAJ3_1; ``signoff run`` routed
+     - the frame refuses a cell of more than 57 sites, the limit of case V5 (``tests/test_template.py`` at 57 and 58 sites, and every row cell built); ``block/flow.tcl`` at an in-row pitch of 62 sites (29.76 um); ``signoff run`` routed
    * - A2
      - the separation check measured storage drains only, so a clock-inverter drain 0.9 um from X3 passes while a strike across both flips the cell
      - high
@@ -275,5 +280,15 @@ specification, the plan, the template document, this table and the rule table. T
    * - A7
      - the trialled flip-flop needs five diffusion strips, 62 sites against the 58-site limit
      - high
-     - single-finger buffers from master to slave, 30 gates in three strips, about 53 sites
-     - not yet built (DFFDICE_1); on the pending list as ``cell:DFFDICE_1``. A flip-flop over 55 sites would also need taps placed at a wider pitch than ``tapcell`` gives
+     - single-finger buffers from master to slave, 30 gates in three strips; the nets that cross the cell run on met2
+     - DFFDICE_1 drawn at 54 sites in three n strips with 13 met2 routes (``woks/cells/dice.py``), with drc, lvs, lef and the routed block of ``signoff run``
+   * - B1
+     - ``tapcell`` rounds its in-row pitch down to whole TAP widths (28.80 um, 55-site segments) for any distance from 14.40 to 15.12 um, and 31.20 um puts the middle of a segment 15.285 um from a p tap
+     - high
+     - ``block/flow.tcl`` places TAP itself in every row at a fixed pitch; the pitch of 63 sites (30.24 um) proposed here failed LU.2 in Magic, so it is 62 sites (case V5)
+     - ``python -m woks.arrangements`` on the routed DEF fails a segment longer than ``max_sites`` (``tests/test_arrangements.py`` at 58 and 59 sites against a limit of 58, at both ends of a row, and at 57 and 58 against the project's 57); stage 3 of the block routed by ``signoff run``
+   * - B2
+     - ``tapcell`` staggers its taps, leaving 25-site segments in the first, last and every other row, and a core sized from the average tap area undercounts the edge rows' taps, so a probe block of MAJ3_1 failed detailed placement (DPL-0036) at 66 % logic use
+     - medium
+     - a core 29.76k + 2.40 um wide with the flow's own taps, so every row starts and ends with TAP and every segment is 57 sites (case V5), and a core area that counts every tap
+     - ``python -m woks.arrangements`` fails a row that does not start and end with TAP; stage 3 of the block routed by ``signoff run``

@@ -101,11 +101,15 @@ cell, which breaks nsd.1 and psd.1 in the abutment check.
 
 TAP ties the nwell to VPWR and the substrate to VGND. Logic cells hold no taps. TAP is 5 sites (2.40 um) wide. The
 block flow places one at both ends of every row and along it, because LU.2 and LU.3 allow 15 um from any diffusion to
-a tap contact. The p tap sits 0.885 um inside TAP, so a cell between two TAPs is covered while W/2 + 0.885 <= 15 um.
-No cell is therefore wider than 58 sites (27.84 um, ``max_sites`` in ``woks/template.toml``, which the frame
-refuses to exceed), and the in-row tap pitch lies between the widest cell plus 2.40 um and 30.6 um. ``tapcell``
-rounds its in-row pitch to whole TAP widths, so the block flow asks for 28.80 um, which holds cells up to 55 sites
-between two TAPs. Its figures are given below.
+a tap. Magic measures that reach from the centre of a tap licon, and the p tap licon's centre lies 1.20 um inside
+TAP, so a cell between two TAPs is covered while W/2 + 1.20 <= 15 um. No cell is therefore wider than 57 sites
+(27.36 um, ``max_sites`` in ``woks/template.toml``, which the frame refuses to exceed). The block flow places TAP
+itself at the start of every row, every 62 sites (29.76 um) along it and at the row end, in a core 29.76k + 2.40 um
+wide, so every segment between two TAPs holds exactly 57 sites and its middle lies 14.88 um from a licon centre. A
+pitch of 63 sites put the middle of each segment 15.12 um from the licon centres, and Magic reported LU.2 on the
+n diffusion of DFFDICE_1 there in the routed block. ``python -m woks.arrangements`` checks on the routed DEF that
+every row starts and ends with TAP and that no segment is longer than ``max_sites``.
+Its figures are given below.
 
 =================================  =============================================================
 Item                               Value

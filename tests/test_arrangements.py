@@ -8,15 +8,16 @@ from pathlib import Path
 import pytest
 
 from woks import arrangements, logic
-from woks.arrangements import ArrangementError, Block, Instance, Row
+from woks.arrangements import ArrangementError, Block, Instance, Row, Segment
 
 
 CASES = Path(__file__).parent / "cases" / "arrangements"
 LEF   = CASES / "cells.lef"
 
 
-def run(capsys, name, lefs=(LEF,)):
-    code = arrangements.main([str(CASES / name), "--lef", *map(str, lefs)])
+def run(capsys, name, lefs=(LEF,), template=None):
+    extra = ["--template", str(CASES / template)] if template else []
+    code = arrangements.main([str(CASES / name), "--lef", *map(str, lefs), *extra])
     return code, capsys.readouterr().out.splitlines()
 
 
@@ -32,6 +33,10 @@ EXPECTED = [
     "ends    ROW_0 FS y 4.070 x 1.920-11.520  left tap_0_left TAP  right tap_0_right TAP",
     "ends    ROW_1 N y 8.140 x 1.920-11.520  left tap_1_left TAP  right tap_1_right TAP",
     "ends    ROW_2 FS y 12.210 x 1.920-11.520  left tap_2_left TAP  right tap_2_right TAP",
+    "taps    ROW_0 FS y 4.070  TAP x 1.920 9.120  segments 10",
+    "taps    ROW_1 N y 8.140  TAP x 1.920 9.120  segments 10",
+    "taps    ROW_2 FS y 12.210  TAP x 1.920 9.120  segments 10",
+    "taps    longest 10 sites, ROW_0 x 4.320-9.120, limit 57",
     "rail    VGND y 8.140  ROW_0 FS under ROW_1 N  tap_0_left TAP x 1.920-4.320 under tap_1_left TAP x 1.920-4.320",
     "rail    VPWR y 12.210  ROW_1 N under ROW_2 FS  tap_1_left TAP x 1.920-4.320 under tap_2_left TAP x 1.920-4.320",
     "corner  VGND y 8.140 x 5.760  u0 INV_1 ROW_0 FS x 4.320-5.760  u2 INV_1 ROW_1 N x 5.760-7.200",
@@ -51,7 +56,7 @@ def test_two_orders_give_the_same_report(capsys):
 # -- each one missing -------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, reason", [
-    ("no_end.def",        "row ROW_2 has no cell at its right end"),
+    ("no_end.def",        "row ROW_2 has no cell at its right end; row ROW_2 does not end with TAP"),
     ("no_vgnd.def",       "no rows share a VGND rail; no logic cells meet corner to corner across VGND"),
     ("no_vpwr.def",       "no rows share a VPWR rail"),
     ("no_corner.def",     "no logic cells meet corner to corner across VGND"),
@@ -179,3 +184,119 @@ def test_corners_sorted_in_either_order():
     backward = arrangements.corners(block(lower[::-1], upper[::-1]))
     assert forward == backward
     assert [(x, below.name, above.name) for _, x, below, above in forward] == [(2440, "a", "b"), (7440, "c", "d")]
+
+
+# -- taps along the rows ----------------------------------------------------------------------------------------
+
+# Rows of 130 sites from x = 1.920 um with TAPs (5 sites) at sites 0, 63 and 125, which leaves 58 and 57 sites;
+# ROW_1 of segment_58.def has its middle TAP one site further left (57 and 58).
+def test_segment_of_max_sites_passes(capsys):
+    code, lines = run(capsys, "segment_58.def", template="template_58.toml")
+    assert "taps    ROW_0 FS y 4.070  TAP x 1.920 32.160 61.920  segments 58 57" in lines
+    assert "taps    ROW_1 N y 8.140  TAP x 1.920 31.680 61.920  segments 57 58" in lines
+    assert "taps    longest 58 sites, ROW_0 x 4.320-32.160, limit 58" in lines
+    assert (code, lines[-1]) == (0, "arrangements: PASS")
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("segment_59_first.def", "row ROW_1: 59 sites between TAPs at x 4.320-32.640, over 58"),
+    ("segment_59_last.def",  "row ROW_1: 59 sites between TAPs at x 33.600-61.920, over 58"),
+    ("logic_start.def",      "row ROW_1 does not start with TAP"),
+    ("logic_end.def",        "row ROW_2 does not end with TAP"),
+    ("empty_row.def",        "row ROW_2 has no cell at its left end; row ROW_2 has no cell at its right end; "
+                             "row ROW_2 does not start with TAP; row ROW_2 does not end with TAP; "
+                             "no rows share a VPWR rail"),
+])
+def test_tap_rows_fail(capsys, name, reason):
+    code, lines = run(capsys, name, template="template_58.toml")
+    assert code == 1
+    assert lines[-1] == f"arrangements: FAIL {reason}"
+
+
+@pytest.mark.parametrize("name, longest", [
+    ("segment_59_first.def", "taps    longest 59 sites, ROW_1 x 4.320-32.640, limit 58"),
+    ("segment_59_last.def",  "taps    longest 59 sites, ROW_1 x 33.600-61.920, limit 58"),
+])
+def test_longest_segment_in_either_place(capsys, name, longest):
+    assert longest in run(capsys, name, template="template_58.toml")[1]
+
+
+@pytest.mark.parametrize("template", ["template_57.toml", None])
+def test_limit_comes_from_the_template(capsys, template):
+    code, lines = run(capsys, "segment_58.def", template=template)
+    assert code == 1
+    assert lines[-1] == ("arrangements: FAIL row ROW_0: 58 sites between TAPs at x 4.320-32.160, over 57; "
+                         "row ROW_1: 58 sites between TAPs at x 34.080-61.920, over 57; "
+                         "row ROW_2: 58 sites between TAPs at x 4.320-32.160, over 57")
+
+
+def test_project_template_allows_57_sites():
+    assert arrangements.read_max_sites() == 57
+
+
+# Rows of 129 sites with TAPs at sites 0, 62 and 124, the block flow's pitch
+def test_segments_of_the_block_pitch_pass(capsys):
+    code, lines = run(capsys, "segment_57.def")
+    assert "taps    ROW_0 FS y 4.070  TAP x 1.920 31.680 61.440  segments 57 57" in lines
+    assert "taps    longest 57 sites, ROW_0 x 4.320-31.680, limit 57" in lines
+    assert (code, lines[-1]) == (0, "arrangements: PASS")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_rows.def",     "no rows"),
+    ("garbled_row.def", "line 7: row y 'N' is not an integer"),
+    ("garbled.def",     "line 10: component u0: expected PLACED ( x y ) orientation"),
+])
+def test_unreadable_def_fails_the_tap_check(capsys, name, message):
+    code, lines = run(capsys, name)
+    assert code == 2
+    assert lines == [f"arrangements: FAIL {CASES / name}: {message}"]
+
+
+@pytest.mark.parametrize("template, message", [
+    ("template_no_limit.toml",   "[row] max_sites is None, not a positive whole number"),
+    ("template_text_limit.toml", "[row] max_sites is '58', not a positive whole number"),
+    ("template_garbled.toml",    "cannot read"),
+    ("missing.toml",             "cannot read"),
+])
+def test_bad_template_fails(capsys, template, message):
+    code, lines = run(capsys, "segment_58.def", template=template)
+    assert code == 2
+    assert len(lines) == 1
+    assert lines[0].startswith(f"arrangements: FAIL {CASES / template}: {message}")
+
+
+def segment(row, x, sites, width=None):
+    return Segment(row, x, x + (width if width is not None else 480 * sites), sites)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["longer_first", "longer_last"])
+def test_longest_segment_in_either_order(order):
+    segments = [segment("ROW_0", 2400, 58), segment("ROW_0", 32640, 57)][::order]
+    assert arrangements.longest(segments).sites == 58
+
+
+def test_longest_segment_keeps_the_first_of_equals():
+    segments = [segment("ROW_0", 2400, 58), segment("ROW_1", 2400, 58), segment("ROW_1", 32640, None, 28000)]
+    assert arrangements.longest(segments).row == "ROW_0"
+    assert arrangements.longest([segment("ROW_0", 2400, None, 28000)]) is None
+
+
+def tap(name, x):
+    return Instance(name, "TAP", x, 0, x + 2400, "N", "ROW_0", False, True)
+
+
+def test_tap_off_the_site_grid_fails():
+    row = Row("ROW_0", 0, 0, 9599, 4070, "N", 480)
+    lines, missing = arrangements.report(Block(1000, [row], {"ROW_0": [tap("a", 0), tap("b", 7199)]}), 58)
+    assert "taps    ROW_0 N y 0.000  TAP x 0.000 7.199  segments ?" in lines
+    assert "taps    longest none, limit 58" in lines
+    assert "row ROW_0: the gap between TAPs at x 2.400-7.199 is not a whole number of sites" in missing
+
+
+def test_overlapping_taps_fail():
+    row = Row("ROW_0", 0, 0, 9600, 4070, "N", 480)
+    taps = [tap("a", 0), tap("b", 1920), tap("c", 7200)]
+    lines, missing = arrangements.report(Block(1000, [row], {"ROW_0": taps}), 58)
+    assert "taps    ROW_0 N y 0.000  TAP x 0.000 1.920 7.200  segments -1 6" in lines
+    assert "row ROW_0: TAPs overlap at x 1.920-2.400" in missing

@@ -801,7 +801,7 @@ def latch_waveforms(final_share=0.0, early=False):
 def test_openings_give_the_drawn_figures():
     plan = jobs.schedule(opening_job(), POINT, VDD)
     (_, first, first_stop), (_, second, second_stop) = plan.openings
-    (fall, rise), closings = jobs.measure_opening(latch_waveforms(), opening_job(), POINT, VDD)
+    (fall, rise), charges = jobs.measure_opening(latch_waveforms(), opening_job(), POINT, VDD)
 
     assert (fall.input_rising, fall.output_rising, fall.state) == (True, False, (("D", 0),))
     assert fall.delay == near(OPEN_FALL)
@@ -814,7 +814,7 @@ def test_openings_give_the_drawn_figures():
     assert rise.delay == near(OPEN_RISE)
     assert rise.slew == near(0.6 * RISE_RAMP)
     assert rise.energy == near(VDD * (SUPPLY_PEAK * RISE_RAMP / 2 + (LEAK + WELL_LEAK) * (second_stop - second)))
-    assert closings == [near(-INPUT_PEAK_FALL * 0.05 * NS)] * 2
+    assert charges == [("GATE", False, near(-INPUT_PEAK_FALL * 0.05 * NS))] * 2
 
 
 def test_opening_within_the_settled_share_passes():
@@ -857,7 +857,7 @@ def latch_timing(leave_out=None):
             delay = ((0.25 if rising else 0.35) + 0.01 * point.row + 0.001 * point.column) * NS
             edges.append(Edge(True, rising, delay, 50e-12, 0.3e-12 if rising else 0.05e-12, charge, 2 * NS, state))
         closings = [-3.3e-15, -1.65e-15] if (point.row, point.column) == (3, 3) else [-1e-15, -1e-15]
-        results.append((edges, closings))
+        results.append((edges, [("GATE", False, charge) for charge in closings]))
     return timing + [(opening, results)]
 
 
@@ -918,7 +918,7 @@ def test_latch_jobs_and_leakage_of_their_own():
     work = run.plan([INV, DICE], netlists, TT)
     leakage = [job for job in work if isinstance(job, Leakage)]
     assert [[cell.name for cell in job.cells] for job in leakage] == [["INV_1"], ["DLXDICE_1"]]
-    assert [run.folder_name(job) for job in leakage] == ["leakage", "leakage-latches"]
+    assert [run.folder_name(job) for job in leakage] == ["leakage", "leakage-DLXDICE_1"]
     assert [type(job).__name__ for job in work if getattr(job, "cell", None) is DICE] == ["Timing", "Opening"]
     assert run.folder_name([job for job in work if isinstance(job, Opening)][0]) == "DLXDICE_1-GATE-Q-D0D1-00"
 
@@ -1048,3 +1048,357 @@ def test_combinational_cell_text_has_no_latch_or_clock():
     text = liberty_text([inverter_view()])
     assert "clock" not in text and "latch" not in text
     assert text.count('timing_type : "combinational";') == 1
+
+
+# ---- flip-flop clock edges -------------------------------------------------------------------------------------
+
+FLOP = logic.Cell("DFFDICE_1", inputs=("CLK", "D"), outputs={"Q": "IQ"}, flop=logic.Flop("CLK", "D", "IQ"))
+[FLOP_CLOCK] = FLOP.arcs()
+SCHEMATIC = Path(__file__).parent.parent / "cdl" / "DFFDICE_1.cdl"
+
+
+def flop_job(netlist=SCHEMATIC, points=(POINT,)):
+    return Opening(FLOP, FLOP_CLOCK, tuple(points), netlist)
+
+
+def test_flop_edges_find_the_other_value_stored():
+    plan = jobs.schedule(flop_job(), POINT, VDD)
+    ramp, length = 0.1 * NS, jobs.window(POINT, 1.0)
+    (first_state, first, first_stop), (second_state, second, second_stop) = plan.openings
+
+    # the clock starts low with D = 1 and stores it at START, so the edge with D = 0 finds 1 stored, and the next 0
+    assert (first_state, second_state) == ((("D", 0),), (("D", 1),))
+    assert (level_at(plan, "CLK", 0.0), level_at(plan, "D", 0.0)) == (0.0, VDD)
+    assert level_at(plan, "CLK", jobs.START + ramp) == VDD
+
+    # D moves at the table's slew once Q has settled, the clock falls HOLD later and rises SETUP after its fall
+    assert plan.moves == [("D", False, near(jobs.START + length), near(jobs.START + length + ramp + jobs.HOLD)),
+                          ("D", True, near(first_stop), near(first_stop + ramp + jobs.HOLD))]
+    for (_, _, move, moved), (fall, fall_end), opening in zip(plan.moves, plan.closings, (first, second)):
+        assert fall == near(moved)
+        assert fall_end - fall == near(ramp + jobs.SETUP)
+        assert level_at(plan, "CLK", fall) == VDD and level_at(plan, "CLK", fall + ramp) == 0.0
+        assert opening == near(fall_end)
+        assert level_at(plan, "CLK", opening) == 0.0 and level_at(plan, "CLK", opening + ramp) == VDD
+        assert opening - (move + ramp) >= 4 * NS
+    assert (level_at(plan, "D", first), level_at(plan, "D", second)) == (0.0, VDD)
+    assert first_stop - first == near(length)
+    assert second_stop - second == near(length)
+    assert plan.end == near(second_stop + jobs.TAIL)
+
+
+def test_flop_edges_that_do_not_chain_fail():
+    arc = logic.Arc("CLK", "Q", "negative_unate", ((("D", 0),), (("D", 0),)), ("negative_unate",) * 2, "rising_edge")
+    with pytest.raises(CharacterizeError, match="does not find the other value stored"):
+        jobs.schedule(Opening(FLOP, arc, (POINT,), SCHEMATIC), POINT, VDD)
+
+
+def test_flop_deck_sets_both_inputs_and_writes_both_currents():
+    points = [POINT, Point(3 * NS, 0.15e-12, 6, 6)]
+    lines = jobs.opening_deck(flop_job(points=points), TT).splitlines()
+
+    assert lines[0] == "* DFFDICE_1 CLK to Q opening at tt"
+    assert "xdut clk d vgnd vnb vpb vpwr q DFFDICE_1" in lines
+    assert len([line for line in lines if line.startswith("alter @vin_clk[pwl]")]) == 2
+    assert len([line for line in lines if line.startswith("alter @vin_d[pwl]")]) == 2
+    assert "wrdata point001.txt v(clk) v(d) v(q) i(vpwr) i(vpb) i(vin_clk) i(vin_d)" in lines
+    assert lines[-4:] == ["echo CHAR_DONE", "quit", ".endc", ".end"]
+
+
+def test_netlist_without_the_flop_fails():
+    with pytest.raises(CharacterizeError, match="no subcircuit DFFDICE_1"):
+        jobs.opening_deck(flop_job(CASES / "dlxdice_1.spice"), TT)
+
+
+# Flip-flop waveforms drawn around the clock edges of POINT, with the latch's delays and ramps: Q falls OPEN_FALL
+# after the first measured edge's 50 % point and rises OPEN_RISE after the second's. The clock's source draws a
+# triangle on each of its edges and D's source one on each of its moves.
+DATA_PEAK_RISE, DATA_PEAK_FALL = 0.2e-3, 0.25e-3
+
+
+def flop_waveforms(final_share=0.0, early=False):
+    plan = jobs.schedule(flop_job(), POINT, VDD)
+    ramp, end = 0.1 * NS, plan.end
+    (_, first, _), (_, second, _) = plan.openings
+    fall_middle = first + ramp / 2 + OPEN_FALL
+    if early:
+        fall_middle = plan.moves[0][2] + 0.5 * NS
+    rise_middle = second + ramp / 2 + OPEN_RISE
+    rise_start, rise_end = rise_middle - RISE_RAMP / 2, rise_middle + RISE_RAMP / 2
+    top = VDD * (1 - final_share)
+    output = [(0.0, VDD), (fall_middle - FALL_RAMP / 2, VDD), (fall_middle + FALL_RAMP / 2, 0.0),
+              (rise_start, 0.0), (rise_end, top), (end, top)]
+    supply = [(0.0, 0.0), (rise_start, 0.0), (rise_middle, -SUPPLY_PEAK), (rise_end, 0.0), (end, 0.0)]
+
+    def triangles(edges):
+        shape = [(0.0, 0.0)]
+        for start, peak in edges:
+            shape += [(start, 0.0), (start + ramp / 2, peak), (start + ramp, 0.0)]
+        return sorted(shape) + [(end, 0.0)]
+
+    clock = triangles([(jobs.START, -INPUT_PEAK_RISE)] + [(fall, INPUT_PEAK_FALL) for fall, _ in plan.closings]
+                      + [(opening, -INPUT_PEAK_RISE) for _, opening, _ in plan.openings])
+    data = triangles([(start, -DATA_PEAK_RISE if rising else DATA_PEAK_FALL) for _, rising, start, _ in plan.moves])
+
+    breaks = [point for shape in (output, supply, clock, data) for point, _ in shape]
+    breaks += plan.waveforms["D"][0::2] + plan.waveforms["CLK"][0::2]
+    time = numpy.unique(numpy.concatenate((numpy.linspace(0.0, end, 8001), breaks)))
+    vectors = {"v(clk)":     piecewise(time, list(zip(plan.waveforms["CLK"][0::2], plan.waveforms["CLK"][1::2]))),
+               "v(d)":       piecewise(time, list(zip(plan.waveforms["D"][0::2], plan.waveforms["D"][1::2]))),
+               "v(q)":       piecewise(time, output),
+               "i(vpwr)":    piecewise(time, supply) - LEAK,
+               "i(vpb)":     numpy.full_like(time, -WELL_LEAK),
+               "i(vin_clk)": piecewise(time, clock),
+               "i(vin_d)":   piecewise(time, data)}
+    return Waveforms(time, vectors)
+
+
+def test_flop_edges_give_the_drawn_figures():
+    plan = jobs.schedule(flop_job(), POINT, VDD)
+    (_, first, first_stop), (_, second, second_stop) = plan.openings
+    (fall, rise), charges = jobs.measure_opening(flop_waveforms(), flop_job(), POINT, VDD)
+
+    assert (fall.input_rising, fall.output_rising, fall.state) == (True, False, (("D", 0),))
+    assert fall.delay == near(OPEN_FALL)
+    assert fall.slew == near(0.6 * FALL_RAMP)
+    assert fall.energy == near(VDD * (LEAK + WELL_LEAK) * (first_stop - first))
+    assert fall.charge == near(INPUT_PEAK_RISE * 0.05 * NS)
+
+    assert (rise.input_rising, rise.output_rising, rise.state) == (True, True, (("D", 1),))
+    assert rise.delay == near(OPEN_RISE)
+    assert rise.slew == near(0.6 * RISE_RAMP)
+    assert rise.energy == near(VDD * (SUPPLY_PEAK * RISE_RAMP / 2 + (LEAK + WELL_LEAK) * (second_stop - second)))
+
+    # the clock's two falls, then D falling and rising; the edge that stores the first value counts for nothing
+    assert charges == [("CLK", False, near(-INPUT_PEAK_FALL * 0.05 * NS))] * 2 + [
+        ("D", False, near(-DATA_PEAK_FALL * 0.05 * NS)), ("D", True, near(DATA_PEAK_RISE * 0.05 * NS))]
+
+
+def test_flop_edge_within_the_settled_share_passes():
+    [_, rise], _ = jobs.measure_opening(flop_waveforms(final_share=0.019), flop_job(), POINT, VDD)
+    assert rise.delay > 0
+
+
+def test_flop_edge_just_past_the_settled_share_fails():
+    with pytest.raises(MeasureError, match="not settled to 3.3 V"):
+        jobs.measure_opening(flop_waveforms(final_share=0.021), flop_job(), POINT, VDD)
+
+
+def test_flop_output_that_follows_the_data_rather_than_the_clock_fails():
+    with pytest.raises(MeasureError, match="before the opening with .*D.*0"):
+        jobs.measure_opening(flop_waveforms(early=True), flop_job(), POINT, VDD)
+
+
+def test_flop_waveforms_without_the_data_current_fail():
+    waves = flop_waveforms()
+    del waves.vectors["i(vin_d)"]
+    with pytest.raises(MeasureError, match=r"no vector i\(vin_d\)"):
+        jobs.measure_opening(waves, flop_job(), POINT, VDD)
+
+
+# ---- flip-flop views -------------------------------------------------------------------------------------------
+
+FLOP_LEAKAGE = {"DFFDICE_1": [1e-9 * (number + 1) for number in range(8)]}
+
+
+def flop_timing(leave_out=None, reverse=False, data=True):
+    """One clock job whose Q rises 0.1 ns sooner than it falls. At (3, 3) the clock's source gives 6.6 fC on the
+    edge that raises Q and 4.95 fC on the other, 3.3 fC and 1.65 fC on its two falls, and D's source 4.95 fC on its
+    fall and 3.3 fC on its rise. `reverse` turns the order of the edges and the falls round."""
+    points = grid_points()
+    results = []
+    for point in points:
+        at = (point.row, point.column) == (3, 3)
+        edges = []
+        for state, rising in zip(FLOP_CLOCK.states, (False, True)):
+            if state == leave_out:
+                continue
+            charge = (6.6e-15 if rising else 4.95e-15) if at else 1e-15
+            delay = ((0.25 if rising else 0.35) + 0.01 * point.row + 0.001 * point.column) * NS
+            edges.append(Edge(True, rising, delay, 50e-12, 0.3e-12 if rising else 0.05e-12, charge, 2 * NS, state))
+        falls = [-3.3e-15, -1.65e-15] if at else [-1e-15, -1e-15]
+        moves = [("CLK", False, charge) for charge in falls]
+        if data:
+            moves += [("D", False, -4.95e-15 if at else -1e-15), ("D", True, 3.3e-15 if at else 1e-15)]
+        if reverse:
+            edges.reverse()
+            moves.reverse()
+        results.append((edges, moves))
+    return [(Opening(FLOP, FLOP_CLOCK, points, SCHEMATIC), results)]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["fall_first", "rise_first"])
+def test_flop_view_takes_each_clock_edge_from_its_state(reverse):
+    view = run.cell_view(FLOP, flop_timing(reverse=reverse), FLOP_LEAKAGE, TT, 93.7728)
+
+    assert (view.flop, view.latch) == (("IQ", "IQ_N", "D", "CLK"), ())
+    assert [(pin.name, pin.direction, pin.clock) for pin in view.pins] == [
+        ("CLK", "input", "true"), ("D", "input", "false"), ("Q", "output", "")]
+    output = view.pins[2]
+    assert output.function == "IQ"
+    [arc] = output.arcs
+    assert (arc.related, arc.sense, arc.kind) == ("CLK", "non_unate", "rising_edge")
+    for row in range(7):
+        for column in range(7):
+            assert arc.cell_rise.values[row][column] == pytest.approx(0.25 + 0.01 * row + 0.001 * column)
+            assert arc.cell_fall.values[row][column] == pytest.approx(0.35 + 0.01 * row + 0.001 * column)
+    assert [when for when, _ in view.leakage] == ["!CLK&!D&!Q", "!CLK&!D&Q", "!CLK&D&!Q", "!CLK&D&Q",
+                                                  "CLK&!D&!Q", "CLK&!D&Q", "CLK&D&!Q", "CLK&D&Q"]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["fall_first", "rise_first"])
+def test_flop_capacitance_takes_the_largest_charge_of_each_pin_and_edge(reverse):
+    view = run.cell_view(FLOP, flop_timing(reverse=reverse), FLOP_LEAKAGE, TT, 93.7728)
+    clock, data = view.pins[0], view.pins[1]
+    # the larger edge charge, 6.6 fC, and the larger fall charge, 3.3 fC, over 3.3 V
+    assert (clock.rise_capacitance, clock.fall_capacitance) == (pytest.approx(0.002), pytest.approx(0.001))
+    assert (data.rise_capacitance, data.fall_capacitance) == (pytest.approx(0.001), pytest.approx(0.0015))
+    assert data.capacitance == pytest.approx(0.00125)
+
+
+def test_flop_without_data_moves_has_no_data_capacitance():
+    with pytest.raises(CharacterizeError, match="DFFDICE_1 D: no capacitance point measured"):
+        run.cell_view(FLOP, flop_timing(data=False), FLOP_LEAKAGE, TT, 93.7728)
+
+
+def test_flop_edge_energy_loses_the_leakage_of_the_value_just_stored():
+    # at (3, 3): rise with D = 1 (CLK&D&Q leaks 8 nW), fall with D = 0 (CLK&!D&!Q leaks 5 nW), 2 ns windows
+    view = run.cell_view(FLOP, flop_timing(), FLOP_LEAKAGE, TT, 93.7728)
+    [arc] = view.pins[2].arcs
+    assert arc.rise_power.values[3][3] == pytest.approx(0.3 - 0.016e-3 - 0.01 * 3.3 ** 2)
+    assert arc.fall_power.values[3][3] == pytest.approx(0.05 - 0.010e-3)
+
+
+@pytest.mark.parametrize("leave_out", [(("D", 0),), (("D", 1),)], ids=["D0", "D1"])
+def test_flop_missing_a_clock_edge_state_fails(leave_out):
+    with pytest.raises(CharacterizeError, match="CLK to Q: side states"):
+        run.cell_view(FLOP, flop_timing(leave_out), FLOP_LEAKAGE, TT, 93.7728)
+
+
+def test_each_sequential_cell_has_a_leakage_job_of_its_own():
+    netlists = {cell.name: CASES / "inv_1.spice" for cell in (INV, DICE, FLOP)}
+    work = run.plan([INV, DICE, FLOP], netlists, TT)
+    leakage = [job for job in work if isinstance(job, Leakage)]
+    assert [[cell.name for cell in job.cells] for job in leakage] == [["INV_1"], ["DLXDICE_1"], ["DFFDICE_1"]]
+    assert [run.folder_name(job) for job in leakage] == ["leakage", "leakage-DLXDICE_1", "leakage-DFFDICE_1"]
+    [clock] = [job for job in work if getattr(job, "cell", None) is FLOP]
+    assert (type(clock).__name__, run.folder_name(clock)) == ("Opening", "DFFDICE_1-CLK-Q-D0D1-00")
+
+
+def test_flop_liberty_round_trip():
+    view = run.cell_view(FLOP, flop_timing(), FLOP_LEAKAGE, TT, 93.7728)
+    cell = liberty.read(liberty_text([inverter_view(), view])).one("cell", "DFFDICE_1")
+    flop = cell.one("ff")
+    pin = cell.one("pin", "Q")
+    timing = pin.one("timing")
+
+    assert flop.names == ["IQ", "IQ_N"]
+    assert (flop.value("next_state"), flop.value("clocked_on")) == ("D", "CLK")
+    assert cell.find("latch") == []
+    assert (cell.one("pin", "CLK").value("clock"), cell.one("pin", "D").value("clock")) == ("true", "false")
+    assert pin.value("function") == "IQ"
+    assert (timing.value("related_pin"), timing.value("timing_sense"), timing.value("timing_type")) == (
+        "CLK", "non_unate", "rising_edge")
+    assert pin.one("internal_power").value("related_pin") == "CLK"
+    assert [group.value("when") for group in cell.find("leakage_power")] == [when for when, _ in view.leakage]
+    assert numpy.allclose(timing.table("cell_rise").values, view.pins[2].arcs[0].cell_rise.values, rtol=1e-6, atol=0)
+
+
+def test_latch_text_has_no_flip_flop():
+    view = run.cell_view(DICE, latch_timing(), DICE_LEAKAGE, TT, 46.8864)
+    text = liberty_text([view])
+    assert "latch (" in text and "ff (" not in text and "clocked_on" not in text
+
+
+# ---- flip-flop leakage -----------------------------------------------------------------------------------------
+
+def flop_replay(plan, vdd, cell):
+    """Inputs and stored value at each read time. D is stored where the clock has risen, and must have been steady
+    for SETUP by then."""
+    waveforms, reads = plan
+    clock, data = cell.flop.clocked_on, cell.flop.next_state
+    times = sorted({moment for values in waveforms.values() for moment in values[0::2]} | set(reads))
+    stored, found, before, moved = None, [], None, 0.0
+    for moment in times:
+        levels = {pin: int(numpy.interp(moment, values[0::2], values[1::2]) > vdd / 2)
+                  for pin, values in waveforms.items()}
+        if before and levels[data] != before[data]:
+            moved = moment
+        if before and levels[clock] and not before[clock]:
+            assert moment - moved >= jobs.SETUP * (1 - 1e-9), f"D moved {moment - moved:g} s before CLK rose"
+            stored = levels[data]
+        if moment in reads:
+            found.append({**levels, cell.flop.state: stored})
+        before = levels
+    return found
+
+
+def test_flop_leakage_plan_clocks_every_value_in_and_reads_it_settled():
+    plan = jobs.flop_leakage_plan(FLOP, VDD)
+    assert flop_replay(plan, VDD, FLOP) == list(FLOP.states())
+
+    waveforms, reads = plan
+    edges = [moment for values in waveforms.values() for moment in values[0::2][1:-1]]
+    for moment in reads:
+        assert moment - max(edge for edge in edges if edge < moment) >= jobs.LEAK_HOLD
+
+
+def test_flop_replay_finds_data_that_moves_with_the_clock():
+    waveforms, reads = jobs.flop_leakage_plan(FLOP, VDD)
+    clock = waveforms["CLK"]
+    rise = next(index for index in range(2, len(clock), 2) if clock[index + 1] > clock[index - 1])
+    moved = {**waveforms, "D": [0.0, VDD, clock[rise - 2], VDD, clock[rise], 0.0, reads[-1], 0.0]}
+    with pytest.raises(AssertionError, match="D moved 0 s before CLK rose"):
+        flop_replay((moved, reads), VDD, FLOP)
+
+
+def test_leakage_deck_walks_the_flop_through_its_states():
+    job = Leakage((FLOP,), {"DFFDICE_1": SCHEMATIC})
+    lines = jobs.leakage_deck(job, TT).splitlines()
+    waveforms, reads = jobs.flop_leakage_plan(FLOP, VDD)
+
+    values = " ".join(f"{value:.12g}" for value in waveforms["CLK"])
+    assert f"vdffdice_1_clk dffdice_1_clk 0 pwl({values})" in lines
+    assert "xdffdice_1 dffdice_1_clk dffdice_1_d dffdice_1_vgnd dffdice_1_vnb dffdice_1_vpb dffdice_1_vpwr " \
+           "dffdice_1_q DFFDICE_1" in lines
+    assert "op" not in lines and "option method=gear" in lines
+    assert len(reads) == 8
+    for number, moment in enumerate(reads):
+        assert f"meas tran leak_dffdice_1_{number} find power_dffdice_1 at={moment:.12g}" in lines
+
+
+def test_flop_leakage_log_is_read():
+    job = Leakage((FLOP,), {"DFFDICE_1": SCHEMATIC})
+    text = jobs.check_output((CASES / "leakage_flop_good.log").read_text(), 0)
+    assert jobs.read_leakage(text, job, "test") == {"DFFDICE_1": [1.42555e-10, 2.13445e-10, 1.8986e-10, 1.66141e-10,
+                                                                  9.53725e-11, 1.66261e-10, 1.42676e-10, 1.18957e-10]}
+
+
+def test_flop_leakage_log_missing_a_state_fails():
+    job = Leakage((FLOP,), {"DFFDICE_1": SCHEMATIC})
+    text = jobs.check_output((CASES / "leakage_flop_missing.log").read_text(), 0)
+    with pytest.raises(CharacterizeError, match="no leakage for DFFDICE_1 state 6"):
+        jobs.read_leakage(text, job, "test")
+
+
+# ---- flip-flop in ngspice --------------------------------------------------------------------------------------
+
+def test_flop_clock_edges_in_ngspice_with_the_output_at_the_other_rail_first(tmp_path, quick_models):
+    points = (Point(0.2 * NS, 0.01e-12, 3, 3), Point(3 * NS, 0.0005e-12, 6, 0))
+    [(fall, rise), charges], [(slow_fall, slow_rise), _] = jobs.run_opening(flop_job(points=points), TT, tmp_path)
+
+    assert (fall.output_rising, rise.output_rising) == (False, True)
+    for edge in (fall, rise):
+        assert 0.2 * NS < edge.delay < 0.5 * NS
+    assert slow_fall.delay > fall.delay and slow_rise.delay > rise.delay
+    assert [(pin, rising) for pin, rising, _ in charges] == [("CLK", False), ("CLK", False), ("D", False), ("D", True)]
+    for _, _, charge in charges:
+        assert 5e-15 * VDD < abs(charge) < 30e-15 * VDD
+
+
+def test_flop_leakage_in_ngspice_depends_on_the_stored_value(tmp_path, quick_models):
+    found = jobs.run_leakage(Leakage((FLOP,), {"DFFDICE_1": SCHEMATIC}), TT, tmp_path)
+    values = dict(zip(map(FLOP.when, FLOP.states()), found["DFFDICE_1"]))
+    assert all(0 < value < 1e-9 for value in values.values())
+    assert values["!CLK&!D&!Q"] != pytest.approx(values["!CLK&!D&Q"], rel=0.05)
+    assert values["CLK&D&!Q"] != pytest.approx(values["CLK&D&Q"], rel=0.05)

@@ -161,6 +161,50 @@ def test_latch_without_liberty():
     assert LATCHES["DLX_1"].liberty
 
 
+# ---- flip-flops -----------------------------------------------------------------------------------------------
+
+FLOPS = logic.load(CASES / "library_flop.toml")
+
+
+def test_flop_has_one_clock_arc_and_no_data_arc():
+    [arc] = FLOPS["DFF_1"].arcs()
+    assert (arc.input, arc.output, arc.sense, arc.kind) == ("CLK", "Q", "non_unate", "rising_edge")
+    assert arc.states == ((("D", 0),), (("D", 1),))
+    assert arc.senses == ("negative_unate", "positive_unate")
+
+
+def test_inverted_flop_output_swaps_the_senses():
+    [arc] = FLOPS["DFFN_1"].arcs()
+    assert (arc.output, arc.senses) == ("Q_N", ("positive_unate", "negative_unate"))
+    assert FLOPS["DFFN_1"].when({"CLK": 1, "D": 0, "IQ": 1}) == "CLK&!D&!Q_N"
+
+
+def test_flop_holds_either_value_in_every_input_state():
+    cell = FLOPS["DFF_1"]
+    assert [cell.when(state) for state in cell.states()] == [
+        "!CLK&!D&!Q", "!CLK&!D&Q", "!CLK&D&!Q", "!CLK&D&Q", "CLK&!D&!Q", "CLK&!D&Q", "CLK&D&!Q", "CLK&D&Q"]
+
+
+def test_flop_stores_its_data_only_on_a_rising_clock():
+    cell = FLOPS["DFF_1"]
+    assert cell.settled({"CLK": 1, "D": 1}, stored=0, edge="CLK") == {"CLK": 1, "D": 1, "IQ": 1}
+    assert cell.settled({"CLK": 1, "D": 0}, edge="CLK") == {"CLK": 1, "D": 0, "IQ": 0}
+    assert cell.settled({"CLK": 1, "D": 1}, stored=0) == {"CLK": 1, "D": 1, "IQ": 0}
+    assert cell.settled({"CLK": 0, "D": 1}, stored=0, edge="D") == {"CLK": 0, "D": 1, "IQ": 0}
+    with pytest.raises(LogicError, match="has not been clocked"):
+        cell.settled({"CLK": 1, "D": 1})
+    with pytest.raises(LogicError, match="clock CLK has risen but is given as 0"):
+        cell.settled({"CLK": 0, "D": 1}, edge="CLK")
+
+
+def test_storage_of_each_kind():
+    assert FLOPS["DFF_1"].storage == logic.Flop("CLK", "D", "IQ")
+    assert (FLOPS["DFF_1"].storage.clock, FLOPS["DFF_1"].storage.data) == ("CLK", "D")
+    assert (LATCHES["DLX_1"].storage.clock, LATCHES["DLX_1"].storage.data) == ("GATE", "D")
+    assert FLOPS["DFF_1"].latch is None and LATCHES["DLX_1"].flop is None
+    assert logic.load()["INV_1"].storage is None
+
+
 def test_single_name_function_has_no_parentheses_in_liberty():
     assert Function("IQ").liberty() == "IQ"
     assert Function("!IQ").liberty() == "(!IQ)"
@@ -180,13 +224,19 @@ def test_project_library_holds_the_drawn_cells():
     cells = logic.load()
     assert {name: cell.role for name, cell in cells.items()} == {"INV_1": "logic", "MAJ3_1": "logic",
                                                                 "DLXDICE_1": "logic", "LATCH_REF": "logic",
-                                                                "TAP": "tap", "FILL1": "filler", "FILL4": "filler"}
+                                                                "DFFDICE_1": "logic", "TAP": "tap",
+                                                                "FILL1": "filler", "FILL4": "filler"}
     for name in ("DLXDICE_1", "LATCH_REF"):
         assert cells[name].latch == logic.Latch("GATE", "D", "IQ")
         assert [(arc.input, arc.kind) for arc in cells[name].arcs()] == [("D", "combinational"),
                                                                          ("GATE", "rising_edge")]
     assert (cells["DLXDICE_1"].supplies, cells["DLXDICE_1"].liberty) == (logic.SUPPLIES, True)
     assert (cells["LATCH_REF"].supplies, cells["LATCH_REF"].liberty) == (("VGND", "VPWR"), False)
+    flop = cells["DFFDICE_1"]
+    assert (flop.inputs, flop.outputs, flop.flop, flop.latch) == (("CLK", "D"), {"Q": "IQ"},
+                                                                   logic.Flop("CLK", "D", "IQ"), None)
+    assert [(arc.input, arc.kind) for arc in flop.arcs()] == [("CLK", "rising_edge")]
+    assert (flop.supplies, flop.liberty) == (logic.SUPPLIES, True)
     majority = cells["MAJ3_1"].function("X")
     for a in (0, 1):
         for b in (0, 1):
@@ -207,6 +257,18 @@ def test_project_library_holds_the_drawn_cells():
     ("library_latch_filler.toml", "is a filler and has a latch"),
     ("library_latch_not_table.toml", "latch must be a table"),
     ("library_liberty_not_bool.toml", "liberty must be true or false"),
+    ("library_ff_unknown_key.toml", r"ff has unknown keys \['clear'\]"),
+    ("library_ff_no_clock.toml", "ff has no clocked_on"),
+    ("library_ff_clock_not_input.toml", "ff clocked_on 'CK' is not an input"),
+    ("library_ff_data_not_input.toml", "ff next_state 'Q' is not an input"),
+    ("library_ff_same_pin.toml", "ff clocked_on and next_state are both CLK"),
+    ("library_ff_state_is_pin.toml", "ff state Q is also the name of a pin"),
+    ("library_ff_inverse_is_pin.toml", "ff state IQ is also the name of a pin"),
+    ("library_ff_state_not_name.toml", "ff state 'I Q' is not a name"),
+    ("library_ff_unknown_state.toml", r"Q uses unknown inputs \['IQX'\]"),
+    ("library_ff_filler.toml", "is a filler and has a flip-flop"),
+    ("library_ff_not_table.toml", "ff must be a table"),
+    ("library_ff_and_latch.toml", "has both a latch and a flip-flop"),
     ("missing.toml", "No such file")])
 def test_bad_library_fails(name, message):
     with pytest.raises(LogicError, match=message):

@@ -391,3 +391,154 @@ def test_latch_bench_agrees_with_a_plain_measure(tmp_path, capsys):
         assert arc["fall"]["delay_ps"] == pytest.approx(plain[fall] * 1e12, rel=0.01)
     ratios = [plain["d_tplh"] / plain["d_tphl"], plain["g_tplh"] / plain["g_tphl"]]
     assert printed["DLXDICE_1_Q_ratio"] == pytest.approx(max(ratios, key=rise_fall.distance), rel=0.01)
+
+
+# -- flip-flop --------------------------------------------------------------------------------------------------
+
+SCHEMATIC  = ROOT / "cdl" / "DFFDICE_1.cdl"
+FLOP_PORTS = {"INV_1": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+              "DFFDICE_1": ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")}
+
+
+def flop_cases():
+    return rise_fall.cases(CELLS, FLOP_PORTS)
+
+
+def test_flop_has_one_clock_edge_case():
+    inverter, clock = flop_cases()
+    assert (clock.cell, clock.input, clock.output, clock.kind, clock.flop) == (
+        "DFFDICE_1", "CLK", "Q", "rising_edge", True)
+    assert (clock.side, clock.rising) == ((("D", 0), ("D", 1)), (False, True))
+    assert clock.side_text == "D:0 for fall, D:1 for rise"
+    assert not inverter.flop and not latch_cases()[2].flop
+
+
+def test_flop_clock_first_stores_the_other_value():
+    _, clock = flop_cases()
+    (fall_key, fall_edge, fall_start, fall_end, fall_level), rise = clock.windows()
+    first_fall = rise_fall.FIRST + rise_fall.PRIMED
+    assert (fall_key, fall_edge, fall_level) == ("fall", "rise", 0)
+    assert fall_start == pytest.approx(first_fall + rise_fall.CLOSED + rise_fall.LEAD)
+    assert fall_end == pytest.approx(fall_start + rise_fall.HALF)
+    assert rise[:2] == ("rise", "rise") and rise[4] == 1
+    assert rise[2] == pytest.approx(fall_end + rise_fall.CLOSED + rise_fall.LEAD)
+    assert clock.stop() == pytest.approx(23e-9)
+
+
+def pwl_points(line):
+    values = line.split("pwl(")[1].rstrip(")").split()
+    return [(float(moment), level) for moment, level in zip(values[0::2], values[1::2])]
+
+
+def test_flop_sources_store_first_then_clock_each_value_in():
+    _, clock = flop_cases()
+    lines = rise_fall.circuit(clock, FLOP_PORTS)
+    assert "Vc2 c2_source 0 pwl(0 {vdd} 1e-09 {vdd} 1.1e-09 0 3e-09 0 3.1e-09 {vdd} 8e-09 {vdd} 8.1e-09 0 " \
+           "1.3e-08 0 1.31e-08 {vdd} 1.8e-08 {vdd} 1.81e-08 0)" in lines
+    assert "Vc2_side_D c2_side_D 0 pwl(0 {vdd} 4e-09 {vdd} 4.1e-09 0 1.4e-08 0 1.41e-08 {vdd})" in lines
+    assert "Xc2_dut c2_pin c2_side_D 0 0 vdd vdd c2_out DFFDICE_1" in lines
+
+    # D is steady for LEAD less one ramp before each measured edge, far beyond the setup time
+    [data] = [line for line in lines if line.startswith("Vc2_side_D")]
+    moves = [moment for moment, _ in pwl_points(data)[2::2]]
+    for (_, _, start, _, _), moved in zip(clock.windows(), moves):
+        assert start - moved == pytest.approx(rise_fall.LEAD - rise_fall.RAMP)
+
+
+def test_flop_measures_trigger_on_the_rising_clock():
+    _, clock = flop_cases()
+    text = "\n".join(rise_fall.measures(clock, 3.3))
+    assert "meas tran c2_fall_delay trig v(c2_pin) val=1.65 td=8e-09 rise=1 targ v(c2_out) val=1.65 td=8e-09 " \
+           "fall=1" in text
+    assert "meas tran c2_rise_delay trig v(c2_pin) val=1.65 td=1.8e-08 rise=1 targ v(c2_out) val=1.65 " \
+           "td=1.8e-08 rise=1" in text
+    assert "meas tran c2_rise_level find v(c2_out) at=2.3e-08" in text
+
+
+def test_deck_runs_until_the_flop_window_ends():
+    inverter, clock = flop_cases()
+    _, _, opening = latch_cases()
+    header, netlist = Path("header.spice"), Path("netlist.spice")
+    assert "tran 1e-11 2.3e-08 0 1e-11" in rise_fall.deck("tt", 3.3, header, netlist, [inverter, clock], FLOP_PORTS)
+    ports = {**DICE_PORTS, **FLOP_PORTS}
+    assert "tran 1e-11 2.3e-08 0 1e-11" in rise_fall.deck("tt", 3.3, header, netlist, [opening, clock], ports)
+
+
+def test_flop_output_is_read():
+    all_cases = flop_cases()
+    values = rise_fall.parse_output((CASES / "flop_good.log").read_text(), all_cases)
+    _, clock = rise_fall.measured(values, all_cases, 3.3)
+    assert (clock.rise.delay, clock.fall.delay) == (pytest.approx(434.137e-12), pytest.approx(374.544e-12))
+    assert (clock.rise.input_edge, clock.fall.input_edge) == ("rise", "rise")
+    assert clock.ratio == pytest.approx(434.137 / 374.544)
+
+
+@pytest.mark.parametrize("name, message", [("flop_unfinished.log", "did not finish"),
+                                           ("flop_failed_measure.log", "cannot read")])
+def test_incomplete_flop_output_fails(name, message):
+    with pytest.raises(RiseFallError, match=message):
+        rise_fall.parse_output((CASES / name).read_text(), flop_cases())
+
+
+def test_flop_left_at_the_wrong_level_after_a_clock_edge_fails():
+    values = rise_fall.parse_output((CASES / "flop_wrong_level.log").read_text(), flop_cases())
+    with pytest.raises(RiseFallError, match="Q sits at 3.300 V after its CLK rises with side D:0 for fall"):
+        rise_fall.measured(values, flop_cases(), 3.3)
+
+
+@pytest.mark.parametrize("share, passes", [(0.9003, True), (0.8997, False)], ids=["within", "just_past"])
+def test_flop_level_at_the_settled_limit(share, passes):
+    all_cases = flop_cases()
+    values = rise_fall.parse_output((CASES / "flop_good.log").read_text(), all_cases)
+    values[(2, "rise_level")] = share * 3.3
+    if passes:
+        assert rise_fall.measured(values, all_cases, 3.3)[1].rise.delay > 0
+    else:
+        with pytest.raises(RiseFallError, match="sits at 2.969 V"):
+            rise_fall.measured(values, all_cases, 3.3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["inverter_first", "flop_first"])
+def test_flop_ratio_is_its_own_output_figure(order):
+    inverter, clock = flop_cases()
+    candidates = [result(100, 110, case=inverter), result(130, 100, case=clock)]
+    lines = rise_fall.report_lines([candidates[i] for i in order])
+    assert figures(lines) == {"INV_1_Y_ratio": pytest.approx(100 / 110), "DFFDICE_1_Q_ratio": pytest.approx(1.3)}
+    assert any(line.startswith("worst of DFFDICE_1 Q: arc DFFDICE_1 CLK->Q rising_edge side D:0 for fall, "
+                               "D:1 for rise ") for line in lines)
+
+
+def test_flop_record_gives_each_clock_edge_its_data():
+    _, clock = flop_cases()
+    settings = rise_fall.Settings(Path("h"), Path("n"), Path("f"), "tt", 3.3, 25, "tt")
+    [found] = rise_fall.record([result(120, 100, case=clock)], settings)["arcs"]
+    assert (found["cell"], found["input"], found["timing_type"], found["side"]) == (
+        "DFFDICE_1", "CLK", "rising_edge", {})
+    assert (found["rise"]["side"], found["fall"]["side"]) == ({"D": 1}, {"D": 0})
+
+
+def test_flop_missing_its_clock_port_fails():
+    ports = {**FLOP_PORTS, "DFFDICE_1": ("D", "VGND", "VNB", "VPB", "VPWR", "Q")}
+    with pytest.raises(RiseFallError, match="DFFDICE_1 in the netlist has no port CLK"):
+        rise_fall.cases(CELLS, ports)
+
+
+def test_flop_bench_agrees_with_a_plain_measure(tmp_path, capsys):
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make and signoff extract signoff/woks.toml INV_1"
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(EXTRACTED.read_text() + SCHEMATIC.read_text())
+    header = signoff_header(tmp_path)
+
+    folder = tmp_path / "bench"
+    assert rise_fall.main(environment(header, netlist, folder)) == 0
+    printed = figures(capsys.readouterr().out.splitlines())
+    _, clock = json.loads((folder / rise_fall.REPORT).read_text())["arcs"]
+
+    cells = {"INV_1": EXTRACTED, "DFFDICE_1": SCHEMATIC}
+    plain = plain_measure(tmp_path / "plain", header, cells, "dffdice_1_meas.sp",
+                          ("tplh", "tphl", "q_before_fall", "q_before_rise"))
+    # the flip-flop holds the other value up to each measured edge
+    assert (plain["q_before_fall"], plain["q_before_rise"]) == (pytest.approx(3.3), pytest.approx(0, abs=1e-3))
+    assert clock["rise"]["delay_ps"] == pytest.approx(plain["tplh"] * 1e12, rel=0.01)
+    assert clock["fall"]["delay_ps"] == pytest.approx(plain["tphl"] * 1e12, rel=0.01)
+    assert printed["DFFDICE_1_Q_ratio"] == pytest.approx(plain["tplh"] / plain["tphl"], rel=0.01)

@@ -472,3 +472,70 @@ def test_netlist_missing(tmp_path, capsys):
                        "--netlist", tmp_path / "none.spice")
     assert code == 1
     assert "cannot read netlist" in err
+
+
+# ---- several cells --------------------------------------------------------------------------------------------
+
+def save_as(drawing, tmp_path, name):
+    path = tmp_path / f"{name}.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(drawing.to_cell(name))
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("gaps, least", [((2.2, 2.5), "LATCH X1-X2"), ((2.5, 2.2), "FLOP X1-X2")])
+def test_least_over_cells_in_both_orders(tmp_path, capsys, gaps, least):
+    save_as(two_pairs(gaps[0], 6.0), tmp_path, "LATCH")
+    save_as(two_pairs(gaps[1], 6.0), tmp_path, "FLOP")
+    code, out, _ = run(capsys, tmp_path / "{cell}.gds", "--dice", "LATCH:X1,X2,X3,X4",
+                       "--dice", "FLOP:X1,X2,X3,X4", "--min", "2.0")
+    assert code == 0
+    lines = out.splitlines()
+    assert len(lines) == 14
+    assert lines[0].split()[:2] == ["LATCH", "X1-X2"]
+    assert lines[6].split()[:2] == ["FLOP", "X1-X2"]
+    assert " ".join(lines[-2].split()[1:3]) == least
+    assert lines[-1] == "min_pair_distance_um = 2.200"
+
+
+def test_one_cell_of_several_fails(tmp_path, capsys):
+    save_as(two_pairs(2.5, 6.0), tmp_path, "LATCH")
+    save_as(two_pairs(1.99, 6.0), tmp_path, "FLOP")
+    code, out, _ = run(capsys, tmp_path / "{cell}.gds", "--dice", "LATCH:X1,X2,X3,X4",
+                       "--dice", "FLOP:X1,X2,X3,X4", "--min", "2.0")
+    assert code == 1
+    assert "FAIL: FLOP X1-X2 at 1.990 um" in out
+
+
+def test_clock_group_of_a_named_cell(tmp_path, capsys):
+    drawing = two_pairs(6.0, 6.0)
+    drain(drawing, "CKB_1", 2 * SIDE + 6.0 + 0.9, 0.25)
+    save_as(drawing, tmp_path, "FLOP")
+    save_as(two_pairs(6.0, 6.0), tmp_path, "LATCH")
+    argv = [tmp_path / "{cell}.gds", "--dice", "LATCH:X1,X2,X3,X4", "--dice", "FLOP:X1,X2,X3,X4"]
+    code, out, _ = run(capsys, *argv, "--clock", "FLOP:X1=CKB_1")
+    assert code == 0
+    assert out.splitlines()[-1] == "min_pair_distance_um = 0.900"
+    code, out, _ = run(capsys, *argv, "--clock", "LATCH:X1=CKB_1")
+    assert code == 1
+
+
+@pytest.mark.parametrize("argv, match", [
+    (["--dice", "LATCH:X1,X2,X3,X4", "--dice", "FLOP:X1,X2,X3,X4"], "holding {cell}"),
+    (["--dice", "X1,X2,X3,X4"], "no cell given"),
+    (["--dice", "LATCH:X1,X2,X3,X4", "--clock", "FLOP:X1=CKB_1"], "has no DICE"),
+])
+def test_cell_arguments(tmp_path, capsys, argv, match):
+    path = save_as(two_pairs(6.0, 6.0), tmp_path, "LATCH")
+    code, out, err = run(capsys, path, *argv)
+    assert code == 1
+    assert match in err
+    assert "min_pair_distance_um" not in out
+
+
+def test_missing_layout_of_one_cell(tmp_path, capsys):
+    save_as(two_pairs(6.0, 6.0), tmp_path, "LATCH")
+    code, _, err = run(capsys, tmp_path / "{cell}.gds", "--dice", "LATCH:X1,X2,X3,X4", "--dice", "FLOP:X1,X2,X3,X4")
+    assert code == 1
+    assert "FLOP.gds: no such file" in err

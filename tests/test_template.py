@@ -76,9 +76,9 @@ def test_frame_spans_the_cell():
 
 def test_frame_width_limit():
     template = row_template.load(rules=RULES)
-    assert frame(template, template.width(58)).bbox("boundary").x1 == pytest.approx(27.84)
-    with pytest.raises(TemplateError, match="59 sites"):
-        frame(template, template.width(59))
+    assert frame(template, template.width(57)).bbox("boundary").x1 == pytest.approx(27.36)
+    with pytest.raises(TemplateError, match="58 sites"):
+        frame(template, template.width(58))
 
 
 def test_every_row_cell_within_the_width_limit():

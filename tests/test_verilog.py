@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -234,3 +235,118 @@ def test_timed_cell_without_a_liberty_file_fails(tmp_path, capsys):
     assert verilog.main(["DLXDICE_1", "LATCH_REF", "--out", str(tmp_path)]) == 1
     assert "no --lib, the tt Liberty file that gives the delays of DLXDICE_1" in capsys.readouterr().err
     assert not (tmp_path / "LATCH_REF.v").exists()
+
+
+# ---- flip-flop -------------------------------------------------------------------------------------------------
+
+FLOP = logic.load()["DFFDICE_1"]
+FLOPS = logic.load(Path(__file__).parent / "cases" / "characterize" / "library_flop.toml")
+
+# CLK to Q at the specify point: 3.33 ns rising, 4.33 ns falling. The block's testbench forces the register IQ.
+FLOP_BENCH = """\
+`timescale 1ns / 1ps
+
+module bench;
+    reg  CLK = 1'b0, D = 1'b0;
+    wire Q;
+    real moment;
+
+    DFFDICE_1 dut (.CLK(CLK), .D(D), .Q(Q));
+
+    task edge_after(input [8*8-1:0] name);
+        begin
+            moment = $realtime;
+            @(Q) $display("%0s %0.3f %b", name, $realtime - moment, Q);
+        end
+    endtask
+
+    initial begin
+        #20 CLK = 1'b1;
+        #20 CLK = 1'b0;
+        #10 D = 1'b1;
+        #20 $display("HELD %b", Q);
+        CLK = 1'b1;
+        edge_after("C_RISE");
+        #20 D = 1'b0;
+        #20 $display("HELD %b", Q);
+        CLK = 1'b0;
+        #20 $display("HELD %b", Q);
+        CLK = 1'b1;
+        edge_after("C_FALL");
+        force dut.IQ = 1'b1;
+        #20 $display("FORCED %b", Q);
+        release dut.IQ;
+        $finish;
+    end
+endmodule
+"""
+
+
+def flop_view(clock_kind="rising_edge"):
+    arc = ArcView("CLK", "non_unate", cell_rise=table(3), cell_fall=table(4), rise_transition=table(5),
+                  fall_transition=table(6), rise_power=table(7), fall_power=table(8), kind=clock_kind)
+    output = PinView("Q", "output", function="IQ", max_capacitance=0.15, arcs=[arc])
+    pins = [PinView("CLK", "input", capacitance=0.015, max_transition=3.0, clock="true"),
+            PinView("D", "input", capacitance=0.01, max_transition=3.0, clock="false"), output]
+    return CellView("DFFDICE_1", 93.7728, logic.SUPPLIES, leakage=[("!CLK&!D&!Q", 1.0)], pins=pins,
+                    flop=("IQ", "IQ_N", "D", "CLK"))
+
+
+def test_flop_model_stores_on_the_rising_clock(tmp_path):
+    library = liberty.read(write_liberty(tmp_path / "tt.lib", flop_view()).read_text())
+    arcs = verilog.delays(library, FLOP)
+    assert arcs == [("CLK", "Q", pytest.approx(3.33), pytest.approx(4.33))]
+
+    lines = verilog.module(FLOP, arcs, "tt.lib").splitlines()
+    start = lines.index("    reg IQ;")
+    assert lines[start:start + 5] == ["    reg IQ;", "", "    always @(posedge CLK)", "        IQ <= D;", ""]
+    assert "    always @*" not in lines
+    assert "    assign Q = IQ;" in lines
+    assert "        (posedge CLK => (Q +: D)) = (3.330, 4.330);" in lines
+
+
+def test_inverted_flop_output_has_the_inverse_and_a_negative_path():
+    cell = FLOPS["DFFN_1"]
+    lines = verilog.module(cell, [("CLK", "Q_N", 3.33, 4.33)], "tt.lib").splitlines()
+    assert "    wire IQ_N = ~IQ;" in lines
+    assert "    assign Q_N = IQ_N;" in lines
+    assert "        (posedge CLK => (Q_N -: D)) = (3.330, 4.330);" in lines
+
+
+@pytest.mark.parametrize("options", [("-g2012", "-gspecify"), ("-g2012", "-gspecify", "-DUSE_POWER_PINS")],
+                         ids=["signal_pins", "power_pins"])
+def test_flop_model_compiles_with_specify(tmp_path, options):
+    lib = write_liberty(tmp_path / "tt.lib", flop_view())
+    assert verilog.main(["DFFDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
+    assert iverilog(tmp_path, tmp_path / "DFFDICE_1.v", options=options).is_file()
+
+
+def test_flop_changes_only_on_a_rising_clock(tmp_path):
+    lib = write_liberty(tmp_path / "tt.lib", flop_view())
+    assert verilog.main(["DFFDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
+    (tmp_path / "bench.v").write_text(FLOP_BENCH)
+    model = iverilog(tmp_path, tmp_path / "bench.v", tmp_path / "DFFDICE_1.v", options=("-g2012", "-gspecify"))
+
+    result = subprocess.run(["vvp", "-n", str(model)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    edges = {name: (float(delay), level) for name, delay, level in
+             re.findall(r"^\s*(\w+) (\S+) ([01])$", result.stdout, re.MULTILINE)}
+    assert edges == {"C_RISE": (pytest.approx(3.33), "1"), "C_FALL": (pytest.approx(4.33), "0")}
+    # D moved with the clock low, then with it high, then the clock fell: Q held each time
+    assert re.findall(r"^HELD (\S+)$", result.stdout, re.MULTILINE) == ["0", "1", "1"]
+    assert re.findall(r"^FORCED (\S+)$", result.stdout, re.MULTILINE) == ["1"]
+
+
+def test_flop_with_a_combinational_clock_arc_fails(tmp_path, capsys):
+    lib = write_liberty(tmp_path / "tt.lib", flop_view(clock_kind="combinational"))
+    assert verilog.main(["DFFDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 1
+    assert "CLK to Q is combinational in the Liberty file, rising_edge by library.toml" in capsys.readouterr().err
+    assert not (tmp_path / "DFFDICE_1.v").exists()
+
+
+def test_liberty_without_the_flop_clock_arc_fails(tmp_path, capsys):
+    view = flop_view()
+    view.pins[2].arcs = []
+    lib = write_liberty(tmp_path / "tt.lib", view)
+    assert verilog.main(["DFFDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 1
+    assert "DFFDICE_1 Q: 0 timing groups from CLK" in capsys.readouterr().err

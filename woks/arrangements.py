@@ -5,6 +5,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -23,6 +24,8 @@ SECTIONS          = {"PROPERTYDEFINITIONS", "VIAS", "STYLES", "NONDEFAULTRULES",
                      "GROUPS"}
 
 TOKEN             = re.compile(r'"[^"]*"|\S+')
+
+TEMPLATE          = Path(__file__).with_name("template.toml")
 
 
 class ArrangementError(Exception):
@@ -343,6 +346,7 @@ class Row:
     right:       int
     height:      int
     orientation: str
+    step:        int = 0                        # site pitch
 
     @property
     def flipped(self):
@@ -359,6 +363,7 @@ class Instance:
     orientation: str
     row:         str
     logic:       bool
+    tap:         bool = False
 
 
 @dataclass
@@ -393,7 +398,7 @@ def build(design, sites, macros, cells):
         if statement.x < x0 or statement.y < y0 or right > x1 or statement.y + height > y1:
             raise ArrangementError(f"{design.path}: line {statement.line}: row {statement.name} "
                                    "lies outside DIEAREA")
-        rows.append(Row(statement.name, statement.x, statement.y, right, height, statement.orientation))
+        rows.append(Row(statement.name, statement.x, statement.y, right, height, statement.orientation, step))
     if len({row.name for row in rows}) != len(rows):
         raise ArrangementError(f"{design.path}: two rows share a name")
 
@@ -426,9 +431,10 @@ def build(design, sites, macros, cells):
             raise ArrangementError(f"{where}: {placement.master} is not one row high")
         if (placement.orientation in FLIPPED) != row.flipped:
             raise ArrangementError(f"{where} is {placement.orientation} in {row.orientation} row {row.name}")
+        role = cells[placement.master].role
         instances[row.name].append(Instance(placement.name, placement.master, placement.x, placement.y,
                                             placement.x + width, placement.orientation, row.name,
-                                            cells[placement.master].role == "logic"))
+                                            role == "logic", role == "tap"))
 
     for members in instances.values():
         members.sort(key=lambda instance: (instance.x, instance.name))
@@ -439,6 +445,19 @@ def read_block(def_path, lef_paths, cells):
     design = read_def(def_path)
     sites, macros = read_lef(lef_paths)
     return build(design, sites, macros, cells)
+
+
+def read_max_sites(path=TEMPLATE):
+    """The widest cell of the row template, which is also the longest stretch allowed between two TAPs."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ArrangementError(f"{path}: cannot read: {error}") from error
+    row = data.get("row")
+    value = row.get("max_sites") if isinstance(row, dict) else None
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ArrangementError(f"{path}: [row] max_sites is {value!r}, not a positive whole number")
+    return value
 
 
 # -- arrangements -----------------------------------------------------------------------------------------------
@@ -519,9 +538,42 @@ def corners(block):
     return found
 
 
+# -- taps -------------------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Segment:
+    row:   str
+    x:     int                                  # right edge of the left TAP
+    right: int                                  # left edge of the right TAP
+    sites: int | None                           # None where the gap is off the site grid
+
+
+def tap_rows(block):
+    """(row, TAPs left to right, segments between neighbouring TAPs) for every row."""
+    found = []
+    for row in block.rows:
+        taps = [instance for instance in block.instances[row.name] if instance.tap]
+        segments = []
+        for left, right in zip(taps, taps[1:]):
+            gap = right.x - left.right
+            sites = gap // row.step if row.step and gap % row.step == 0 else None
+            segments.append(Segment(row.name, left.right, right.x, sites))
+        found.append((row, taps, segments))
+    return found
+
+
+def longest(segments):
+    """The longest segment, the first in row and x order among equals."""
+    best = None
+    for segment in segments:
+        if segment.sites is not None and (best is None or segment.sites > best.sites):
+            best = segment
+    return best
+
+
 # -- report -----------------------------------------------------------------------------------------------------
 
-def report(block):
+def report(block, max_sites):
     """Lines of findings and a list of what is missing."""
     lines, missing = [], []
 
@@ -538,6 +590,33 @@ def report(block):
         for side, instance in (("left", left), ("right", right)):
             if instance is None:
                 missing.append(f"row {row.name} has no cell at its {side} end")
+
+    # taps along each row
+    segments = []
+    for row, taps, gaps in tap_rows(block):
+        starts, ends = {instance.x for instance in taps}, {instance.right for instance in taps}
+        sizes = " ".join("?" if gap.sites is None else str(gap.sites) for gap in gaps) or "none"
+        lines.append(f"taps    {row.name} {row.orientation} y {block.um(row.y)}  "
+                     f"TAP x {' '.join(block.um(instance.x) for instance in taps) or 'none'}  segments {sizes}")
+        if row.x not in starts:
+            missing.append(f"row {row.name} does not start with TAP")
+        if row.right not in ends:
+            missing.append(f"row {row.name} does not end with TAP")
+        for gap in gaps:
+            where = f"x {block.um(gap.x)}-{block.um(gap.right)}"
+            if gap.right < gap.x:
+                missing.append(f"row {row.name}: TAPs overlap at x {block.um(gap.right)}-{block.um(gap.x)}")
+            elif gap.sites is None:
+                missing.append(f"row {row.name}: the gap between TAPs at {where} is not a whole number of sites")
+            elif gap.sites > max_sites:
+                missing.append(f"row {row.name}: {gap.sites} sites between TAPs at {where}, over {max_sites}")
+        segments += gaps
+    widest = longest(segments)
+    if widest:
+        lines.append(f"taps    longest {widest.sites} sites, {widest.row} x {block.um(widest.x)}-"
+                     f"{block.um(widest.right)}, limit {max_sites}")
+    else:
+        lines.append(f"taps    longest none, limit {max_sites}")
 
     # rows flipped across each rail
     pairs = rail_pairs(block)
@@ -570,18 +649,20 @@ def verdict(missing):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m woks.arrangements",
-                                     description="where a placed block holds the junction arrangements")
+                                     description="junction arrangements and taps of a placed block")
     parser.add_argument("def_path", metavar="DEF", help="placed and routed DEF")
     parser.add_argument("--lef", nargs="+", required=True, help="LEF files with the site and cell sizes")
+    parser.add_argument("--template", default=str(TEMPLATE), help="row template with max_sites")
     args = parser.parse_args(argv)
 
     try:
+        max_sites = read_max_sites(args.template)
         block = read_block(args.def_path, args.lef, logic.load())
     except (ArrangementError, logic.LogicError) as error:
         print(f"arrangements: FAIL {error}")
         return 2
 
-    lines, missing = report(block)
+    lines, missing = report(block, max_sites)
     for line in lines:
         print(line)
     code, line = verdict(missing)

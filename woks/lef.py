@@ -63,10 +63,10 @@ def cell_text(name, drawing, template):
             lines += [f"        {_rect(box)}" for item_layer, box in pins[net] if item_layer == layer]
         lines += ["    END", f"  END {net}"]
 
-    # everything else on li1 and met1
+    # everything else on li1, met1 and met2
     pin_boxes = [box for pin in drawing.pins for box in [pin.box] if pin.layer == "met1"]
     obstructions = []
-    for layer in ("li1", "met1"):
+    for layer in ("li1", "met1", "met2"):
         boxes = drawing.boxes(layer) + _rectangles(drawing.polygons.get(layer, []))
         boxes = [box for box in boxes if layer != "met1" or not any(pin.contains(box) for pin in pin_boxes)]
         if boxes:

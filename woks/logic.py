@@ -13,8 +13,12 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 ROLES = {"logic", "tap", "filler"}
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-KEYS = {"role", "drive", "inputs", "outputs", "supplies", "latch", "liberty"}
-LATCH_KEYS = {"enable", "data_in", "state"}
+KEYS = {"role", "drive", "inputs", "outputs", "supplies", "latch", "ff", "liberty"}
+
+# Keys of each kind of storage in library.toml: its clock pin, its data pin and its stored value, in that order
+STORAGE = {"latch": ("enable", "data_in", "state"),
+           "ff":    ("clocked_on", "next_state", "state")}
+KINDS   = {"latch": "latch", "ff": "flip-flop"}
 
 
 class LogicError(Exception):
@@ -139,6 +143,33 @@ class Latch:
     def inverse(self):
         return self.state + "_N"
 
+    @property
+    def clock(self):
+        return self.enable
+
+    @property
+    def data(self):
+        return self.data_in
+
+
+@dataclass(frozen=True)
+class Flop:
+    clocked_on: str                       # input whose rising edge stores the data
+    next_state: str                       # input stored at that edge
+    state:      str                       # name of the stored value in functions and Liberty
+
+    @property
+    def inverse(self):
+        return self.state + "_N"
+
+    @property
+    def clock(self):
+        return self.clocked_on
+
+    @property
+    def data(self):
+        return self.next_state
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -150,6 +181,12 @@ class Cell:
     supplies: tuple = SUPPLIES
     latch:    Latch = None
     liberty:  bool = True                 # false for a cell that has a Verilog model only
+    flop:     Flop = None
+
+    @property
+    def storage(self):
+        """The latch or the flip-flop of a sequential cell, else None."""
+        return self.latch or self.flop
 
     def function(self, output):
         return Function(self.outputs[output])
@@ -157,43 +194,53 @@ class Cell:
     def states(self):
         """Every input state, as dicts in counting order with the first input most significant.
 
-        A latch adds its stored value after the inputs, and only the value of data_in while it is open.
+        A sequential cell adds its stored value after the inputs. A latch holds only the value of data_in while it
+        is open, and a flip-flop can hold either value in every input state.
         """
         for values in itertools.product((0, 1), repeat=len(self.inputs)):
             state = dict(zip(self.inputs, values))
-            if not self.latch:
+            if not self.storage:
                 yield state
                 continue
             for stored in (0, 1):
-                if not state[self.latch.enable] or stored == state[self.latch.data_in]:
-                    yield {**state, self.latch.state: stored}
+                if not self.latch or not state[self.latch.enable] or stored == state[self.latch.data_in]:
+                    yield {**state, self.storage.state: stored}
 
-    def settled(self, inputs, stored=None):
-        """The state that the inputs lead to; a closed latch keeps `stored`."""
-        if not self.latch:
+    def settled(self, inputs, stored=None, edge=None):
+        """The state that the inputs lead to. A closed latch keeps `stored`, and so does a flip-flop unless `edge`
+        names its clock, which has just risen."""
+        if not self.storage:
             return dict(inputs)
-        if inputs[self.latch.enable]:
+        if self.latch and inputs[self.latch.enable]:
             stored = inputs[self.latch.data_in]
+        if self.flop and edge == self.flop.clocked_on:
+            if not inputs[self.flop.clocked_on]:
+                raise LogicError(f"{self.name}: the clock {edge} has risen but is given as 0")
+            stored = inputs[self.flop.next_state]
         if stored is None:
-            raise LogicError(f"{self.name}: the latch is closed and its stored value is not known")
-        return {**inputs, self.latch.state: stored}
+            kind = "latch is closed" if self.latch else "flip-flop has not been clocked"
+            raise LogicError(f"{self.name}: the {kind} and its stored value is not known")
+        return {**inputs, self.storage.state: stored}
 
     def level(self, output, state):
         levels = dict(state)
-        if self.latch:
-            levels[self.latch.inverse] = 1 - levels[self.latch.state]
+        if self.storage:
+            levels[self.storage.inverse] = 1 - levels[self.storage.state]
         return int(self.function(output)(levels))
 
     def when(self, state):
-        """Liberty's condition for a state: the inputs, and for a latch also the outputs that show its value."""
+        """Liberty's condition for a state: the inputs, and for a sequential cell also the outputs that show its
+        value."""
         pins = {pin: state[pin] for pin in self.inputs}
-        if self.latch:
+        if self.storage:
             pins.update((output, self.level(output, state)) for output in self.outputs)
         return "&".join(pin if value else "!" + pin for pin, value in pins.items())
 
     def arcs(self):
         if self.latch:
             return self._latch_arcs()
+        if self.flop:
+            return self._flop_arcs()
         arcs = []
         for output in self.outputs:
             function = self.function(output)
@@ -238,25 +285,45 @@ class Cell:
                 arcs.append(Arc(pin, output, sense, tuple(states), tuple(senses), kind))
         return arcs
 
+    def _flop_arcs(self):
+        """The rising edge of the clock, each time with the other value stored; no other input reaches an output."""
+        flop, arcs = self.flop, []
+        others = [name for name in self.inputs if name != flop.clocked_on]
+        for output in self.outputs:
+            states, senses = [], []
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                before = self.level(output, self.settled({**side, flop.clocked_on: 0}, 1 - side[flop.next_state]))
+                after = self.level(output, self.settled({**side, flop.clocked_on: 1}, edge=flop.clocked_on))
+                if before != after:
+                    states.append(tuple(sorted(side.items())))
+                    senses.append("positive_unate" if after else "negative_unate")
+            if not states:
+                continue
+            sense = senses[0] if len(set(senses)) == 1 else "non_unate"
+            arcs.append(Arc(flop.clocked_on, output, sense, tuple(states), tuple(senses), "rising_edge"))
+        return arcs
 
-def read_latch(path, name, entry, inputs):
+
+def read_storage(path, name, key, entry, inputs):
+    """The latch or flip-flop of one cell from its `latch` or `ff` table."""
+    clock, data, state = STORAGE[key]
     if not isinstance(entry, dict):
-        raise LogicError(f"{path}: cell {name}: latch must be a table of {sorted(LATCH_KEYS)}")
-    unknown = set(entry) - LATCH_KEYS
+        raise LogicError(f"{path}: cell {name}: {key} must be a table of {sorted(STORAGE[key])}")
+    unknown = set(entry) - set(STORAGE[key])
     if unknown:
-        raise LogicError(f"{path}: cell {name}: latch has unknown keys {sorted(unknown)}")
-    missing = LATCH_KEYS - set(entry)
+        raise LogicError(f"{path}: cell {name}: {key} has unknown keys {sorted(unknown)}")
+    missing = set(STORAGE[key]) - set(entry)
     if missing:
-        raise LogicError(f"{path}: cell {name}: latch has no {', '.join(sorted(missing))}")
-    latch = Latch(entry["enable"], entry["data_in"], entry["state"])
-    for key in ("enable", "data_in"):
-        if getattr(latch, key) not in inputs:
-            raise LogicError(f"{path}: cell {name}: latch {key} {getattr(latch, key)!r} is not an input")
-    if latch.enable == latch.data_in:
-        raise LogicError(f"{path}: cell {name}: latch enable and data_in are both {latch.enable}")
-    if not isinstance(latch.state, str) or not NAME.match(latch.state):
-        raise LogicError(f"{path}: cell {name}: latch state {latch.state!r} is not a name")
-    return latch
+        raise LogicError(f"{path}: cell {name}: {key} has no {', '.join(sorted(missing))}")
+    for pin in (clock, data):
+        if entry[pin] not in inputs:
+            raise LogicError(f"{path}: cell {name}: {key} {pin} {entry[pin]!r} is not an input")
+    if entry[clock] == entry[data]:
+        raise LogicError(f"{path}: cell {name}: {key} {clock} and {data} are both {entry[clock]}")
+    if not isinstance(entry[state], str) or not NAME.match(entry[state]):
+        raise LogicError(f"{path}: cell {name}: {key} state {entry[state]!r} is not a name")
+    return (Latch if key == "latch" else Flop)(entry[clock], entry[data], entry[state])
 
 
 def load(path=DEFAULT_PATH):
@@ -273,16 +340,21 @@ def load(path=DEFAULT_PATH):
         role = entry.get("role", "logic")
         if role not in ROLES:
             raise LogicError(f"{path}: cell {name}: unknown role {role!r}")
-        if "latch" in entry and role != "logic":
-            raise LogicError(f"{path}: cell {name} is a {role} and has a latch")
+        kinds = [key for key in STORAGE if key in entry]
+        if kinds and role != "logic":
+            raise LogicError(f"{path}: cell {name} is a {role} and has a {KINDS[kinds[0]]}")
+        if len(kinds) > 1:
+            raise LogicError(f"{path}: cell {name} has both a latch and a flip-flop")
         inputs = tuple(entry.get("inputs", ()))
-        latch = read_latch(path, name, entry["latch"], inputs) if "latch" in entry else None
+        storage = {key: read_storage(path, name, key, entry[key], inputs) for key in kinds}
         if not isinstance(entry.get("liberty", True), bool):
             raise LogicError(f"{path}: cell {name}: liberty must be true or false")
         cell = Cell(name, role, float(entry.get("drive", 1)), inputs, dict(entry.get("outputs", {})),
-                    tuple(entry.get("supplies", SUPPLIES)), latch, entry.get("liberty", True))
-        if latch and {latch.state, latch.inverse} & set(inputs + tuple(cell.outputs)):
-            raise LogicError(f"{path}: cell {name}: latch state {latch.state} is also the name of a pin")
+                    tuple(entry.get("supplies", SUPPLIES)), storage.get("latch"), entry.get("liberty", True),
+                    storage.get("ff"))
+        stored = cell.storage
+        if stored and {stored.state, stored.inverse} & set(inputs + tuple(cell.outputs)):
+            raise LogicError(f"{path}: cell {name}: {kinds[0]} state {stored.state} is also the name of a pin")
         if role == "logic" and not cell.outputs:
             raise LogicError(f"{path}: cell {name} has logic but no output")
         if role != "logic" and (cell.inputs or cell.outputs):
@@ -292,7 +364,7 @@ def load(path=DEFAULT_PATH):
             raise LogicError(f"{path}: cell {name}: unknown supplies {sorted(unknown)}")
         if cell.drive <= 0:
             raise LogicError(f"{path}: cell {name}: drive must be positive")
-        known = set(cell.inputs) | ({latch.state, latch.inverse} if latch else set())
+        known = set(cell.inputs) | ({stored.state, stored.inverse} if stored else set())
         for output in cell.outputs:
             used = set(cell.function(output).names)
             if used - known:

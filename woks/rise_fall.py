@@ -28,9 +28,12 @@ STOP      = FIRST + 2 * HALF
 MAX_STEP  = 10e-12
 
 # A latch's opening: the latch closes, its data moves CLOSED later, and it opens LEAD after that, far beyond its
-# setup time. Each opening is measured over HALF, and the latch closes again at the end of it.
+# setup time. Each opening is measured over HALF, and the latch closes again at the end of it. A flip-flop's clock
+# edges follow the same plan, with the clock's fall in place of the closing. Its clock first rises at FIRST to store
+# the other value and falls PRIMED later.
 CLOSED    = 1e-9
 LEAD      = 4e-9
+PRIMED    = 2e-9
 
 HALFWAY   = 0.5
 LOW       = 0.2
@@ -55,7 +58,8 @@ class RiseFallError(Exception):
 
 @dataclass(frozen=True)
 class Case:
-    """One delay arc in one side-input state, or a latch's opening in each state of its data in turn."""
+    """One delay arc in one side-input state, or a latch's opening or a flip-flop's clock edge in each state of its
+    data in turn."""
     index:  int
     cell:   str
     input:  str
@@ -65,6 +69,7 @@ class Case:
     after_rise: int
     kind:   str = "combinational"   # or rising_edge
     rising: tuple = ()              # for an opening, whether each one raises the output
+    flop:   bool = False            # the opening is a flip-flop's clock edge
 
     @property
     def opening(self):
@@ -86,7 +91,7 @@ class Case:
         if not self.opening:
             return (("fall", "fall", FIRST, FIRST + HALF, self.after_fall),
                     ("rise", "rise", FIRST + HALF, STOP, self.after_rise))
-        found, moment = [], FIRST
+        found, moment = [], FIRST + (PRIMED if self.flop else 0.0)
         for rising in self.rising:
             opening = moment + CLOSED + LEAD
             found.append(("rise" if rising else "fall", "rise", opening, opening + HALF, int(rising)))
@@ -124,8 +129,9 @@ def cases(cells, ports):
 
 
 def opening_case(index, cell, arc):
-    """The latch opens once in each state of its data, each time with the other value stored before."""
-    data = cell.latch.data_in
+    """The latch opens, or the flip-flop's clock rises, once in each state of its data, each time with the other
+    value stored before."""
+    data = cell.storage.data
     if len(arc.states) != 2 or any(len(state) != 1 or state[0][0] != data for state in arc.states):
         raise RiseFallError(f"{cell.name} {arc.input}->{arc.output}: the openings depend on inputs other than "
                             f"{data}, which the bench does not set")
@@ -133,7 +139,7 @@ def opening_case(index, cell, arc):
     if set(rising) != {True, False}:
         raise RiseFallError(f"{cell.name} {arc.input}->{arc.output} does not switch its output both ways")
     side = tuple(state[0] for state in arc.states)
-    return Case(index, cell.name, arc.input, arc.output, side, 0, 1, arc.kind, rising)
+    return Case(index, cell.name, arc.input, arc.output, side, 0, 1, arc.kind, rising, bool(cell.flop))
 
 
 def check_ports(cell, ports):
@@ -182,16 +188,21 @@ def circuit(case, ports):
 
 
 def opening_sources(case):
-    """The driver's input (the enable inverted) and the data source of a latch's openings.
+    """The driver's input (the enable or clock inverted) and the data source of a latch's openings or a flip-flop's
+    clock edges.
 
-    The latch starts open with the data that stores the other value than the first opening's. Each closing is
-    followed CLOSED later by the data of the next opening.
+    The latch starts open with the data that stores the other value than the first opening's. The flip-flop starts
+    with its clock low and that data, and its clock rises at FIRST to store it. Each closing, or fall of the clock,
+    is followed CLOSED later by the data of the next opening.
     """
     net = case.net
     enable = [0.0, "0"]
+    closing = FIRST
+    if case.flop:
+        enable = [0.0, "{vdd}", FIRST, "{vdd}", FIRST + RAMP, "0"]
+        closing = FIRST + PRIMED
     data, first = case.side[0]
     data_points = [0.0, level(1 - first)]
-    closing = FIRST
     for (_, value), (_, _, opening, end, _) in zip(case.side, case.windows()):
         enable += [closing, "0", closing + RAMP, "{vdd}", opening, "{vdd}", opening + RAMP, "0"]
         moved = closing + CLOSED

@@ -59,11 +59,15 @@ def delays(library, cell):
 
 
 def storage_lines(cell):
-    latch = cell.latch
-    lines = [f"    reg {latch.state};", ""]
-    if any(latch.inverse in cell.function(output).names for output in cell.outputs):
-        lines += [f"    wire {latch.inverse} = ~{latch.state};", ""]
-    lines += ["    always @*", f"        if ({latch.enable})", f"            {latch.state} = {latch.data_in};", ""]
+    storage = cell.storage
+    lines = [f"    reg {storage.state};", ""]
+    if any(storage.inverse in cell.function(output).names for output in cell.outputs):
+        lines += [f"    wire {storage.inverse} = ~{storage.state};", ""]
+    if cell.flop:
+        lines += [f"    always @(posedge {storage.clock})", f"        {storage.state} <= {storage.data};", ""]
+    else:
+        lines += ["    always @*", f"        if ({storage.clock})",
+                  f"            {storage.state} = {storage.data};", ""]
     return lines
 
 
@@ -71,9 +75,9 @@ def path_line(cell, pin, output, rise, fall):
     kinds = {(arc.input, arc.output): arc.kind for arc in cell.arcs()}
     if kinds.get((pin, output)) != "rising_edge":
         return f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});"
-    stored = {cell.latch.state: 1}
+    stored = {cell.storage.state: 1}
     polarity = "+" if cell.level(output, stored) else "-"
-    return f"        (posedge {pin} => ({output} {polarity}: {cell.latch.data_in})) = ({rise:.3f}, {fall:.3f});"
+    return f"        (posedge {pin} => ({output} {polarity}: {cell.storage.data})) = ({rise:.3f}, {fall:.3f});"
 
 
 def module(cell, arcs, source):
@@ -95,7 +99,7 @@ def module(cell, arcs, source):
              *ports,
              ");",
              "",
-             *(storage_lines(cell) if cell.latch else []),
+             *(storage_lines(cell) if cell.storage else []),
              *function_lines,
              ""]
     if arcs is not None:

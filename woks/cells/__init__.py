@@ -2,7 +2,7 @@
 # __init__.py                           cell generators by name
 # ---------------------------------------------------------------------------------------------------------------
 
-from .dice import dlxdice, latch_ref
+from .dice import dffdice, dlxdice, latch_ref
 from .majority import majority
 from .placed import placed_cell
 from .tap import fill, tap
@@ -12,6 +12,7 @@ GENERATORS = {
     "INV_1": lambda rules, template: placed_cell("INV_1", rules, template),
     "MAJ3_1": majority,
     "DLXDICE_1": dlxdice,
+    "DFFDICE_1": dffdice,
     "TAP":   tap,
     "FILL1": lambda rules, template: fill(rules, template, 1),
     "FILL4": lambda rules, template: fill(rules, template, 4),

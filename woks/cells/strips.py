@@ -28,10 +28,14 @@ class PStrip:
 
 @dataclass(frozen=True)
 class Route:
-    """One met1 track of a net and the terminals it joins: gK (gate column), nK or pK (diffusion column)."""
+    """One track of a net and the terminals it joins: gK (gate column), nK or pK (diffusion column).
+
+    A met2 route reaches each terminal through an mcon, a met1 pad and a via on the same track.
+    """
     net:   str
     track: int
     ends:  tuple
+    layer: str = "met1"
 
 
 @dataclass(frozen=True)
@@ -54,6 +58,7 @@ class Strips:
     pins:     tuple
     labels:   tuple                 # inner nets labelled in the top cell
     n_width:  float = 0.75
+    breaks:   tuple = ()            # (first gate column, diffusion gap in um) of each further n strip
 
 
 # ---- drawing ---------------------------------------------------------------------------------------------------
@@ -74,18 +79,35 @@ def _mcon(rules, drawing, x, y):
 
 def draw(spec, rules, template, drawing, x0):
     """Draw `spec` into `drawing` with the left end of its diffusion at x0."""
-    if len(spec.n_nets) != len(spec.gates) + 1:
-        raise StripError(f"{spec.name}: {len(spec.gates)} gates need {len(spec.gates) + 1} n diffusion nets")
     height = template.height
 
-    # n strip
+    # n strips; diffusion column k of strip s lies left of gate column k - s
+    starts = [0] + [first for first, _ in spec.breaks]
+    if starts != sorted(set(starts)) or starts[-1] >= len(spec.gates):
+        raise StripError(f"{spec.name}: strip breaks must rise inside the gate columns")
+    ends = starts[1:] + [len(spec.gates)]
     n_y0 = template.ndiff_bottom
-    nfet = Fet(rules, N_DEVICE, spec.n_width, fingers=len(spec.gates), wells=False)
-    drawing.merge(nfet, x0, n_y0, prefix="n.")
-    terminal = drawing.terminals
-    gate_boxes = [terminal[f"n.g{k}"].box for k in range(len(spec.gates))]
-    column_li = {("n", k): terminal[f"n.sd{k}"].box for k in range(len(spec.n_nets))}
+    x = x0
+    gate_boxes, strip_of, column_li = [], [], {}
+    for index, (first, last) in enumerate(zip(starts, ends)):
+        nfet = Fet(rules, N_DEVICE, spec.n_width, fingers=last - first, wells=False)
+        prefix = f"n{index}."
+        drawing.merge(nfet, x, n_y0, prefix=prefix)
+        terminal = drawing.terminals
+        gate_boxes += [terminal[f"{prefix}g{k}"].box for k in range(last - first)]
+        strip_of += [index] * (last - first)
+        for k in range(last - first + 1):
+            column_li[("n", first + index + k)] = terminal[f"{prefix}sd{k}"].box
+        if index < len(spec.breaks):
+            gap = spec.breaks[index][1]
+            if gap < rules.diff_spacing - 1e-9:
+                raise StripError(f"{spec.name}: n strips {index} and {index + 1} are {gap:.3f} um apart")
+            x += nfet.bbox("diff").width + gap
     column_net = {("n", k): net for k, net in enumerate(spec.n_nets)}
+    if len(column_net) != len(column_li):
+        raise StripError(f"{spec.name}: {len(spec.gates)} gates in {len(starts)} strips need "
+                         f"{len(column_li)} n diffusion nets")
+    terminal = drawing.terminals
 
     # p strips, each finger on the gate column below it
     p_bottom = {}
@@ -94,6 +116,9 @@ def draw(spec, rules, template, drawing, x0):
         fingers = len(strip.nets) - 1
         if strip.first < 0 or strip.first + fingers > len(spec.gates):
             raise StripError(f"{spec.name}: p strip {index} runs past the gate columns")
+        if len({strip_of[strip.first + finger] for finger in range(fingers)}) != 1:
+            raise StripError(f"{spec.name}: p strip {index} spans two n strips")
+        shift = strip_of[strip.first]
         y0 = template.pdiff_top - strip.width
         if y0 < template.pdiff_bottom - 1e-9:
             raise StripError(f"{spec.name}: p strip {index} of W {strip.width} does not fit the p band")
@@ -111,7 +136,7 @@ def draw(spec, rules, template, drawing, x0):
                 raise StripError(f"{spec.name}: p strip {index} finger {finger} is off gate column {column}")
             p_bottom[column] = y0
         for offset, net in enumerate(strip.nets):
-            key = ("p", strip.first + offset)
+            key = ("p", strip.first + offset + shift)
             if key in column_net:
                 raise StripError(f"{spec.name}: p diffusion column {key[1]} drawn twice")
             column_li[key] = terminal[f"{prefix}sd{offset}"].box
@@ -184,30 +209,49 @@ def draw(spec, rules, template, drawing, x0):
         spans.append((box, spec.gates[column]))
     _check_spacing(spec.name, "li1", "li.3", rules.li_spacing, spans)
 
-    # met1 tracks and pins
-    met1 = []
+    # met1 and met2 tracks and pins
+    met1, met2 = [], []
     pin_boxes = {}
     for pin in spec.pins:
         if not pin.first <= pin.track <= pin.last:
             raise StripError(f"{spec.name}: pin {pin.net} joins on track {pin.track} outside its own")
+        if not any(route.net == pin.net and route.track == pin.track and route.layer == "met1"
+                   for route in spec.routes):
+            raise StripError(f"{spec.name}: pin {pin.net} has no met1 route on track {pin.track}")
         x = site_x(template, pin.site)
         pin_boxes.setdefault(pin.net, []).append(
             template.pin_landing(x, track_y(template, pin.first), track_y(template, pin.last)))
     for route in spec.routes:
+        if route.layer not in ("met1", "met2"):
+            raise StripError(f"{spec.name}: route of {route.net} on {route.layer}")
         y = track_y(template, route.track)
         xs = []
         for end in route.ends:
             kind, column = end[0], int(end[1:])
             box = pads[column] if kind == "g" else column_li[(kind, column)]
             xs.append(box.cx)
-            met1.append((_mcon(rules, drawing, box.cx, y), route.net))
-        xs += [site_x(template, pin.site) for pin in spec.pins if pin.net == route.net and pin.track == route.track]
-        run = Box(min(xs), y - rules.met1_width / 2, max(xs), y + rules.met1_width / 2)
-        met1.append((run, route.net))
+            if route.layer == "met1":
+                met1.append((_mcon(rules, drawing, box.cx, y), route.net))
+            else:
+                pad, top = _via(rules, drawing, box.cx, y)
+                met1.append((pad, route.net))
+                met2.append((top, route.net))
+        pins_here = [site_x(template, pin.site) for pin in spec.pins
+                     if pin.net == route.net and pin.track == route.track and route.layer == "met1"]
+        if len(route.ends) + len(pins_here) < 2:
+            raise StripError(f"{spec.name}: route of {route.net} on track {route.track} joins nothing")
+        xs += pins_here
+        width = rules.met1_width if route.layer == "met1" else rules.met2_width
+        run = Box(min(xs), y - width / 2, max(xs), y + width / 2)
+        (met1 if route.layer == "met1" else met2).append((run, route.net))
     for net, boxes in pin_boxes.items():
         met1 += [(box, net) for box in boxes]
     met1 += _notch_fill(rules, met1)
     _check_spacing(spec.name, "met1", "met1.2", rules.met1_spacing, met1)
+    met2 += _notch_fill(rules, met2, rules.met2_spacing)
+    _check_spacing(spec.name, "met2", "met2.2", rules.met2_spacing, met2)
+    for box, net in met2:
+        drawing.add("met2", box)
 
     pin_nets = {pin.net for pin in spec.pins}
     for box, net in met1:
@@ -227,8 +271,26 @@ def draw(spec, rules, template, drawing, x0):
     return drawing
 
 
-def _notch_fill(rules, shapes):
-    """Boxes that close the gaps under met1.2 between two pieces of one net side by side."""
+def _via(rules, drawing, x, y):
+    """mcon, met1 pad and via at one point; the pads meet the metal areas and the via enclosures."""
+    _mcon(rules, drawing, x, y)
+    half = rules.via_size / 2
+    cut = drawing.add("via", Box(x - half, y - half, x + half, y + half))
+    pad = cut.grown(rules.met1_via_enclosure_end, rules.met1_via_enclosure)
+    pad = pad.union(Box(x - rules.mcon_size / 2 - rules.met1_mcon_enclosure_end,
+                        y - rules.mcon_size / 2 - rules.met1_mcon_enclosure,
+                        x + rules.mcon_size / 2 + rules.met1_mcon_enclosure_end,
+                        y + rules.mcon_size / 2 + rules.met1_mcon_enclosure))
+    if pad.width * pad.height < rules.met1_area - 1e-9:
+        pad = pad.grown(0, (rules.met1_area / pad.width - pad.height) / 2 + 0.0025)
+    pad = Box(*(round(value, 3) for value in (pad.x0, pad.y0, pad.x1, pad.y1)))
+    top = cut.grown(rules.met2_via_enclosure_end, rules.met2_via_enclosure)
+    return pad, top
+
+
+def _notch_fill(rules, shapes, spacing=None):
+    """Boxes that close the gaps under the spacing rule between two pieces of one net, side by side or stacked."""
+    spacing = spacing or rules.met1_spacing
     fill = []
     for index, (box, net) in enumerate(shapes):
         for other, other_net in shapes[index + 1:]:
@@ -237,8 +299,13 @@ def _notch_fill(rules, shapes):
             left, right = (box, other) if box.x0 <= other.x0 else (other, box)
             gap = right.x0 - left.x1
             y0, y1 = max(left.y0, right.y0), min(left.y1, right.y1)
-            if 0 < gap < rules.met1_spacing - 1e-9 and y1 > y0:
+            if 0 < gap < spacing - 1e-9 and y1 > y0:
                 fill.append((Box(left.x1, y0, right.x0, y1), net))
+            lower, upper = (box, other) if box.y0 <= other.y0 else (other, box)
+            gap = upper.y0 - lower.y1
+            x0, x1 = max(lower.x0, upper.x0), min(lower.x1, upper.x1)
+            if 0 < gap < spacing - 1e-9 and x1 > x0:
+                fill.append((Box(x0, lower.y1, x1, upper.y0), net))
     return fill
 
 

@@ -5,7 +5,7 @@
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..netlist import NetlistError, subcircuits
@@ -27,15 +27,17 @@ MIN_HOLD = 1e-9            # s
 TAIL     = 20e-12          # s simulated past the last window, which wrdata's rounding of time would cut
 
 # Latch openings. Data moves with a sharp edge HOLD after the latch has closed and SETUP before it opens again,
-# both far beyond the latch's own hold and setup times.
+# both far beyond the latch's own hold and setup times. A flip-flop's data moves at the table's slew HOLD before
+# its clock falls, and the clock rises SETUP after its fall has ended, so the data is steady for at least 4 ns
+# before each measured clock edge.
 SHARP    = 0.01e-9         # s, 20 % to 80 %
 HOLD     = 1e-9            # s
 SETUP    = 3e-9            # s
 
-# Leakage of a latch. Its stored value is set by a transient (an operating point could settle on either value),
-# and each state is held for LEAK_HOLD before its supply current is read. Gear integration is used because the
-# trapezoidal rule rings in the supply currents long after an edge.
-LEAK_STEP = 1e-9           # s for each vector that writes the latch
+# Leakage of a latch or flip-flop. Its stored value is set by a transient (an operating point could settle on
+# either value), and each state is held for LEAK_HOLD before its supply current is read. Gear integration is used
+# because the trapezoidal rule rings in the supply currents long after an edge.
+LEAK_STEP = 1e-9           # s for each vector that writes the stored value
 LEAK_HOLD = 4e-9           # s
 
 DONE     = "CHAR_DONE"
@@ -247,13 +249,14 @@ def run_points(job, corner, folder, deck, vectors, measurer):
     return results
 
 
-# ---- latch openings --------------------------------------------------------------------------------------------
+# ---- latch openings and clock edges ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Opening:
-    """The opening edge of a latch in every state of its arc, one transient per grid point passing through all."""
+    """The opening edge of a latch, or the rising clock edge of a flip-flop, in every state of its arc, one
+    transient per grid point passing through all."""
     cell:    object             # woks.logic.Cell
-    arc:     object             # woks.logic.Arc of the enable
+    arc:     object             # woks.logic.Arc of the enable or clock
     points:  tuple
     netlist: Path
 
@@ -269,12 +272,19 @@ class Opening:
 @dataclass
 class Schedule:
     waveforms: dict             # input pin: PWL values, time and level in turn
-    closings:  list             # (start, stop) of each closing edge of the enable
-    openings:  list             # (side state, start, stop) of each measured opening
+    closings:  list             # (start, stop) of each falling edge of the enable or clock
+    openings:  list             # (side state, start, stop) of each measured opening or clock edge
     end:       float
+    moves:     list = field(default_factory=list)   # (pin, rising, start, stop) of each data move whose charge counts
 
 
 def schedule(job, point, vdd):
+    if job.cell.flop:
+        return flop_schedule(job, point, vdd)
+    return latch_schedule(job, point, vdd)
+
+
+def latch_schedule(job, point, vdd):
     """Inputs of one transient: close, move the data, open with the table's slew, and so on for every state.
 
     The transient starts open, with data_in at the level that stores the opposite of the first state's value, so
@@ -316,6 +326,50 @@ def schedule(job, point, vdd):
     return Schedule(points, closings, openings, end)
 
 
+def flop_schedule(job, point, vdd):
+    """Inputs of one transient: move the data, lower the clock and raise it again, and so on for every state, with
+    every edge at the table's slew.
+
+    The transient starts with the clock low and the data that stores the opposite of the first state's value, and
+    a first rising edge of the clock stores it, so every measured edge finds the other value stored.
+    """
+    flop, clock = job.cell.flop, job.arc.input
+    ramp, length = measure.ramp_time(point.slew), window(point, job.cell.drive)
+    first = dict(job.arc.states[0])
+    levels = {pin: first.get(pin, 0) for pin in job.cell.inputs}
+    levels[clock], levels[flop.next_state] = 0, 1 - first[flop.next_state]
+    points = {pin: [0.0, levels[pin] * vdd] for pin in job.cell.inputs}
+
+    def move(pin, level, at):
+        points[pin] += [at, levels[pin] * vdd, at + ramp, level * vdd]
+        levels[pin] = level
+
+    move(clock, 1, START)
+    stored, moment = levels[flop.next_state], START + length
+    closings, openings, moves = [], [], []
+    for state in job.arc.states:
+        side = dict(state)
+        if stored != 1 - side[flop.next_state]:
+            raise CharacterizeError(f"{job.name}: the state {state} does not find the other value stored")
+        for pin, level in side.items():
+            if levels[pin] != level:
+                moves.append((pin, bool(level), moment, moment + ramp + HOLD))
+                move(pin, level, moment)
+        moment += ramp + HOLD
+        move(clock, 0, moment)
+        closings.append((moment, moment + ramp + SETUP))
+        moment += ramp + SETUP
+        move(clock, 1, moment)
+        stop = moment + length
+        openings.append((state, moment, stop))
+        stored, moment = side[flop.next_state], stop
+
+    end = moment + TAIL
+    for pin in points:
+        points[pin] += [end, levels[pin] * vdd]
+    return Schedule(points, closings, openings, end, moves)
+
+
 def opening_deck(job, corner):
     pins = ports(job.netlist, job.cell.name)
     lines = [f"* {job.cell.name} {job.arc.input} to {job.arc.output} opening at {corner.name}"]
@@ -342,11 +396,16 @@ def opening_deck(job, corner):
 
 def opening_vectors(job):
     pins = [*job.cell.inputs, job.arc.output]
-    return [f"v({pin.lower()})" for pin in pins] + ["i(vpwr)", "i(vpb)", f"i({source_name(job.arc.input)})"]
+    sources = [job.arc.input]
+    if job.cell.flop:
+        sources += [pin for pin in job.cell.inputs if pin != job.arc.input]
+    return [f"v({pin.lower()})" for pin in pins] + ["i(vpwr)", "i(vpb)"] + [f"i({source_name(pin)})"
+                                                                            for pin in sources]
 
 
 def measure_opening(waves, job, point, vdd):
-    """Edges of the measured openings, and the charge into the enable at each closing."""
+    """Edges of the measured openings, and the charges (pin, rising, C) into the enable or clock at each of its
+    falls and into a flip-flop's data at each of its moves."""
     plan = schedule(job, point, vdd)
     arc = ArcWaves.of(waves, job)
 
@@ -359,8 +418,12 @@ def measure_opening(waves, job, point, vdd):
             raise MeasureError(f"before the opening with {state}: {error}") from None
         measure.settled(arc.time, arc.output, vdd, rising, stop)
         edges.append(arc.edge(vdd, True, rising, start, stop, state))
-    closings = [-measure.integral(arc.time, arc.drive, start, stop) for start, stop in plan.closings]
-    return edges, closings
+    charges = [(job.arc.input, False, -measure.integral(arc.time, arc.drive, start, stop))
+               for start, stop in plan.closings]
+    for pin, rising, start, stop in plan.moves:
+        current = waves[f"i({source_name(pin)})"]
+        charges.append((pin, rising, -measure.integral(arc.time, current, start, stop)))
+    return edges, charges
 
 
 def run_opening(job, corner, folder):
@@ -378,10 +441,10 @@ class Leakage:
 def leakage_deck(job, corner):
     lines = [f"* leakage at {corner.name}"]
     lines += header(corner, [job.netlists[cell.name] for cell in job.cells])
-    control, latches = [".control", "option gmin=1e-15"], []
+    control, sequential = [".control", "option gmin=1e-15"], []
     for cell in job.cells:
         prefix = cell.name.lower()
-        plan = latch_leakage_plan(cell, corner.vdd) if cell.latch else None
+        plan = leakage_plan(cell, corner.vdd) if cell.storage else None
         nets = []
         for pin in ports(job.netlists[cell.name], cell.name):
             if pin in ("VPWR", "VPB"):
@@ -403,7 +466,7 @@ def leakage_deck(job, corner):
         if not supplies:
             raise CharacterizeError(f"{cell.name} has no VPWR or VPB port")
         if plan:
-            latches.append((cell, supplies, plan[1]))
+            sequential.append((cell, supplies, plan[1]))
             continue
         for number, state in enumerate(cell.states()):
             for pin, value in state.items():
@@ -411,11 +474,11 @@ def leakage_deck(job, corner):
             control += ["op", f"let power = -({' + '.join(supplies)}) * {corner.vdd:g}",
                         f"echo LEAKAGE {cell.name} {number} $&power"]
 
-    # latches, after every operating point
-    if latches:
-        end = max(reads[-1] for _, _, reads in latches) + LEAK_STEP
+    # latches and flip-flops, after every operating point
+    if sequential:
+        end = max(reads[-1] for _, _, reads in sequential) + LEAK_STEP
         control += ["option method=gear", f"tran {MAX_STEP:.3g} {end:.12g}"]
-        for cell, supplies, reads in latches:
+        for cell, supplies, reads in sequential:
             prefix = cell.name.lower()
             control.append(f"let power_{prefix} = -({' + '.join(supplies)}) * {corner.vdd:g}")
             for number, moment in enumerate(reads):
@@ -425,19 +488,51 @@ def leakage_deck(job, corner):
     return "\n".join(lines)
 
 
+def leakage_plan(cell, vdd):
+    if cell.flop:
+        return flop_leakage_plan(cell, vdd)
+    return latch_leakage_plan(cell, vdd)
+
+
 def latch_leakage_plan(cell, vdd):
     """PWL values of each input, and the time at which each state of cell.states() is read.
 
     Each state is written with the latch open, the latch is closed if the state has it closed, and the data is then
     set to the state's own.
     """
-    latch, ramp = cell.latch, measure.ramp_time(SHARP)
+    latch = cell.latch
+
+    def steps(state, inputs):
+        written = {**inputs, latch.enable: 1, latch.data_in: state[latch.state]}
+        closed = {**written, latch.enable: inputs[latch.enable]}
+        return [(written, LEAK_STEP), (closed, LEAK_STEP), (inputs, LEAK_STEP)]
+    return vector_plan(cell, steps, vdd)
+
+
+def flop_leakage_plan(cell, vdd):
+    """PWL values of each input, and the time at which each state of cell.states() is read.
+
+    Each state's value is set on the data with the clock low, stored by a rising edge of the clock SETUP later, and
+    the clock and then the data are set to the state's own.
+    """
+    flop = cell.flop
+
+    def steps(state, inputs):
+        low = {**inputs, flop.clocked_on: 0, flop.next_state: state[flop.state]}
+        stored = {**low, flop.clocked_on: 1}
+        clocked = {**low, flop.clocked_on: inputs[flop.clocked_on]}
+        return [(low, SETUP), (stored, LEAK_STEP), (clocked, LEAK_STEP), (inputs, LEAK_STEP)]
+    return vector_plan(cell, steps, vdd)
+
+
+def vector_plan(cell, steps, vdd):
+    """Input vectors of `steps(state, inputs)`, each held for its own time, with sharp edges between them, and
+    LEAK_HOLD more before each state is read. A vector equal to the one before it is left out."""
+    ramp = measure.ramp_time(SHARP)
     points, levels, reads, moment = {}, None, [], 0.0
     for state in cell.states():
         inputs = {pin: state[pin] for pin in cell.inputs}
-        written = {**inputs, latch.enable: 1, latch.data_in: state[latch.state]}
-        closed = {**written, latch.enable: inputs[latch.enable]}
-        for vector in (written, closed, inputs):
+        for vector, length in steps(state, inputs):
             if vector == levels:
                 continue
             if levels is None:
@@ -446,7 +541,7 @@ def latch_leakage_plan(cell, vdd):
                 if levels is not None and vector[pin] != levels[pin]:
                     points[pin] += [moment, levels[pin] * vdd, moment + ramp, vector[pin] * vdd]
             levels = vector
-            moment += LEAK_STEP
+            moment += length
         moment += LEAK_HOLD
         reads.append(moment)
         moment += LEAK_STEP / 10

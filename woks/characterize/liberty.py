@@ -75,6 +75,7 @@ class CellView:
     leakage:  list = field(default_factory=list)     # (when, nW)
     pins:     list = field(default_factory=list)
     latch:    tuple = ()                 # state, its inverse, data_in and enable
+    flop:     tuple = ()                 # state, its inverse, next_state and clocked_on
 
     @property
     def cell_leakage(self):
@@ -152,6 +153,10 @@ def cell_lines(cell):
         state, inverse, data_in, enable = cell.latch
         lines += [f'        latch ("{state}", "{inverse}") {{', f'            data_in : "{data_in}";',
                   f'            enable : "{enable}";', "        }"]
+    if cell.flop:
+        state, inverse, next_state, clocked_on = cell.flop
+        lines += [f'        ff ("{state}", "{inverse}") {{', f'            next_state : "{next_state}";',
+                  f'            clocked_on : "{clocked_on}";', "        }"]
     for supply in cell.supplies:
         kind, bias = BIAS[supply]
         lines += [f'        pg_pin ("{supply}") {{', f'            pg_type : "{kind}";',

@@ -50,10 +50,11 @@ def area(lef_path):
 # ---- jobs ------------------------------------------------------------------------------------------------------
 
 def plan(cells, netlists, corner):
-    # Latches have a leakage job of their own, because any circuit added to a deck moves the other cells' operating
-    # points in the last digits.
+    # Each latch and flip-flop has a leakage job of its own, because any circuit added to a deck moves the other
+    # cells' operating points in the last digits.
     work = []
-    for group in ([cell for cell in cells if not cell.latch], [cell for cell in cells if cell.latch]):
+    groups = [[cell for cell in cells if not cell.storage]] + [[cell] for cell in cells if cell.storage]
+    for group in groups:
         if group:
             work.append(Leakage(tuple(group), {cell.name: netlists[cell.name] for cell in group}))
     for cell in cells:
@@ -75,7 +76,7 @@ def plan(cells, netlists, corner):
 
 def folder_name(job):
     if isinstance(job, Leakage):
-        return "leakage-latches" if job.cells[0].latch else "leakage"
+        return f"leakage-{job.cells[0].name}" if job.cells[0].storage else "leakage"
     return job.name
 
 
@@ -103,7 +104,8 @@ def state_number(cell, state):
 
 
 def arc_tables(job, results, leakage, corner):
-    """Tables of one job by side state, in Liberty units (ns, pF, pJ), and the input capacitance of each edge.
+    """Tables of one job by side state, in Liberty units (ns, pF, pJ), and the input capacitances (pF) that its
+    edges give, by pin and input edge.
 
     A combinational job fills the six tables of its own state. An opening job fills, in each state, the tables of
     the output edge that the state makes.
@@ -111,19 +113,20 @@ def arc_tables(job, results, leakage, corner):
     cell = job.cell
     slews, loads = grid.indices(cell.drive)
     values = {}
-    charges = {True: [], False: []}
+    charges = {pin: {True: [], False: []} for pin in cell.inputs}
 
     def entry(state, name):
         tables = values.setdefault(state, {})
         return tables.setdefault(name, [[None] * len(loads) for _ in slews])
 
     for point, measured in zip(job.points, results):
-        edges, closings = measured if isinstance(job, Opening) else (measured, [])
+        edges, moves = measured if isinstance(job, Opening) else (measured, [])
         for edge in edges:
             state = job.state if edge.state is None else edge.state
             after = dict(state)
             after[job.arc.input] = 1 if edge.input_rising else 0
-            leak = leakage[cell.name][state_number(cell, cell.settled(after))]
+            risen = job.arc.input if edge.input_rising else None
+            leak = leakage[cell.name][state_number(cell, cell.settled(after, edge=risen))]
             energy = edge.energy - leak * edge.length
             if edge.output_rising:
                 energy -= point.load * corner.vdd ** 2
@@ -132,9 +135,10 @@ def arc_tables(job, results, leakage, corner):
             entry(state, f"{suffix}_transition")[point.row][point.column] = edge.slew * 1e9
             entry(state, f"{suffix}_power")[point.row][point.column] = energy * 1e12
             if (point.row, point.column) == CAPACITANCE_POINT:
-                charges[edge.input_rising].append(abs(edge.charge) / corner.vdd * 1e12)
+                charges[job.arc.input][edge.input_rising].append(abs(edge.charge) / corner.vdd * 1e12)
         if (point.row, point.column) == CAPACITANCE_POINT:
-            charges[False] += [abs(charge) / corner.vdd * 1e12 for charge in closings]
+            for pin, rising, charge in moves:
+                charges[pin][rising].append(abs(charge) / corner.vdd * 1e12)
     return values, charges
 
 
@@ -170,7 +174,11 @@ def cell_view(cell, timing, leakage, corner, cell_area):
     if cell.latch:
         latch = cell.latch
         view.latch = (latch.state, latch.inverse, latch.data_in, latch.enable)
-        clocks = {pin: "true" if pin == latch.enable else "false" for pin in cell.inputs}
+    if cell.flop:
+        flop = cell.flop
+        view.flop = (flop.state, flop.inverse, flop.next_state, flop.clocked_on)
+    if cell.storage:
+        clocks = {pin: "true" if pin == cell.storage.clock else "false" for pin in cell.inputs}
     for pin in cell.inputs:
         view.pins.append(liberty.PinView(pin, "input", max_transition=slews[-1], clock=clocks.get(pin, "")))
     for output in cell.outputs:
@@ -184,8 +192,9 @@ def cell_view(cell, timing, leakage, corner, cell_area):
                 values, charges = arc_tables(job, results, leakage, corner)
                 for state, parts in values.items():
                     per_state.setdefault(state, []).append(parts)
-                for rising, found in charges.items():
-                    capacitance[arc.input][rising] += found
+                for pin, edges in charges.items():
+                    for rising, found in edges.items():
+                        capacitance[pin][rising] += found
             if set(per_state) != set(arc.states):
                 raise CharacterizeError(f"{cell.name} {arc.input} to {output}: side states "
                                         f"{sorted(per_state)} measured, {sorted(arc.states)} needed")

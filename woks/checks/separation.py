@@ -367,20 +367,61 @@ def names(text):
     return [name.strip() for name in text.split(",")]
 
 
+def split_cell(text):
+    """CELL:REST or REST alone; the cell is None when not given."""
+    cell, colon, rest = text.partition(":")
+    if not colon:
+        return None, text
+    if not cell.strip():
+        raise argparse.ArgumentTypeError(f"empty cell name in {text}")
+    return cell.strip(), rest
+
+
+def dice_entry(text):
+    cell, rest = split_cell(text)
+    return cell, names(rest)
+
+
 def clock_entry(text):
-    node, equals, nets = text.partition("=")
+    cell, rest = split_cell(text)
+    node, equals, nets = rest.partition("=")
     if not equals or not node.strip():
-        raise argparse.ArgumentTypeError(f"expected NODE=NET[,NET...], got {text}")
-    return node.strip(), names(nets)
+        raise argparse.ArgumentTypeError(f"expected [CELL:]NODE=NET[,NET...], got {text}")
+    return cell, node.strip(), names(nets)
+
+
+def layouts(gds, default_cell, dice, clock):
+    """Cells in the order first named, each with its GDS, DICEs and clock groups."""
+    cells = {}
+
+    def entry(cell):
+        cell = cell or default_cell
+        if cell is None:
+            raise SeparationError("no cell given: use --cell or CELL: before the nodes")
+        if cell not in cells:
+            path = gds.replace("{cell}", cell)
+            cells[cell] = {"gds": path, "dice": [], "clocks": {}}
+        return cells[cell]
+
+    for cell, nodes in dice:
+        entry(cell)["dice"].append(nodes)
+    for cell, node, nets in clock:
+        entry(cell)["clocks"].setdefault(node, []).extend(nets)
+    for cell, item in cells.items():
+        if not item["dice"]:
+            raise SeparationError(f"clock groups given for {cell}, which has no DICE")
+    if len(cells) > 1 and "{cell}" not in gds:
+        raise SeparationError("several cells need a GDS path holding {cell}")
+    return cells
 
 
 def main(argv=None):
     parser = Parser(prog="python -m woks.checks.separation",
                     description="least drain separation between the node groups of each DICE")
-    parser.add_argument("gds", metavar="GDS")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--dice", action="append", required=True, type=names, metavar="N1,N2,N3,N4")
-    parser.add_argument("--clock", action="append", default=[], type=clock_entry, metavar="NODE=NET")
+    parser.add_argument("gds", metavar="GDS", help="layout, or a path holding {cell} for several cells")
+    parser.add_argument("--cell")
+    parser.add_argument("--dice", action="append", required=True, type=dice_entry, metavar="[CELL:]N1,N2,N3,N4")
+    parser.add_argument("--clock", action="append", default=[], type=clock_entry, metavar="[CELL:]NODE=NET")
     parser.add_argument("--min", type=float, default=None, metavar="UM", help="least allowed distance in um")
     parser.add_argument("--netlist", metavar="SPICE", help="extracted netlist that must hold every measured net")
     try:
@@ -388,28 +429,33 @@ def main(argv=None):
     except SystemExit as stop:
         return stop.code
 
-    clocks = {}
-    for node, nets in args.clock:
-        clocks.setdefault(node, []).extend(nets)
-
     try:
         if args.min is not None and not args.min >= 0:
             raise SeparationError(f"--min must be a distance of zero or more, got {args.min}")
-        report = measure(args.gds, args.cell, args.dice, clocks)
-        if args.netlist:
-            check_netlist(args.netlist, args.cell, args.dice, clocks)
+        cells = layouts(args.gds, args.cell, args.dice, args.clock)
+        reports = []
+        for cell, item in cells.items():
+            reports.append(measure(item["gds"], cell, item["dice"], item["clocks"]))
+            if args.netlist:
+                check_netlist(args.netlist, cell, item["dice"], item["clocks"])
     except SeparationError as error:
         print(f"separation: error: {error}", file=sys.stderr)
         return 1
 
-    for pair in report.pairs:
-        print(pair.line())
-    least = report.least
-    print(f"least {least.name} {least.distance_um:.3f} um")
-    print(report.figure())
+    named = len(reports) > 1
+    least = None
+    for report in reports:
+        for pair in report.pairs:
+            print((f"{report.cell:<12}" if named else "") + pair.line())
+            if least is None or pair.squared * pair.dbu ** 2 < least[1].squared * least[1].dbu ** 2:
+                least = (report.cell, pair)
+    cell, pair = least
+    where = f"{cell} " if named else ""
+    print(f"least {where}{pair.name} {pair.distance_um:.3f} um")
+    print(f"min_pair_distance_um = {pair.distance_um:.3f}")
 
-    if args.min is not None and report.below(args.min):
-        print(f"separation: FAIL: {least.name} at {least.distance_um:.3f} um is below {args.min:.3f} um")
+    if args.min is not None and pair.below(args.min):
+        print(f"separation: FAIL: {where}{pair.name} at {pair.distance_um:.3f} um is below {args.min:.3f} um")
         return 1
     return 0
 

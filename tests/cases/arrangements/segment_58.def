@@ -1,0 +1,25 @@
+VERSION 5.8 ;
+DESIGN taps ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 66240 20350 ) ;
+
+ROW ROW_0 woks3v3 1920 4070 FS DO 130 BY 1 STEP 480 0 ;
+ROW ROW_1 woks3v3 1920 8140 N DO 130 BY 1 STEP 480 0 ;
+ROW ROW_2 woks3v3 1920 12210 FS DO 130 BY 1 STEP 480 0 ;
+
+# Rows of 130 sites. ROW_0 and ROW_2 hold 58 then 57 sites between TAPs, ROW_1 57 then 58
+COMPONENTS 11 ;
+    - tap_0_0 TAP + SOURCE DIST + FIXED ( 1920 4070 ) FS ;
+    - u0 INV_1 + PLACED ( 4320 4070 ) FS ;
+    - tap_0_1 TAP + SOURCE DIST + FIXED ( 32160 4070 ) FS ;
+    - tap_0_2 TAP + SOURCE DIST + FIXED ( 61920 4070 ) FS ;
+    - tap_1_0 TAP + SOURCE DIST + FIXED ( 1920 8140 ) N ;
+    - u1 INV_1 + PLACED ( 5760 8140 ) N ;
+    - tap_1_1 TAP + SOURCE DIST + FIXED ( 31680 8140 ) N ;
+    - tap_1_2 TAP + SOURCE DIST + FIXED ( 61920 8140 ) N ;
+    - tap_2_0 TAP + SOURCE DIST + FIXED ( 1920 12210 ) FS ;
+    - tap_2_1 TAP + SOURCE DIST + FIXED ( 32160 12210 ) FS ;
+    - tap_2_2 TAP + SOURCE DIST + FIXED ( 61920 12210 ) FS ;
+END COMPONENTS
+
+END DESIGN

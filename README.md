@@ -3,12 +3,13 @@
 WOKS is a Python package that draws SKY130 thick-oxide device primitives (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`,
 substrate and well taps, via stacks) and builds from them a library of soft-error-hardened 3.3 V standard cells on a
 4.07 um row. The row, its site `woks3v3` and the rule table behind every dimension are described in
-`doc/template.rst`. The cells drawn so far are INV_1, the majority voter MAJ3_1, the DICE latch DLXDICE_1, TAP,
-FILL1 and FILL4, and they are placed and routed in the second stage of the block `counter4_tmr` (`block/`), which
-votes three copies of each bit and holds the result in snapshot latches. LATCH_REF, a plain latch with the write
+`doc/template.rst`. The cells drawn so far are INV_1, the majority voter MAJ3_1, the DICE latch DLXDICE_1, the DICE
+flip-flop DFFDICE_1 (`doc/dffdice.rst`), TAP, FILL1 and FILL4, and they are placed and routed in the third stage of
+the block `counter4_tmr` (`block/`), a triple-redundant ripple counter whose voted bits are held in snapshot
+latches. LATCH_REF, a plain latch with the write
 path of DLXDICE_1, is drawn as a block for the upset study (`doc/dlxdice.rst`). The study finds the critical charge
-of LATCH_REF and strikes every inner net of DLXDICE_1 with two and three times it (`doc/seu.rst`). The DICE flip-flop
-and the remaining cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
+of LATCH_REF and strikes every inner net of DLXDICE_1 with two and three times it (`doc/seu.rst`). The remaining
+cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
 
 The primitives also draw the thin-oxide `nfet_01v8` and `pfet_01v8`. With them the 1.8 V inverter of the Magic
 tutorial is regenerated as `INV_TUTORIAL`, the first regression of the primitives against Magic and netgen
@@ -36,7 +37,10 @@ pull-up to pull-down width ratio of the row in `doc/sizing.rst`.
 `python -m woks.drc GDS CELL ...` runs Magic's full rules on cells of one GDS and prints each finding in the fix
 order of the tutorial (missing layer, enclosure, spacing, width). `python -m woks.checks.separation GDS --cell CELL
 --dice X1,X2,X3,X4` measures the least distance between the drain diffusions of any two storage nodes of a DICE,
-which sign-off judges as the row `dice_separation`.
+which sign-off judges as the row `dice_separation` over the DICE of DLXDICE_1 and both of DFFDICE_1
+(`--dice CELL:N1,N2,N3,N4` with a GDS path holding `{cell}`, and `--clock CELL:NODE=NET` for the nets that write a
+node). `python3 -m woks.capture` clocks the extracted DFFDICE_1 with three clock slews and counts wrong captures
+(row `capture`).
 
 `python3 -m woks.seu` is the single-node upset bench that sign-off runs on the extracted LATCH_REF and DLXDICE_1 at
 tt and ss, for the rows `qcrit`, `strike`, `dice_hold` and `storage_strikes`. `make seu-study` runs the same bench
@@ -64,9 +68,11 @@ With a unit cell of two sites and the grid moved to the site edges, lclayout 0.0
 columns but routed its inner node N2 into VGND and could not meet the minimum areas, and its own LVS failed
 (`lclayout --cell MAJ3_1` with that technology file, run while MAJ3_1 was drawn).
 
-The block flow (`make block`) runs plain OpenROAD on `block/flow.tcl` with the kit's hd technology LEF, places and
-routes the block, and streams `build/block/6_final.gds` with KLayout from the cells' own GDS. Sign-off's routed
-check runs both DRC decks and LVS on it.
+The block flow (`make block`) runs plain OpenROAD on `block/flow.tcl` with the kit's hd technology LEF, places TAP
+at both ends of every row and every 62 sites along it, places and routes the block, and streams
+`build/block/6_final.gds` with KLayout from the cells' own GDS. Sign-off's routed check runs both DRC decks and LVS
+on it, and `python -m woks.arrangements` checks on the routed DEF that every row starts and ends with TAP and that
+no segment between two taps is longer than 57 sites.
 
 ## 3 Repository
 
@@ -84,5 +90,5 @@ The table lists where things are.
 | `block/`          | block netlist, behavioural model and testbench, OpenROAD flow and KLayout stream-out |
 | `benches/`        | SPICE benches (supply current, tutorial inverter, width ratio sweep) |
 | `signoff/`        | sign-off configuration, locked limits, pending list                |
-| `doc/`            | row template, rule study, tutorial inverter, sizing study, characterisation, DICE latch, design review table |
+| `doc/`            | row template, rule study, tutorial inverter, sizing study, characterisation, DICE latch and flip-flop, design review table |
 | `tests/`          | unit tests, own test inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/` |
