@@ -10,10 +10,11 @@ import pytest
 from woks import capture
 from woks.capture import CaptureError
 
+from bench_header import signoff_header
+
 ROOT      = Path(__file__).parent.parent
 CASES     = ROOT / "tests" / "cases" / "capture"
 SCHEMATIC = ROOT / "cdl" / "DFFDICE_1.cdl"
-PDK       = "/opt/pdk/sky130A/libs.tech/combined"
 VDD       = 3.3
 SLEW      = 0.5e-9
 NODES     = (*capture.MASTER, *capture.SLAVE)
@@ -59,25 +60,6 @@ def environment(header, netlist, folder, corner="tt", vdd=VDD, temp=25):
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
             "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
             "SIGNOFF_PROCESS": corner}
-
-
-def signoff_header(folder, process="tt", temp=25, vdd=VDD):
-    """A header in the form of the one sign-off hands to a command bench."""
-    lines = [f"* {process}"]
-    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
-                                                           ("corner_factor", 1), ("process_mc_factor", 1),
-                                                           ("mismatch_factor", 1))]
-    lines += [f".include {PDK}/continuous/{name}.spice" for name in
-              (f"parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
-               "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
-    lines += [f".include {PDK}/corners/{process}.spice",
-              f".include {PDK}/corners/{process}/specialized_cells.spice",
-              f".include {PDK}/rescap/res_typical__cap_typical.spice",
-              f".include {PDK}/rescap/res_typical__cap_typical__lin.spice",
-              ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # ---- stimulus --------------------------------------------------------------------------------------------------
