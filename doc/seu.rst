@@ -4,9 +4,10 @@ WOKS single-node upset study
 
 DLXDICE_1 is hardened if no single struck node can change the bit it stores. The study finds the critical charge
 Qcrit of LATCH_REF, a plain cross-coupled latch with the write path, output stage and device sizes of DLXDICE_1, and
-then strikes every inner net of DLXDICE_1 with multiples of it. Both cells are simulated from the netlists that
-sign-off extracts from their layouts, at tt (3.3 V, 25 C) and ss (3.0 V, 100 C). The bench is ``woks/seu.py``, run
-by ``signoff run`` as the command bench ``seu``.
+then strikes every inner net of DLXDICE_1 with multiples of it. The same bench strikes every inner net of the
+flip-flop DFFDICE_1. The cells are simulated from the netlists that sign-off extracts from their layouts, at tt
+(3.3 V, 25 C) and ss (3.0 V, 100 C). The bench is ``woks/seu.py``, run by ``signoff run`` as the command bench
+``seu``.
 
 Unless a table says otherwise, its figures come from ``signoff run signoff/woks.toml`` of 2026-12-20, the run of
 ``make test`` on the commit that added the bench. The margin study and the cost of hardening come from the two
@@ -137,7 +138,54 @@ bisection rounds and one run of the DICE strikes. Sign-off runs both corners at 
 and 28.2 s at ss in the run named above, and 21.9 s and 23.0 s in a run of ``.ci/run`` held to two cores.
 
 
-4 Node-short fault
+4 Strikes on DFFDICE_1
+======================
+
+Every net of DFFDICE_1 that is not a port (M1 to M4, S1 to S4, CKB1 to CKB4, B1 to B4, DB and DN) is struck at
+2 Qcrit, for both stored values and in both clock phases. In the CLK-low copies CLK is high from 0.1 ns to 1 ns to
+store the value in the slave, so the master follows D when it moves. In the CLK-high copies CLK rises at 1 ns and
+stays high, so the master holds and the slave follows it. D moves to the opposite value at 2 ns, and each copy is
+judged 5 ns after the strike against its unstruck copy, as in section 1.2. That makes 72 strikes at each corner, run
+in 12 decks of six copies. A storage label missing from the netlist counts as four undisturbed strikes. The
+specification names only the latch, so the rows ``dff_hold`` (``dff_upsets`` = 0) and ``dff_storage_strikes``
+(``dff_storage_strikes_undisturbed`` = 0) are the project's own.
+
+The results below come from the seu bench of ``signoff sim signoff/woks.toml seu``, run on 2026-12-20 with both
+corners at once.
+
+=================================  ===========  ===========
+Figure                             tt           ss
+=================================  ===========  ===========
+dff_strikes                        72           72
+dff_upsets                         0            0
+dff_storage_strikes_undisturbed    8            5
+=================================  ===========  ===========
+
+No strike upsets the flip-flop, so ``dff_hold`` is met, and ``dff_storage_strikes`` is not. Every storage strike
+that stays short of VDD/2 pulls up a node at 0 in the DICE that is transparent at the time. Such a node is held down
+by its own pull-down and also through an n-channel pass device that is on, from DB or DN for a master node with CLK
+low and from its buffer for a slave node with CLK high. The strikes that stay short of VDD/2 (1.65 V at tt, 1.5 V at
+ss) at either corner are listed below with the extreme voltage of the struck node. At ss S1, S3 and S4 pass VDD/2,
+which leaves five.
+
+=====  ======  =====  ===========  ===========
+Net    Stored  CLK    tt           ss
+=====  ======  =====  ===========  ===========
+M1     1       low    1.194 V      1.383 V
+M2     0       low    1.141 V      1.312 V
+M3     1       low    1.109 V      1.259 V
+M4     0       low    1.129 V      1.292 V
+S1     0       high   1.602 V      1.928 V
+S2     1       high   1.139 V      1.252 V
+S3     0       high   1.629 V      1.957 V
+S4     1       high   1.494 V      1.756 V
+=====  ======  =====  ===========  ===========
+
+With the flip-flop the bench makes 25 ngspice runs at each corner. It took 73.7 s at tt and 76.5 s at ss, of which
+the flip-flop's decks took 51.1 s and 52.9 s, on a machine that was running other simulations at the same time.
+
+
+5 Node-short fault
 ==================
 
 The fault ``dice_nodes_shorted`` of ``signoff run`` adds a met1 strap between the X3 and X1 tracks of DLXDICE_1
@@ -150,7 +198,7 @@ The path for a label that is lost in the merge is exercised by a unit test on a 
 which four strikes are counted as undisturbed and every figure is still printed.
 
 
-5 Margin study
+6 Margin study
 ==============
 
 For each inner net and stored value, the margin study strikes DLXDICE_1 at 100 Qcrit. A net that upsets there is
@@ -165,7 +213,7 @@ source also cannot show charge collected on two nodes at once, which is what ups
 separation of the node pairs (``doc/dlxdice.rst``) is the guard against that case.
 
 
-6 Cost of hardening
+7 Cost of hardening
 ===================
 
 The cost is measured by the characteriser's own jobs at its 0.2 ns, 10 fF point, through ``python3 -m

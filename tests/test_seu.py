@@ -2,6 +2,8 @@
 # test_seu.py                           single-node upset bench
 # ---------------------------------------------------------------------------------------------------------------
 
+import itertools
+import math
 import re
 import shutil
 import tomllib
@@ -14,12 +16,16 @@ from woks.seu import UpsetError
 
 ROOT      = Path(__file__).parent.parent
 SCHEMATICS = [ROOT / "cdl" / "LATCH_REF.cdl", ROOT / "cdl" / "DLXDICE_1.cdl"]
+FLOP_SCHEMATIC = ROOT / "cdl" / "DFFDICE_1.cdl"
 CONFIG    = ROOT / "signoff" / "woks.toml"
 PDK       = "/opt/pdk/sky130A/libs.tech/combined"
 VDD       = 3.3
 CELLS     = logic.load()
 REFERENCE = ("LATCH_REF", ["X1", "X2"])
 DICE      = ("DLXDICE_1", ["X1", "X2", "X3", "X4"])
+FLOP      = ("DFFDICE_1", ["M1", "M2", "M3", "M4", "S1", "S2", "S3", "S4"])
+FLOP_NETS = ["m1", "m2", "m3", "m4", "s1", "s2", "s3", "s4", "ckb1", "ckb2", "ckb3", "ckb4",
+             "b1", "b2", "b3", "b4", "db", "dn"]
 
 
 # ---- netlists -------------------------------------------------------------------------------------------------
@@ -38,8 +44,9 @@ def flattened(text):
     return "\n".join(lines) + "\n"
 
 
-# Both latches from their schematics, with no parasitics
+# Both latches from their schematics, with no parasitics, and the flip-flop beside them
 LATCHES_TEXT = flattened("".join(path.read_text() for path in SCHEMATICS))
+CELLS_TEXT = LATCHES_TEXT + flattened(FLOP_SCHEMATIC.read_text())
 
 
 def netlist_file(folder, text=LATCHES_TEXT, name="latches.spice"):
@@ -55,25 +62,46 @@ HELD_ONE = {"LATCH_REF": {"x1": 1, "x2": 0, "db": 0, "dn": 1, "q": 1},
             "DLXDICE_1": {"x1": 1, "x2": 0, "x3": 1, "x4": 0, "db": 0, "dn": 1, "q": 1}}
 
 
-def level(cell, net, value):
+def level(cell, net, value, phase=None):
+    if cell == "DFFDICE_1":
+        return flop_level(net, value, phase)
     held = HELD_ONE[cell][net]
     return held if value else 1 - held
 
 
+def flop_level(net, value, phase):
+    """DFFDICE_1 with D at the other value: the master follows D while CLK is low, and Bi = Mi, CKBi = !CLK."""
+    clock, data = int(phase == "high"), 1 - value
+    master = value if clock else data
+    if net in ("q", "s1", "s3"):
+        return value
+    if net in ("s2", "s4"):
+        return 1 - value
+    if net[0] in "mb":
+        return master if net[-1] in "13" else 1 - master
+    if net.startswith("ckb"):
+        return 1 - clock
+    return {"db": data, "dn": 1 - data}[net]
+
+
 class Model:
-    """Answers decks as ngspice would for a latch of known critical charges.
+    """Answers decks as ngspice would for cells of known critical charges.
 
     A strike towards the other rail upsets the cell at its critical charge and moves the net past VDD/2 from
-    10 fC unless `moves` says otherwise; a strike away from the other rail never does either.
+    10 fC unless `moves` says otherwise; a strike away from the other rail never does either. A flip-flop's entry
+    may also name the phase, (cell, net, value, phase), else it holds in both. `only` limits the garbled or
+    unfinished output to the decks whose name holds it.
     """
 
     def __init__(self, qcrit, moves=None, charge_scale=1.0, unfinished=False, garble=None, capacitance=5.5e-15,
-                 current=128.6e-6):
+                 current=128.6e-6, cell_scales=None, only=None):
         self.qcrit = qcrit              # (cell, net, value): C, default infinite
         self.moves = moves or {}        # (cell, net, value): C at which the net passes VDD/2
         self.charge_scale = charge_scale
+        self.cell_scales = cell_scales or {}
         self.unfinished = unfinished
         self.garble = garble
+        self.only = only
         self.capacitance, self.current = capacitance, current
         self.decks = []
 
@@ -87,9 +115,10 @@ class Model:
                 lines.append(f"RESULT {estimate.index} s{number} {held * VDD:.6g}")
             lines += [f"RESULT {estimate.index} current {self.current:.6g}",
                       f"RESULT {estimate.index} cap {self.capacitance:.6g}"]
-        if self.garble:
+        chosen = self.only is None or self.only in name
+        if self.garble and chosen:
             lines[0] = self.garble
-        if not self.unfinished:
+        if not (self.unfinished and chosen):
             lines.append(seu.CLOSING)
         return "\n".join(["Circuit: stand-in", *lines, ""])
 
@@ -98,19 +127,20 @@ class Model:
         upset, peak, charge = False, None, 0.0
         if copy.strike is not None:
             net, asked, down = copy.strike.net, copy.strike.charge, copy.strike.down
-            start = level(cell, net, value) * VDD
+            start = level(cell, net, value, copy.phase) * VDD
             towards = down == bool(start)
-            upset = towards and asked >= self.qcrit.get((cell, net, value), float("inf"))
+            upset = towards and asked >= entry(self.qcrit, copy, float("inf"))
             if not towards:
                 peak = -0.6 if down else VDD + 0.6
-            elif asked >= self.moves.get((cell, net, value), 10e-15):
+            elif asked >= entry(self.moves, copy, 10e-15):
                 peak = 0.2 * VDD if down else 0.8 * VDD
             else:
                 peak = start - 0.1 if down else start + 0.1
-            charge = asked * self.charge_scale * (1 if down else -1)
+            scale = self.cell_scales.get(cell, self.charge_scale)
+            charge = asked * scale * (1 if down else -1)
         lines = []
         for number, net in enumerate(copy.watched()):
-            held = level(cell, net, value)
+            held = level(cell, net, value, copy.phase)
             end = (1 - held) if upset else held
             lines.append(f"RESULT {index} n{number}_end {end * VDD:.6g}")
             if copy.strike is None:
@@ -118,6 +148,24 @@ class Model:
         if copy.strike is not None:
             lines += [f"RESULT {index} peak {peak:.6g}", f"RESULT {index} charge {charge:.10g}"]
         return lines
+
+
+def entry(table, copy, default):
+    cell, net, value = copy.target.name, copy.strike.net, copy.value
+    return table.get((cell, net, value, copy.phase), table.get((cell, net, value), default))
+
+
+def leaky(chosen, net):
+    """A stand-in whose unstruck copies that `chosen` picks end with `net` at 1.2 V."""
+    class Leaky(Model):
+        def copy_lines(self, copy):
+            lines = super().copy_lines(copy)
+            if copy.strike is None and chosen(copy):
+                number = copy.watched().index(net)
+                lines = [f"RESULT {copy.index} n{number}_end 1.2" if line.startswith(
+                    f"RESULT {copy.index} n{number}_end ") else line for line in lines]
+            return lines
+    return Leaky(plain_qcrit())
 
 
 def settings(tmp_path, netlist=None):
@@ -134,6 +182,12 @@ def plain_qcrit(fc_x1_1=40e-15, fc_x2_0=54e-15):
 
 def run(tmp_path, model, netlist=None, margin=False):
     return seu.study(settings(tmp_path, netlist), *REFERENCE, *DICE, cells=CELLS, simulate=model, margin=margin)
+
+
+def run_flop(tmp_path, model, netlist=None):
+    netlist = netlist or netlist_file(tmp_path, CELLS_TEXT, "cells.spice")
+    return seu.study(settings(tmp_path, netlist), *REFERENCE, *DICE, cells=CELLS, simulate=model,
+                     flop_name=FLOP[0], flop_storage=FLOP[1])
 
 
 def figures(lines):
@@ -195,6 +249,218 @@ def test_upset_of_the_dice_is_counted_over_both_charges(tmp_path):
     assert figures(lines)["dice_upsets"] == 2
     assert any(line.startswith("strike DLXDICE_1 x1 holding 1, down at 3 Qcrit") and "upset" in line
                for line in lines)
+
+
+# ---- strikes on the flip-flop ----------------------------------------------------------------------------------
+
+def flop_decks(model):
+    return [text for name, text in model.decks if re.search(r"_dff\d+$", name)]
+
+
+def flop_netlist(tmp_path, old, new):
+    head, _, flop = CELLS_TEXT.partition(".SUBCKT DFFDICE_1")
+    return netlist_file(tmp_path, head + ".SUBCKT DFFDICE_1" + re.sub(rf"\b{old}\b", new, flop), "flop.spice")
+
+
+def test_flip_flop_gives_its_figures(tmp_path):
+    report = run_flop(tmp_path, Model(plain_qcrit()))
+    found = figures(seu.report_lines(report, VDD))
+    assert found["dff_strikes"] == len(FLOP_NETS) * 2 * 2 == len(report.flop_strikes)
+    assert found["dff_upsets"] == 0
+    assert found["dff_storage_strikes_undisturbed"] == 0
+    assert (found["dice_upsets"], found["storage_strikes_undisturbed"]) == (0, 0)
+    assert found["strike_over_qcrit"] == pytest.approx(2.0)
+    assert len(report.strikes) == 2 * (6 + 4)
+
+
+def test_latch_study_alone_prints_no_flip_flop_figure(tmp_path):
+    model = Model(plain_qcrit())
+    found = figures(seu.report_lines(run(tmp_path, model), VDD))
+    assert not any(name.startswith("dff_") for name in found)
+    assert not any("Vclk_" in text for _, text in model.decks)
+
+
+def test_every_inner_net_of_the_flip_flop_is_struck_in_both_phases_and_values(tmp_path):
+    report = run_flop(tmp_path, Model(plain_qcrit()))
+    assert report.flop.subcircuit.inner() == sorted(FLOP_NETS)
+    struck = sorted((result.copy.strike.net, result.copy.value, result.copy.phase) for result in report.flop_strikes)
+    assert struck == sorted(itertools.product(FLOP_NETS, (0, 1), seu.PHASES))
+    for result in report.flop_strikes:
+        copy = result.copy
+        assert copy.multiple == 2.0
+        assert copy.strike.charge == pytest.approx(2.0 * report.qcrit)
+        assert copy.strike.down == bool(flop_level(copy.strike.net, copy.value, copy.phase))
+
+
+def test_flip_flop_is_held_in_both_phases_and_values(tmp_path):
+    runner = seu.Runner(settings(tmp_path), Model(plain_qcrit()))
+    target = seu.target(seu.parse_netlist(CELLS_TEXT), CELLS, *FLOP, merged_allowed=False, kind="flip-flop")
+    helds = seu.hold(runner, (target,), VDD)
+    assert sorted(helds) == [("DFFDICE_1", value, phase) for value in (0, 1) for phase in sorted(seu.PHASES)]
+    assert helds[("DFFDICE_1", 1, "low")].levels["m1"] == 0
+    assert helds[("DFFDICE_1", 1, "high")].levels["m1"] == 1
+
+
+def test_flip_flop_strikes_are_split_into_small_decks(tmp_path):
+    model = Model(plain_qcrit())
+    report = run_flop(tmp_path, model)
+    decks = flop_decks(model)
+    assert len(decks) == math.ceil(len(FLOP_NETS) * 4 / seu.FLOP_DECK)
+    counts = []
+    for text in decks:
+        instances = [int(index) for index in re.findall(r"^xc(\d+) .* DFFDICE_1$", text, re.MULTILINE)]
+        assert instances == list(range(len(instances)))
+        counts.append(len(instances))
+    assert max(counts) == seu.FLOP_DECK
+    assert sum(counts) == len(report.flop_strikes)
+
+
+def test_each_phase_of_the_flip_flop_has_its_own_clock(tmp_path):
+    model = Model(plain_qcrit())
+    report = run_flop(tmp_path, model)
+    decks = [text.splitlines() for text in flop_decks(model)]
+    for lines in decks:
+        assert "Vclk_low clk_low 0 pwl(0 0 1e-10 0 2e-10 {vdd} 1e-09 {vdd} 1.1e-09 0)" in lines
+        assert "Vclk_high clk_high 0 pwl(0 0 1e-09 0 1.1e-09 {vdd})" in lines
+    assert seu.STORE + seu.RAMP < seu.CLOSE and seu.CLOSE + seu.RAMP < seu.MOVE
+    for number, result in enumerate(report.flop_strikes):
+        copy, lines = result.copy, decks[number // seu.FLOP_DECK]
+        line = next(line for line in lines if line.startswith(copy.instance + " "))
+        assert line.split() == [copy.instance, f"clk_{copy.phase}", f"data{copy.value}", "0", "0", "vdd", "vdd",
+                                f"c{copy.index}_out", "DFFDICE_1"]
+    hold_deck = model.decks[0][1]
+    assert sum(" clk_low data" in line for line in hold_deck.splitlines()) == 2
+    assert sum(" clk_high data" in line for line in hold_deck.splitlines()) == 2
+
+
+def test_upset_of_the_flip_flop_counts_in_its_own_figure(tmp_path):
+    qcrit = plain_qcrit()
+    qcrit[("DFFDICE_1", "ckb3", 0, "high")] = 70e-15          # below 2 Qcrit
+    report = run_flop(tmp_path, Model(qcrit))
+    found = figures(seu.report_lines(report, VDD))
+    assert (found["dff_upsets"], found["dice_upsets"]) == (1, 0)
+    assert any(line.startswith("strike DFFDICE_1 ckb3 holding 0 with CLK high, up at 2 Qcrit") and "upset" in line
+               for line in seu.report_lines(report, VDD))
+
+
+def test_upset_of_the_dice_does_not_count_on_the_flip_flop(tmp_path):
+    qcrit = plain_qcrit()
+    qcrit[("DLXDICE_1", "dn", 0)] = 70e-15
+    found = figures(seu.report_lines(run_flop(tmp_path, Model(qcrit)), VDD))
+    assert (found["dff_upsets"], found["dice_upsets"]) == (0, 1)
+
+
+@pytest.mark.parametrize("share, upset", [(seu.SETTLED * 1.001, True), (seu.SETTLED * 0.999, False)])
+def test_output_of_the_flip_flop_is_judged_at_a_tenth_of_the_supply(tmp_path, share, upset):
+    class Drifting(Model):
+        def copy_lines(self, copy):
+            lines = super().copy_lines(copy)
+            if copy.strike is not None and (copy.target.name, copy.strike.net, copy.value, copy.phase) == (
+                    "DFFDICE_1", "s1", 0, "low"):
+                number = copy.watched().index("q")
+                lines = [f"RESULT {copy.index} n{number}_end {share * VDD:.6g}" if line.startswith(
+                    f"RESULT {copy.index} n{number}_end ") else line for line in lines]
+            return lines
+    report = run_flop(tmp_path, Drifting(plain_qcrit()))
+    assert report.flop_upsets == int(upset)
+
+
+def test_flip_flop_storage_strike_that_stays_on_its_side_counts_as_undisturbed(tmp_path):
+    moves = {("DFFDICE_1", "m2", 1, "low"): 100e-15,          # above 2 Qcrit
+             ("DFFDICE_1", "db", 1, "low"): 100e-15}          # not a storage node
+    report = run_flop(tmp_path, Model(plain_qcrit(), moves))
+    found = figures(seu.report_lines(report, VDD))
+    assert found["dff_storage_strikes_undisturbed"] == 1
+    assert (found["storage_strikes_undisturbed"], found["dff_upsets"]) == (0, 0)
+
+
+def test_flip_flop_storage_node_merged_onto_another_is_counted(tmp_path):
+    report = run_flop(tmp_path, Model(plain_qcrit()), flop_netlist(tmp_path, "S3", "S1"))
+    lines = seu.report_lines(report, VDD)
+    assert report.flop.missing == ("S3",)
+    assert figures(lines)["dff_storage_strikes_undisturbed"] == seu.FLOP_NODE_STRIKES == 4
+    assert figures(lines)["dff_strikes"] == (len(FLOP_NETS) - 1) * 4
+    assert not any(result.copy.strike.net == "s3" for result in report.flop_strikes)
+    assert any("DFFDICE_1 has no net S3" in line for line in lines)
+
+
+def test_flip_flop_missing_from_the_netlist_is_an_error(tmp_path):
+    with pytest.raises(UpsetError, match="DFFDICE_1 is not in the netlist"):
+        run_flop(tmp_path, Model(plain_qcrit()), netlist_file(tmp_path))
+
+
+def test_latch_given_as_the_flip_flop_is_an_error(tmp_path):
+    netlist = netlist_file(tmp_path, CELLS_TEXT, "cells.spice")
+    with pytest.raises(UpsetError, match="DLXDICE_1 has no flip-flop function"):
+        seu.study(settings(tmp_path, netlist), *REFERENCE, *DICE, cells=CELLS, simulate=Model(plain_qcrit()),
+                  flop_name="DLXDICE_1", flop_storage=DICE[1])
+
+
+def test_flip_flop_that_loses_its_value_with_no_strike_is_an_error(tmp_path):
+    model = leaky(lambda copy: (copy.target.name, copy.value, copy.phase) == ("DFFDICE_1", 0, "high"), "s3")
+    with pytest.raises(UpsetError, match="s3 holding 0 with CLK high moves to 1.200 V with no strike"):
+        run_flop(tmp_path, model)
+
+
+def test_flip_flop_with_the_wrong_output_before_the_strike_is_an_error(tmp_path):
+    class Inverted(Model):
+        def copy_lines(self, copy):
+            lines = super().copy_lines(copy)
+            if copy.strike is None and (copy.target.name, copy.value, copy.phase) == ("DFFDICE_1", 1, "low"):
+                number = copy.watched().index("q")
+                pattern = rf"^(RESULT {copy.index} n{number}_(end|before)) \S+$"
+                lines = [re.sub(pattern, r"\1 0", line) for line in lines]
+            return lines
+    with pytest.raises(UpsetError, match="DFFDICE_1 Q is 0 with 1 stored and CLK low"):
+        run_flop(tmp_path, Inverted(plain_qcrit()))
+
+
+@pytest.mark.parametrize("dice, flop", [(1.005, 1.0101), (1.0101, 1.005)])
+def test_worst_charge_error_takes_in_the_flip_flop_in_both_orders(tmp_path, dice, flop):
+    report = run_flop(tmp_path, Model(plain_qcrit(), cell_scales={"DLXDICE_1": dice, "DFFDICE_1": flop}))
+    assert report.charge_error * 100 == pytest.approx(1.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble, message", [("RESULT 0 n0_end", "cannot read"),
+                                             ("RESULT 0 peak nan", "no finite value"),
+                                             ("RESULT 0 n1_end 3.3", "twice")])
+def test_garbled_flip_flop_output_is_an_error(tmp_path, garble, message):
+    with pytest.raises(UpsetError, match=message):
+        run_flop(tmp_path, Model(plain_qcrit(), garble=garble, only="_dff"))
+
+
+def test_unfinished_flip_flop_output_is_an_error(tmp_path):
+    with pytest.raises(UpsetError, match="no SEU_DONE line"):
+        run_flop(tmp_path, Model(plain_qcrit(), unfinished=True, only="_dff"))
+
+
+def test_missing_flip_flop_value_is_an_error(tmp_path):
+    class Short(Model):
+        def copy_lines(self, copy):
+            lines = super().copy_lines(copy)
+            if copy.phase == "high" and copy.strike is not None and copy.strike.net == "b4" and copy.value == 1:
+                lines = [line for line in lines if " peak " not in line]
+            return lines
+    with pytest.raises(UpsetError, match=r"no peak for copy \d+"):
+        run_flop(tmp_path, Short(plain_qcrit()))
+
+
+@pytest.mark.parametrize("text", ["DFFDICE_1", "DFFDICE_1:M1"])
+def test_flip_flop_without_two_storage_nodes_fails(capsys, text):
+    arguments = ["--reference", "LATCH_REF:X1,X2", "--dice", "DLXDICE_1:X1,X2,X3,X4", "--flop", text]
+    assert seu.main(arguments, environment={}) == 1
+    assert "is not CELL:NODE,NODE" in capsys.readouterr().err
+
+
+def test_rows_of_the_flip_flop_name_its_figures_and_corners():
+    config = tomllib.loads(CONFIG.read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    for name, figure in (("dff_hold", "seu.dff_upsets"),
+                         ("dff_storage_strikes", "seu.dff_storage_strikes_undisturbed")):
+        assert (rows[name]["figure"], rows[name]["max"], rows[name]["corners"]) == (figure, 0, ["tt", "ss"])
+    bench = next(bench for bench in config["bench"] if bench["name"] == "seu")
+    assert f"--flop {FLOP[0]}:{','.join(FLOP[1])}" in bench["command"]
+    assert "DFFDICE_1" in bench["cell"]
 
 
 # ---- bracket and bisection -------------------------------------------------------------------------------------
@@ -402,16 +668,9 @@ def test_netlist_with_an_unclosed_subcircuit_is_an_error():
 
 
 def test_cell_that_loses_its_value_with_no_strike_is_an_error(tmp_path):
-    class Leaky(Model):
-        def copy_lines(self, copy):
-            lines = super().copy_lines(copy)
-            if copy.strike is None and copy.target.name == "DLXDICE_1" and copy.value == 1:
-                number = copy.watched().index("x1")
-                lines = [f"RESULT {copy.index} n{number}_end 1.2" if line.startswith(
-                    f"RESULT {copy.index} n{number}_end ") else line for line in lines]
-            return lines
+    model = leaky(lambda copy: copy.target.name == "DLXDICE_1" and copy.value == 1, "x1")
     with pytest.raises(UpsetError, match="x1 holding 1 moves to 1.200 V with no strike"):
-        run(tmp_path, Leaky(plain_qcrit()))
+        run(tmp_path, model)
 
 
 # ---- ngspice output --------------------------------------------------------------------------------------------
@@ -543,3 +802,17 @@ def test_plain_latch_schematic_in_ngspice(tmp_path):
     assert not low.upset and high.upset
     assert high.moved
     assert low.charge_error < seu.CHARGE_ERROR and high.charge_error < seu.CHARGE_ERROR
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_flip_flop_schematic_holds_in_both_phases_in_ngspice(tmp_path):
+    """Both values in both clock phases with no strike, all in one run."""
+    text = flattened(FLOP_SCHEMATIC.read_text())
+    target = seu.target(seu.parse_netlist(text), CELLS, *FLOP, merged_allowed=False, kind="flip-flop")
+    netlist = netlist_file(tmp_path, text, "flop.spice")
+    runner = seu.Runner(seu.Settings(kit_header(tmp_path), netlist, tmp_path / "run", "tt", VDD, 25, "tt"))
+    helds = seu.hold(runner, (target,), VDD)
+    assert runner.runs == 1
+    for value, phase in itertools.product((0, 1), seu.PHASES):
+        expected = {net: flop_level(net, value, phase) for net in [*FLOP_NETS, "q"]}
+        assert helds[("DFFDICE_1", value, phase)].levels == expected

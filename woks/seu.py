@@ -31,6 +31,13 @@ JUDGE      = STRIKE + 5e-9
 STOP       = JUDGE + 0.1e-9
 BEFORE     = 10e-12         # levels are read this long before the strike
 
+# Flip-flop phases. The CLK-low copies store their value in the slave while CLK is high from STORE to CLOSE, so the
+# master follows D when it moves. The CLK-high copies fill the master before CLK rises at CLOSE and keep CLK high, so
+# the master holds and the slave follows it.
+PHASES     = ("low", "high")
+STORE      = 0.1e-9
+CLOCKS     = {"low": "clk_low", "high": "clk_high"}
+
 # Time step. A source of constant zero puts breakpoints through the strike, so the steps are short only there;
 # elsewhere the step is left to ngspice up to LONGEST.
 GRID       = ((2.5e-12, 50e-12), (10e-12, 300e-12))    # (step, until after the strike)
@@ -47,7 +54,12 @@ ROUNDS     = 20             # bisection rounds, after the bracket's own
 
 MULTIPLES  = (2.0, 3.0)     # every inner net at the first, storage nodes at all
 NODE_STRIKES = 2 * len(MULTIPLES)   # strikes on one storage node, both stored values
+FLOP_NODE_STRIKES = 2 * len(PHASES) # the same on the flip-flop, at the first multiple only
 MARGIN     = 100.0          # top of the margin study, in Qcrit
+
+# Flip-flop strikes in one deck. The time of a deck grows faster than its copies, so the 72 strikes run in decks
+# of six (42 s in all at tt, against 136 s in one deck).
+FLOP_DECK  = 6
 
 # Second calculations
 FREQUENCY  = 1e9            # Hz, node capacitance from the susceptance
@@ -153,7 +165,7 @@ def element(subcircuit, line, words):
 
 @dataclass
 class Target:
-    """A latch of the study: its extracted subcircuit, its function and the storage nodes found in it."""
+    """A cell of the study: its extracted subcircuit, its function and the storage nodes found in it."""
     subcircuit: Subcircuit
     cell:       logic.Cell
     storage:    tuple           # storage nodes found, lower case
@@ -167,9 +179,13 @@ class Target:
     def output(self):
         return next(iter(self.cell.outputs))
 
+    @property
+    def flop(self):
+        return self.cell.flop is not None
+
     def output_level(self, value):
-        latch = self.cell.latch
-        return self.cell.level(self.output, {latch.enable: 0, latch.data_in: 1 - value, latch.state: value})
+        stored = self.cell.storage
+        return self.cell.level(self.output, {stored.clock: 0, stored.data: 1 - value, stored.state: value})
 
     def struck(self):
         """Every inner net, each storage node first."""
@@ -177,11 +193,11 @@ class Target:
         return [*self.storage, *(net for net in inner if net not in self.storage)]
 
 
-def target(subcircuits, cells, name, storage, merged_allowed):
+def target(subcircuits, cells, name, storage, merged_allowed, kind="latch"):
     if name not in subcircuits:
         raise UpsetError(f"{name} is not in the netlist")
-    if name not in cells or not cells[name].latch:
-        raise UpsetError(f"{name} has no latch function in the library's cell list")
+    if name not in cells or not (cells[name].latch if kind == "latch" else cells[name].flop):
+        raise UpsetError(f"{name} has no {kind} function in the library's cell list")
     subcircuit, cell = subcircuits[name], cells[name]
     for port in subcircuit.ports:
         if port not in SUPPLY and port not in cell.inputs and port not in cell.outputs:
@@ -219,16 +235,28 @@ class Strike:
 
 @dataclass
 class Copy:
-    """One instance of a cell holding `value`, struck once or left alone."""
+    """One instance of a cell holding `value`, struck once or left alone; a flip-flop also in a clock phase."""
     index:  int
     target: Target
     value:  int
     strike: Strike = None
     multiple: float = 0.0       # charge in Qcrit, for the log
+    phase:  str = None          # CLK low or high, flip-flops only
 
     @property
     def instance(self):
         return f"xc{self.index}"
+
+    @property
+    def key(self):
+        """The held state that judges this copy."""
+        if self.phase is None:
+            return (self.target.name, self.value)
+        return (self.target.name, self.value, self.phase)
+
+    @property
+    def state(self):
+        return f"holding {self.value}" if self.phase is None else f"holding {self.value} with CLK {self.phase}"
 
     def node(self, net):
         return f"{self.instance}.{net}"
@@ -246,8 +274,9 @@ class Copy:
 
 
 def instance_line(copy):
-    latch = copy.target.cell.latch
-    nets = {latch.enable: "gate", latch.data_in: f"data{copy.value}", copy.target.output: f"c{copy.index}_out"}
+    stored = copy.target.cell.storage
+    clock = "gate" if copy.phase is None else CLOCKS[copy.phase]
+    nets = {stored.clock: clock, stored.data: f"data{copy.value}", copy.target.output: f"c{copy.index}_out"}
     words = [SUPPLY[port] if port in SUPPLY else nets[port] for port in copy.target.subcircuit.ports]
     return f"{copy.instance} {' '.join(words)} {copy.target.name}"
 
@@ -403,6 +432,11 @@ def deck(title, header, netlist, copies, vdd, estimates=()):
              "Vgrid grid 0 pwl(" + " ".join(f"{point:.6g} 0" for point in grid_points()) + ")",
              "Rgrid grid 0 1k",
              ""]
+    if any(copy.phase for copy in copies):
+        lines += [f"Vclk_low {CLOCKS['low']} 0 pwl(0 0 {STORE:g} 0 {STORE + RAMP:g} {{vdd}} {CLOSE:g} {{vdd}} "
+                  f"{CLOSE + RAMP:g} 0)",
+                  f"Vclk_high {CLOCKS['high']} 0 pwl(0 0 {CLOSE:g} 0 {CLOSE + RAMP:g} {{vdd}})",
+                  ""]
     for copy in copies:
         lines.append(instance_line(copy))
         if copy.strike is not None:
@@ -454,16 +488,17 @@ class Held:
 def held_levels(copy, values, vdd):
     before, after = {}, {}
     for number, net in enumerate(copy.watched()):
-        what = f"{copy.target.name} {net} holding {copy.value}"
+        what = f"{copy.target.name} {net} {copy.state}"
         before[net] = rail(values[(copy.index, f"n{number}_before")], vdd, what)
         after[net] = values[(copy.index, f"n{number}_end")]
     output = copy.target.output.lower()
     if before[output] != copy.target.output_level(copy.value):
-        raise UpsetError(f"{copy.target.name} {copy.target.output} is {before[output]} with {copy.value} stored")
+        phase = "" if copy.phase is None else f" and CLK {copy.phase}"
+        raise UpsetError(f"{copy.target.name} {copy.target.output} is {before[output]} with {copy.value} stored"
+                         f"{phase}")
     for net in (*copy.target.storage, output):
         if abs(after[net] - before[net] * vdd) > SETTLED * vdd:
-            raise UpsetError(f"{copy.target.name} {net} holding {copy.value} moves to {after[net]:.3f} V "
-                             "with no strike")
+            raise UpsetError(f"{copy.target.name} {net} {copy.state} moves to {after[net]:.3f} V with no strike")
     return Held(copy.target, copy.value, before)
 
 
@@ -522,11 +557,13 @@ class Runner:
 
 
 def hold(runner, targets, vdd):
-    """Each target holding each value with no strike: the level of every net, keyed by (cell, value)."""
-    copies = [Copy(index, target, value) for index, (target, value) in
-              enumerate((target, value) for target in targets for value in (0, 1))]
+    """Each target holding each value with no strike, a flip-flop in both clock phases: the level of every net,
+    keyed by (cell, value) or (cell, value, phase)."""
+    states = [(target, value, phase) for target in targets for value in (0, 1)
+              for phase in (PHASES if target.flop else (None,))]
+    copies = [Copy(index, target, value, phase=phase) for index, (target, value, phase) in enumerate(states)]
     values = runner("hold", copies)
-    return {(copy.target.name, copy.value): held_levels(copy, values, vdd) for copy in copies}
+    return {copy.key: held_levels(copy, values, vdd) for copy in copies}
 
 
 def strike_of(held, net, charge):
@@ -660,6 +697,25 @@ def dice_strikes(target, helds, qcrit):
     return copies
 
 
+def flop_strikes(target, helds, qcrit):
+    """Every inner net of the flip-flop at the first multiple of Qcrit, both values and both clock phases, in
+    decks of FLOP_DECK copies numbered from 0."""
+    states = [(value, phase, net) for value in (0, 1) for phase in PHASES for net in target.struck()]
+    decks, multiple = [], MULTIPLES[0]
+    for start in range(0, len(states), FLOP_DECK):
+        group = []
+        for index, (value, phase, net) in enumerate(states[start:start + FLOP_DECK]):
+            held = helds[(target.name, value, phase)]
+            group.append(Copy(index, target, value, strike_of(held, net, multiple * qcrit), multiple, phase))
+        decks.append(group)
+    return decks
+
+
+def undisturbed(results, missing, per_node):
+    storage = [result for result in results if result.copy.strike.net in result.copy.target.storage]
+    return sum(1 for result in storage if not result.moved) + len(missing) * per_node
+
+
 @dataclass
 class Report:
     qcrit:       float
@@ -670,6 +726,9 @@ class Report:
     missing:     tuple
     charge_error: float
     lines:       list = field(default_factory=list)
+    flop:        Target = None
+    flop_strikes: list = field(default_factory=list)
+    flop_seconds: float = 0.0   # wall time of the flip-flop's decks
 
     @property
     def upsets(self):
@@ -677,8 +736,15 @@ class Report:
 
     @property
     def undisturbed(self):
-        storage = [result for result in self.strikes if result.copy.strike.net in result.copy.target.storage]
-        return sum(1 for result in storage if not result.moved) + len(self.missing) * NODE_STRIKES
+        return undisturbed(self.strikes, self.missing, NODE_STRIKES)
+
+    @property
+    def flop_upsets(self):
+        return sum(1 for result in self.flop_strikes if result.upset)
+
+    @property
+    def flop_undisturbed(self):
+        return undisturbed(self.flop_strikes, self.flop.missing, FLOP_NODE_STRIKES)
 
     @property
     def strike_over_qcrit(self):
@@ -690,7 +756,7 @@ def worst_charge_error(outcomes):
 
 
 def study(settings, reference_name, reference_storage, dice_name, dice_storage, cells=None, simulate=None,
-          margin=False):
+          margin=False, flop_name=None, flop_storage=()):
     for path in (settings.header, settings.netlist):
         if not path.is_file():
             raise UpsetError(f"{path}: no such file")
@@ -698,12 +764,18 @@ def study(settings, reference_name, reference_storage, dice_name, dice_storage, 
     subcircuits = parse_netlist(settings.netlist.read_text(errors="replace"))
     reference = target(subcircuits, cells, reference_name, reference_storage, merged_allowed=False)
     dice = target(subcircuits, cells, dice_name, dice_storage, merged_allowed=True)
+    flop = None
+    if flop_name is not None:
+        flop = target(subcircuits, cells, flop_name, flop_storage, merged_allowed=True, kind="flip-flop")
     vdd = settings.vdd
     runner = Runner(settings, simulate)
     lines = [f"{dice.name} has no net {node}: its label is merged onto another net, and its "
              f"{NODE_STRIKES} strikes count as undisturbed" for node in dice.missing]
+    if flop is not None:
+        lines += [f"{flop.name} has no net {node}: its label is merged onto another net, and its "
+                  f"{FLOP_NODE_STRIKES} strikes count as undisturbed" for node in flop.missing]
 
-    helds = hold(runner, (reference, dice), vdd)
+    helds = hold(runner, (reference, dice) if flop is None else (reference, dice, flop), vdd)
     searches = [Search(reference, net, value, LOWER, UPPER) for net in reference.storage for value in (0, 1)]
     estimates = estimates_for(reference, helds, 2 * len(searches))
     outcomes, first = run_searches(runner, searches, helds, vdd, "qcrit", estimates)
@@ -715,8 +787,17 @@ def study(settings, reference_name, reference_storage, dice_name, dice_storage, 
     copies = dice_strikes(dice, helds, qcrit)
     values = runner("dice", copies)
     strikes = [outcome(copy, helds[(dice.name, copy.value)], values, vdd) for copy in copies]
+
+    struck, seconds = [], 0.0
+    if flop is not None:
+        started = time.monotonic()
+        for number, copies in enumerate(flop_strikes(flop, helds, qcrit), 1):
+            values = runner(f"dff{number}", copies)
+            struck += [outcome(copy, helds[copy.key], values, vdd) for copy in copies]
+        seconds = time.monotonic() - started
+
     report = Report(qcrit, searches, estimate, estimates, strikes, dice.missing,
-                    worst_charge_error(outcomes + strikes), lines)
+                    worst_charge_error(outcomes + strikes + struck), lines, flop, struck, seconds)
     if margin:
         report.lines += margin_study(runner, dice, helds, qcrit, strikes, vdd)
     report.lines.append(f"{runner.runs} ngspice runs")
@@ -778,12 +859,16 @@ def report_lines(report, vdd):
                      f"({estimate.device.name}, W {estimate.device.width:g} um), "
                      f"C VDD {estimate.capacitance * vdd * 1e15:.2f} fC + I tf {estimate.current * FALL * 1e15:.2f} "
                      f"fC, total {estimate.charge(vdd) * 1e15:.2f} fC")
-    for result in report.strikes:
+    for result in (*report.strikes, *report.flop_strikes):
         copy = result.copy
         state = "upset " + ",".join(result.wrong) if result.upset else "holds"
-        lines.append(f"strike {copy.target.name} {copy.strike.net} holding {copy.value}, "
+        lines.append(f"strike {copy.target.name} {copy.strike.net} {copy.state}, "
                      f"{'down' if copy.strike.down else 'up'} at {copy.multiple:g} Qcrit "
                      f"({copy.strike.charge * 1e15:.2f} fC): peak {result.peak:.3f} V, {state}")
+    if report.flop is not None:
+        runs = math.ceil(len(report.flop_strikes) / FLOP_DECK)
+        lines.append(f"{report.flop.name}: {len(report.flop_strikes)} strikes in {runs} ngspice runs, "
+                     f"{report.flop_seconds:.1f} s in all")
     lines += report.lines
     ratio = estimate_ratio(report.qcrit, report.estimate, vdd)
     lines.append(f"critical charge over its estimate {ratio:.3f}, "
@@ -796,6 +881,10 @@ def report_lines(report, vdd):
               f"storage_strikes_undisturbed = {report.undisturbed}",
               f"qcrit_estimate_ratio = {ratio:.4f}",
               f"strike_charge_error_pct = {report.charge_error * 100:.4f}"]
+    if report.flop is not None:
+        lines += [f"dff_strikes = {len(report.flop_strikes)}",
+                  f"dff_upsets = {report.flop_upsets}",
+                  f"dff_storage_strikes_undisturbed = {report.flop_undisturbed}"]
     return lines
 
 
@@ -803,6 +892,7 @@ def main(arguments=None, environment=None):
     parser = argparse.ArgumentParser(prog="python3 -m woks.seu", description="single-node upset bench")
     parser.add_argument("--reference", required=True, help="plain latch, CELL:NODE,NODE")
     parser.add_argument("--dice", required=True, help="hardened latch, CELL:NODE,NODE,NODE,NODE")
+    parser.add_argument("--flop", help="hardened flip-flop, CELL:NODE,... with the master's and the slave's nodes")
     parser.add_argument("--margin", action="store_true", help="also bisect the DICE's margin up to 100 Qcrit")
     options = parser.parse_args(arguments)
     environment = os.environ if environment is None else environment
@@ -810,8 +900,10 @@ def main(arguments=None, environment=None):
     try:
         (reference, reference_nodes), (dice, dice_nodes) = (cell_and_nodes(text)
                                                             for text in (options.reference, options.dice))
+        flop, flop_nodes = cell_and_nodes(options.flop) if options.flop is not None else (None, ())
         settings = Settings.from_environment(environment, UpsetError)
-        report = study(settings, reference, reference_nodes, dice, dice_nodes, margin=options.margin)
+        report = study(settings, reference, reference_nodes, dice, dice_nodes, margin=options.margin,
+                       flop_name=flop, flop_storage=flop_nodes)
         lines = report_lines(report, settings.vdd)
     except (UpsetError, logic.LogicError) as error:
         print(f"seu: error: {error}", file=sys.stderr)
