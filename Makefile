@@ -137,6 +137,7 @@ test: all unit checks block-sim arrangements signoff
 	$(PYTHON) -m woks.threshold --report build/signoff/tutorial_inverter/report.json
 	$(PYTHON) -m woks.crosscheck --lib lib/woks__tt_025C_3v30.lib --bench build/signoff/woks/spec/rise_fall/tt/rise_fall.json
 	$(PYTHON) -m woks.crosscheck --lib lib/woks__ss_100C_3v00.lib --bench build/signoff/woks/spec/rise_fall/ss/rise_fall.json
+	$(PYTHON) -m woks.characterize.sweep DLXDICE_1 DFFDICE_1 --lib lib/woks__tt_025C_3v30.lib --work build/sweep
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

@@ -107,7 +107,11 @@ block gives one ``(input => output) = (rise, fall)`` line per combinational arc 
 = (rise, fall)`` line for a latch's enable or a flip-flop's clock. Both values are the ``cell_rise`` and
 ``cell_fall`` entries at the fourth slew and the fourth load of the cell's drive (0.2 ns and 0.01 pF at drive 1). A
 latch model stores D in a ``reg`` while its enable is high, and a flip-flop model on the rising edge of its clock.
-LATCH_REF has no Liberty view, so its model has no ``specify`` block.
+A sequential model also holds ``$setup`` and ``$hold`` checks of D for each data edge and ``$width`` checks of its
+enable or clock, each the middle entry of its table (0.2 ns on both pins). Verilog's standard asks for a limit of
+zero or more in ``$hold``, and a negative hold is still written as the Liberty gives it, so that the model carries
+the cell's figure. Icarus, which does not run timing checks, accepts it with a warning. LATCH_REF has no Liberty
+view, so its model has no ``specify`` block.
 
 
 6 Results for INV_1
@@ -235,11 +239,59 @@ bench. The bench's own test compares each of its delays with a plain ``.meas`` d
 1 %, which does.
 
 
-9 Constraint search
-===================
+9 Constraints
+=============
 
-Latch and flip-flop constraints are not characterised yet. The search they will use (``woks.characterize.bisect``)
-simulates both ends of a bracket and requires the passing end to pass and the failing end to fail before it narrows.
-A warm start from a neighbouring point's result begins with a narrow bracket round it and widens by doubling until
-both ends are shown. The number of simulations is limited by count, and a search that does not reach its resolution
-within the count fails.
+DLXDICE_1 and DFFDICE_1 carry the setup and hold of D to the edge that closes them (GATE falling, CLK rising) and
+the least pulse widths of that pin (GATE high, CLK high and low). Setup and hold tables are 3 x 3, by the clock's
+slew in rows and the data's slew in columns, and the pulse widths have one row over the clock's slew. Both indices
+are 0.01, 0.2 and 1.2 ns. The tables stop short of the 3 ns of the delay tables because a 3 ns clock edge is still
+moving 2 ns after its 50 % point, where the pass rule below reads the cell. OpenSTA extends the tables beyond
+1.2 ns.
+
+Each transient first stores the old value with sharp edges and then applies the edges under test at the table's
+slews, with 10 fF on Q. A setup moves D into the new value that long before the 50 % point of the closing edge, a
+hold takes it away that long after, and a pulse width is the time between the 50 % points of the clock pulse. A
+pulse narrower than its ramp turns back before it reaches the other rail, and one of no width only touches VDD / 2.
+A point passes only when Q and every storage node of the cell (X1 to X4, or M1 to M4 and S1 to S4) lie within 10 %
+of VDD of the new value's rail 2 ns after the closing edge, and the delay into Q has grown by no more than 10 % over
+its value at the long end of the bracket. The delay is CLK to Q for the flip-flop, D to Q for the latch's setup and
+GATE to Q for its pulse. The latch's hold has no such delay, because Q took the new value long before GATE fell, so
+it is judged on the levels alone. A pair of nodes that is written and then pulled back by the other pair fails the
+levels, whatever Q did in between (finding R10).
+
+Every entry is searched with ``woks.characterize.bisect`` on a grid of whole picoseconds, to 1 ps, and the table
+holds the passing end. The long end of the bracket (2 ns between the ramps, for example 2333 ps of setup at 0.2 ns)
+is simulated first and gives the reference delay, and the short end is the same time on the other side of the
+edge, or a pulse of no width. The entries are taken in rows, each row in the other direction to the last, so that
+each one follows its neighbour. An entry's search starts from its neighbour's result, moved by the change that the
+same step of slew made in the row or column beside it, or else by the last change along its own line scaled to the
+slews. It tries 16 ps either side of that start and widens by doubling until one end passes and the other fails.
+The first entry of the table in which the cell captures a 1 starts from both ends of the whole bracket, and the
+first entry of the table that captures a 0 starts from it. A search that needs more than 40 transients for one
+entry fails, and so does a long end that fails or a short end that passes. Because every step lies on the grid, an
+entry's value does not depend on where its search started, only the number of transients does.
+
+The next transient depends on the last, so each constraint of each cell runs in one ngspice session that loads the
+models once and takes its transients through a pipe (``woks.characterize.session``). A session that prints an
+error, stops, or answers nothing within 600 s fails the run. The seven constraint jobs of each corner (setup, hold
+and the high pulse of both cells, and the low pulse of the flip-flop) share the pool with the other jobs and start
+first, because they take longest. The run ``python -m woks.characterize`` of ``make lib`` made 1138 constraint
+transients at tt and 1151 at ss.
+
+The figures at 0.2 ns are given in ``doc/dlxdice.rst`` and ``doc/dffdice.rst``. ``signoff run`` simulates each
+constraint again at one grid point, where the cell must work at the Liberty value and be disturbed 30 % short of it.
+As a second simulation, ``python -m woks.characterize.sweep`` (in ``make test``) runs a sweep of D across the
+closing edge in 5 ps steps, from 50 ps below the tt Liberty value to 50 ps above it, in one batch ngspice run per
+cell, and reads every transient by the same pass rule. The sweep's boundary is the first value from which every
+longer one passes, and it must lie within 10 ps of the table. It covers the setup of a rising D and the hold of a
+falling D at 0.2 ns, so that a swapped rise and fall table or a wrong row fails.
+
+==========  ========================  ===============  ===============
+Cell        Entry                     Liberty (ps)     sweep (ps)
+==========  ========================  ===============  ===============
+DLXDICE_1   setup, D rising           463              465
+DLXDICE_1   hold, D falling           -515             -515
+DFFDICE_1   setup, D rising           563              565
+DFFDICE_1   hold, D falling           -414             -410
+==========  ========================  ===============  ===============

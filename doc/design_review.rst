@@ -54,12 +54,12 @@ The findings of the first review are listed below.
      - 7 x 7 constraint tables need about 70 minutes
      - high
      - 3 x 3 constraint tables, warm-started bisection, 10 ps step
-     - characterisation time on two cores in each closing note (21 s for INV_1 and the cells with no logic at both corners); ``woks.characterize.bisect`` with tests of both bracket ends, the count limit and the warm start; the 3 x 3 constraint tables are not yet built (DLXDICE_1 and DFFDICE_1)
+     - characterisation time on two cores in each closing note; 3 x 3 setup and hold tables and three-point pulse widths of DLXDICE_1 and DFFDICE_1, searched on a 1 ps grid in ngspice sessions that load the models once, each entry started from its neighbour (about 890 constraint transients a corner, ``doc/characterisation.rst``); ``woks.characterize.bisect`` with tests of both bracket ends, the count limit, the warm start and the grid
    * - R7
      - a whole-Qcrit margin sweep fills the sign-off time
      - medium
      - gated bench keeps Qcrit and strikes at 2 Qcrit; margin study moves to the SEU document
-     - ``seu`` bench of ``signoff run``, 13 ngspice runs and about 28 s a corner with both corners at once; margin study by bisection in ``make seu-study`` (``doc/seu.rst``)
+     - ``seu`` bench of ``signoff run``, 25 ngspice runs a corner with the flip-flop's strikes in decks of six (``doc/seu.rst``); margin study by bisection in ``make seu-study``
    * - R8
      - a fault rebuilt through ``make`` characterises again; a generator fault without a build is never caught; a finger fault inside ``Fet`` reaches every device
      - high
@@ -69,12 +69,12 @@ The findings of the first review are listed below.
      - one inverted clock drives the pass gates of a sensitive pair, so a strike on it writes both nodes
      - high
      - DLXDICE_1 writes through n-channel pass devices on GATE itself, so it has no inner clock net; every inner net is struck
-     - ``lvs:DLXDICE_1`` against ``cdl/DLXDICE_1.cdl``, whose only gates on GATE are the four pass devices; ``seu`` bench of ``signoff run``, row ``dice_hold`` over all six inner nets with D at the opposite value, 0 upsets at tt and ss
+     - ``lvs:DLXDICE_1`` against ``cdl/DLXDICE_1.cdl``, whose only gates on GATE are the four pass devices; ``seu`` bench of ``signoff run``, row ``dice_hold`` over all six inner nets with D at the opposite value, 0 upsets at tt and ss; the project's row ``dff_hold`` over all 18 inner nets of DFFDICE_1, its four clock inverter outputs among them, in both clock phases, 0 upsets in 72 strikes at tt and ss
    * - R10
      - setup taken from Q's arrival misses a DICE whose written pair is pulled back
      - medium
      - a constraint point passes only when Q and all four nodes hold the new value and Q's delay pushes out by at most 10 %
-     - not yet built: the bracketed search ``woks.characterize.bisect`` is written and tested, and the pass criterion on Q and all four nodes comes with the constraints of DLXDICE_1 and DFFDICE_1
+     - ``woks.characterize.constraints``, whose pass rule reads Q and every storage node 2 ns after the closing edge and the delay into Q, with tests of a node written and pulled back, Q 9 % and 11 % late and a missing or garbled waveform file; ``signoff run`` arcs at one grid point of every constraint at tt and ss; a sweep of D in 5 ps steps (``python -m woks.characterize.sweep`` in ``make test``) within 10 ps of one setup and one hold entry of each cell
    * - R11
      - with the strike polarity swapped nothing upsets, and the bound passes as Qcrit
      - medium

@@ -919,8 +919,12 @@ def test_latch_jobs_and_leakage_of_their_own():
     leakage = [job for job in work if isinstance(job, Leakage)]
     assert [[cell.name for cell in job.cells] for job in leakage] == [["INV_1"], ["DLXDICE_1"]]
     assert [run.folder_name(job) for job in leakage] == ["leakage", "leakage-DLXDICE_1"]
-    assert [type(job).__name__ for job in work if getattr(job, "cell", None) is DICE] == ["Timing", "Opening"]
+    assert [type(job).__name__ for job in work if getattr(job, "cell", None) is DICE] == ["Job", "Job", "Job",
+                                                                                         "Timing", "Opening"]
     assert run.folder_name([job for job in work if isinstance(job, Opening)][0]) == "DLXDICE_1-GATE-Q-D0D1-00"
+    searches = work[:3]
+    assert [job.kind for job in searches] == ["setup", "hold", "width_high"]
+    assert run.folder_name(searches[0]) == "constraints-DLXDICE_1-setup"
 
 
 # ---- latch leakage ---------------------------------------------------------------------------------------------
@@ -981,23 +985,6 @@ def test_incomplete_latch_leakage_log_fails(name, message):
 
 
 # ---- latch in ngspice ------------------------------------------------------------------------------------------
-
-@pytest.fixture
-def quick_models(tmp_path, monkeypatch):
-    """The kit's tt section, with its files included one by one, which ngspice loads in about a second."""
-    root = Path(jobs.PDK_ROOT) / jobs.PDK / "libs.tech" / "combined"
-    lines = [".lib tt"] + [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
-                                                         "process_mc_factor=1", "mismatch_factor=1")]
-    lines += [f'.include "{root}/continuous/{name}.spice"' for name in
-              ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
-               "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
-    lines += [f'.include "{root}/{name}.spice"' for name in
-              ("corners/tt", "corners/tt/specialized_cells", "rescap/res_typical__cap_typical",
-               "rescap/res_typical__cap_typical__lin")]
-    path = tmp_path / "models.lib"
-    path.write_text("\n".join(lines + [".endl tt", ""]))
-    monkeypatch.setattr(jobs, "MODELS", str(path))
-
 
 def test_latch_opens_in_ngspice_with_the_output_at_the_other_rail_first(tmp_path, quick_models):
     points = (Point(0.2 * NS, 0.01e-12, 3, 3), Point(3 * NS, 0.0005e-12, 6, 0))
@@ -1281,8 +1268,9 @@ def test_each_sequential_cell_has_a_leakage_job_of_its_own():
     leakage = [job for job in work if isinstance(job, Leakage)]
     assert [[cell.name for cell in job.cells] for job in leakage] == [["INV_1"], ["DLXDICE_1"], ["DFFDICE_1"]]
     assert [run.folder_name(job) for job in leakage] == ["leakage", "leakage-DLXDICE_1", "leakage-DFFDICE_1"]
-    [clock] = [job for job in work if getattr(job, "cell", None) is FLOP]
+    *searches, clock = [job for job in work if getattr(job, "cell", None) is FLOP]
     assert (type(clock).__name__, run.folder_name(clock)) == ("Opening", "DFFDICE_1-CLK-Q-D0D1-00")
+    assert [job.kind for job in searches] == ["setup", "hold", "width_high", "width_low"]
 
 
 def test_flop_liberty_round_trip():

@@ -269,6 +269,10 @@ def test_project_library_holds_the_drawn_cells():
     ("library_ff_filler.toml", "is a filler and has a flip-flop"),
     ("library_ff_not_table.toml", "ff must be a table"),
     ("library_ff_and_latch.toml", "has both a latch and a flip-flop"),
+    ("library_nodes_not_state.toml", "storage node X2 holds 'Q', neither IQ nor IQ_N"),
+    ("library_nodes_without_storage.toml", "has storage nodes but no latch or flip-flop"),
+    ("library_nodes_not_table.toml", "nodes must be a table"),
+    ("library_nodes_bad_name.toml", "storage node 'M 1' is not a name"),
     ("missing.toml", "No such file")])
 def test_bad_library_fails(name, message):
     with pytest.raises(LogicError, match=message):
@@ -278,3 +282,10 @@ def test_bad_library_fails(name, message):
 def test_unknown_supply_fails():
     with pytest.raises(LogicError, match="VDD"):
         logic.load(CASES / "library_unknown_supply.toml")
+
+
+def test_storage_nodes_of_the_dice_cells_hold_the_value_or_its_inverse():
+    cells = logic.load()
+    assert cells["DLXDICE_1"].nodes == {"X1": "IQ", "X2": "IQ_N", "X3": "IQ", "X4": "IQ_N"}
+    assert sorted(cells["DFFDICE_1"].nodes) == ["M1", "M2", "M3", "M4", "S1", "S2", "S3", "S4"]
+    assert cells["INV_1"].nodes == {}

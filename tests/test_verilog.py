@@ -9,10 +9,10 @@ from pathlib import Path
 import pytest
 
 from woks import logic, verilog
-from woks.characterize import grid, liberty
-from woks.characterize.grid import Table
+from woks.characterize import constraints, grid, liberty
+from woks.characterize.grid import Curve, Table
 from woks.characterize.jobs import Corner
-from woks.characterize.liberty import ArcView, CellView, PinView
+from woks.characterize.liberty import ArcView, CellView, ConstraintView, PinView
 
 INV = logic.load()["INV_1"]
 TT  = Corner("tt", "tt", 3.3, 25)
@@ -59,9 +59,30 @@ def inverter_view(name="INV_1", arcs=True):
     return CellView(name, 5.8608, logic.SUPPLIES, leakage=[("!A", 1.5), ("A", 2.5)], pins=pins)
 
 
+def constraint(offset):
+    """A constraint table whose middle entry is offset + 0.11 ns."""
+    slews = constraints.SLEWS
+    return Table(slews, slews, tuple(tuple(round(offset + row / 10 + column / 100, 6) for column in range(3))
+                                     for row in range(3)))
+
+
+def width(offset):
+    return Curve(constraints.SLEWS, (offset, offset + 0.1, offset + 0.2))
+
+
+def checked(view, clock, edge, low=None):
+    """A sequential cell's view with setup, hold and pulse widths on its data and clock pins."""
+    pins = {pin.name: pin for pin in view.pins}
+    pins["D"].constraints = [ConstraintView(clock, f"setup_{edge}", constraint(0.5), constraint(0.6)),
+                             ConstraintView(clock, f"hold_{edge}", constraint(-0.3), constraint(-0.4))]
+    pins[clock].constraints = [ConstraintView(clock, "min_pulse_width", width(0.25), low)]
+    return view
+
+
 def write_liberty(path, view):
     slews, loads = grid.indices(1)
-    path.write_text(liberty.write("woks__tt_025C_3v30", TT, [view], slews, loads, "test library"))
+    path.write_text(liberty.write("woks__tt_025C_3v30", TT, [view], slews, loads, "test library",
+                                  constraints.SLEWS))
     return path
 
 
@@ -175,8 +196,8 @@ def latch_view(opening_kind="rising_edge"):
                      arcs=[arc("D", 1, "positive_unate", "combinational"), arc("GATE", 3, "non_unate", opening_kind)])
     pins = [PinView("D", "input", capacitance=0.01, max_transition=3.0, clock="false"),
             PinView("GATE", "input", capacitance=0.004, max_transition=3.0, clock="true"), output]
-    return CellView("DLXDICE_1", 46.8864, logic.SUPPLIES, leakage=[("!D&!GATE&!Q", 1.0)], pins=pins,
-                    latch=("IQ", "IQ_N", "D", "GATE"))
+    return checked(CellView("DLXDICE_1", 46.8864, logic.SUPPLIES, leakage=[("!D&!GATE&!Q", 1.0)], pins=pins,
+                            latch=("IQ", "IQ_N", "D", "GATE")), "GATE", "falling")
 
 
 def test_latch_model_holds_a_register_and_two_paths(tmp_path):
@@ -288,8 +309,8 @@ def flop_view(clock_kind="rising_edge"):
     output = PinView("Q", "output", function="IQ", max_capacitance=0.15, arcs=[arc])
     pins = [PinView("CLK", "input", capacitance=0.015, max_transition=3.0, clock="true"),
             PinView("D", "input", capacitance=0.01, max_transition=3.0, clock="false"), output]
-    return CellView("DFFDICE_1", 93.7728, logic.SUPPLIES, leakage=[("!CLK&!D&!Q", 1.0)], pins=pins,
-                    flop=("IQ", "IQ_N", "D", "CLK"))
+    return checked(CellView("DFFDICE_1", 93.7728, logic.SUPPLIES, leakage=[("!CLK&!D&!Q", 1.0)], pins=pins,
+                            flop=("IQ", "IQ_N", "D", "CLK")), "CLK", "rising", width(0.35))
 
 
 def test_flop_model_stores_on_the_rising_clock(tmp_path):
@@ -319,6 +340,29 @@ def test_flop_model_compiles_with_specify(tmp_path, options):
     lib = write_liberty(tmp_path / "tt.lib", flop_view())
     assert verilog.main(["DFFDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
     assert iverilog(tmp_path, tmp_path / "DFFDICE_1.v", options=options).is_file()
+
+
+def test_flop_model_checks_setup_hold_and_both_widths(tmp_path):
+    lib = write_liberty(tmp_path / "tt.lib", flop_view())
+    assert verilog.main(["DFFDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 0
+    lines = (tmp_path / "DFFDICE_1.v").read_text().splitlines()
+    body = lines[lines.index("    specify") + 1:lines.index("    endspecify")]
+    assert body == ["        (posedge CLK => (Q +: D)) = (3.330, 4.330);",
+                    "        $setup(posedge D, posedge CLK, 0.610);",
+                    "        $setup(negedge D, posedge CLK, 0.710);",
+                    "        $hold(posedge CLK, posedge D, -0.190);",
+                    "        $hold(posedge CLK, negedge D, -0.290);",
+                    "        $width(posedge CLK, 0.350);",
+                    "        $width(negedge CLK, 0.450);"]
+
+
+def test_flop_without_constraints_fails(tmp_path, capsys):
+    view = flop_view()
+    for pin in view.pins:
+        pin.constraints = []
+    lib = write_liberty(tmp_path / "tt.lib", view)
+    assert verilog.main(["DFFDICE_1", "--lib", str(lib), "--out", str(tmp_path)]) == 1
+    assert "0 setup_rising groups from CLK" in capsys.readouterr().err
 
 
 def test_flop_changes_only_on_a_rising_clock(tmp_path):

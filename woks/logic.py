@@ -13,7 +13,7 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 ROLES = {"logic", "tap", "filler"}
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-KEYS = {"role", "drive", "inputs", "outputs", "supplies", "latch", "ff", "liberty"}
+KEYS = {"role", "drive", "inputs", "outputs", "supplies", "latch", "ff", "liberty", "nodes"}
 
 # Keys of each kind of storage in library.toml: its clock pin, its data pin and its stored value, in that order
 STORAGE = {"latch": ("enable", "data_in", "state"),
@@ -182,6 +182,7 @@ class Cell:
     latch:    Latch = None
     liberty:  bool = True                 # false for a cell that has a Verilog model only
     flop:     Flop = None
+    nodes:    dict = field(default_factory=dict)      # storage node: the stored value or its inverse
 
     @property
     def storage(self):
@@ -326,6 +327,24 @@ def read_storage(path, name, key, entry, inputs):
     return (Latch if key == "latch" else Flop)(entry[clock], entry[data], entry[state])
 
 
+def read_nodes(path, name, entry, storage):
+    """Storage nodes of a sequential cell, each holding its stored value or the inverse."""
+    if not isinstance(entry, dict):
+        raise LogicError(f"{path}: cell {name}: nodes must be a table of node names")
+    if not entry:
+        return {}
+    if not storage:
+        raise LogicError(f"{path}: cell {name} has storage nodes but no latch or flip-flop")
+    stored = next(iter(storage.values()))
+    for node, value in entry.items():
+        if not NAME.match(node):
+            raise LogicError(f"{path}: cell {name}: storage node {node!r} is not a name")
+        if value not in (stored.state, stored.inverse):
+            raise LogicError(f"{path}: cell {name}: storage node {node} holds {value!r}, neither {stored.state} "
+                             f"nor {stored.inverse}")
+    return dict(entry)
+
+
 def load(path=DEFAULT_PATH):
     try:
         data = tomllib.loads(Path(path).read_text())
@@ -351,7 +370,7 @@ def load(path=DEFAULT_PATH):
             raise LogicError(f"{path}: cell {name}: liberty must be true or false")
         cell = Cell(name, role, float(entry.get("drive", 1)), inputs, dict(entry.get("outputs", {})),
                     tuple(entry.get("supplies", SUPPLIES)), storage.get("latch"), entry.get("liberty", True),
-                    storage.get("ff"))
+                    storage.get("ff"), read_nodes(path, name, entry.get("nodes", {}), storage))
         stored = cell.storage
         if stored and {stored.state, stored.inverse} & set(inputs + tuple(cell.outputs)):
             raise LogicError(f"{path}: cell {name}: {kinds[0]} state {stored.state} is also the name of a pin")

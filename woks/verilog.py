@@ -11,8 +11,10 @@ from .characterize import liberty
 from .characterize.liberty import LibertyError
 
 # Each specify delay is one entry of the tt tables, at the fourth input slew and the fourth load of the cell's drive
-# (0.2 ns and 0.01 pF for drive 1).
+# (0.2 ns and 0.01 pF for drive 1). Each timing check is the middle entry of its constraint table, 0.2 ns on the
+# clock and on the data.
 SPECIFY_POINT = (3, 3)
+CHECK_POINT   = (1, 1)
 OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^"}
 
 
@@ -58,6 +60,48 @@ def delays(library, cell):
     return result
 
 
+def timing_checks(library, cell):
+    """Verilog timing check lines of a sequential cell from the constraint groups of its Liberty view."""
+    storage = cell.storage
+    if not storage:
+        return []
+    found = library.find("cell", cell.name)
+    if len(found) != 1:
+        raise VerilogError(f"the Liberty file holds {len(found)} cells {cell.name}, expected one")
+    edge = "posedge" if cell.flop else "negedge"
+    kind = "rising" if cell.flop else "falling"
+    clock, data = storage.clock, storage.data
+    row, column = CHECK_POINT
+
+    def group(pin, timing_type):
+        groups = [item for item in found[0].one("pin", pin).find("timing")
+                  if item.attributes.get("related_pin") == clock and item.attributes.get("timing_type") == timing_type]
+        if len(groups) != 1:
+            raise VerilogError(f"{cell.name} {pin}: {len(groups)} {timing_type} groups from {clock}")
+        return groups[0]
+
+    def entry(timing, name):
+        table = timing.table(name)
+        if len(table.index_1) <= row or len(table.index_2) <= column:
+            raise VerilogError(f"{cell.name} {data} {name}: table smaller than the check point")
+        return table.values[row][column]
+
+    setup, hold = group(data, f"setup_{kind}"), group(data, f"hold_{kind}")
+    lines = [f"        $setup(posedge {data}, {edge} {clock}, {entry(setup, 'rise_constraint'):.3f});",
+             f"        $setup(negedge {data}, {edge} {clock}, {entry(setup, 'fall_constraint'):.3f});",
+             f"        $hold({edge} {clock}, posedge {data}, {entry(hold, 'rise_constraint'):.3f});",
+             f"        $hold({edge} {clock}, negedge {data}, {entry(hold, 'fall_constraint'):.3f});"]
+
+    width = group(clock, "min_pulse_width")
+    sides = [("rise_constraint", "posedge")] + ([("fall_constraint", "negedge")] if cell.flop else [])
+    for name, level in sides:
+        curve = width.curve(name)
+        if len(curve.index_1) <= row:
+            raise VerilogError(f"{cell.name} {clock} {name}: table smaller than the check point")
+        lines.append(f"        $width({level} {clock}, {curve.values[row]:.3f});")
+    return lines
+
+
 def storage_lines(cell):
     storage = cell.storage
     lines = [f"    reg {storage.state};", ""]
@@ -80,7 +124,7 @@ def path_line(cell, pin, output, rise, fall):
     return f"        (posedge {pin} => ({output} {polarity}: {cell.storage.data})) = ({rise:.3f}, {fall:.3f});"
 
 
-def module(cell, arcs, source):
+def module(cell, arcs, source, checks=()):
     """Text of the model; `arcs` None leaves out the specify block."""
     function_lines = [f"    assign {output} = {expression(cell.function(output).tree)};" for output in cell.outputs]
     ports = [f"    input  {pin}," for pin in cell.inputs] + [f"    output {pin}," for pin in cell.outputs]
@@ -103,7 +147,7 @@ def module(cell, arcs, source):
              *function_lines,
              ""]
     if arcs is not None:
-        lines += ["    specify", *(path_line(cell, *arc) for arc in arcs), "    endspecify", ""]
+        lines += ["    specify", *(path_line(cell, *arc) for arc in arcs), *checks, "    endspecify", ""]
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -135,7 +179,8 @@ def main(argv=None):
         for name in args.cells:
             cell = cells[name]
             if cell.liberty:
-                text = module(cell, delays(library, cell), f"python -m woks.verilog and {Path(args.lib).name}")
+                text = module(cell, delays(library, cell), f"python -m woks.verilog and {Path(args.lib).name}",
+                              timing_checks(library, cell))
             else:
                 text = module(cell, None, "python -m woks.verilog")
             path = Path(args.out) / f"{name}.v"

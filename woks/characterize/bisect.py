@@ -2,6 +2,7 @@
 # bisect.py                             bracketed search for constraint points
 # ---------------------------------------------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 
@@ -34,17 +35,25 @@ class _Counter:
         return outcome
 
 
-def bisect(test, passing, failing, resolution, limit, guess=None, width=None):
+def bisect(test, passing, failing, resolution, limit, guess=None, width=None, on_grid=False):
     """Find the boundary between a passing and a failing point of `test` to within `resolution`.
 
     `passing` must pass and `failing` must fail; both ends of every bracket are simulated before it is narrowed.
     With `guess` (a neighbouring point's result) the search starts from guess -/+ width and widens by doubling
     toward the outer ends until a bracket is shown. At most `limit` calls of the test are made.
+
+    With `on_grid` every point tried is a whole multiple of `resolution`, so a test that changes once between
+    two neighbouring grid points gives the same result from any start.
     """
     if resolution <= 0 or limit < 2:
         raise BisectError("resolution must be positive and the limit at least 2")
     if passing == failing:
         raise BisectError("the bracket has no width")
+    if on_grid:
+        given = {"passing end": passing, "failing end": failing, "guess": guess, "width": width}
+        off = [name for name, value in given.items() if value is not None and value % resolution]
+        if off:
+            raise BisectError(f"{', '.join(off)} off the {resolution} grid")
     check = _Counter(test, limit)
     direction = 1.0 if failing > passing else -1.0
 
@@ -80,6 +89,8 @@ def bisect(test, passing, failing, resolution, limit, guess=None, width=None):
     # narrowing
     while abs(bad - good) > resolution:
         middle = (good + bad) / 2
+        if on_grid:
+            middle = good + math.copysign(math.floor(abs(bad - good) / 2 / resolution) * resolution, bad - good)
         if check(middle):
             good = middle
         else:

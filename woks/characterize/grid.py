@@ -52,6 +52,19 @@ class Table:
         return position, (value - index[position]) / (index[position + 1] - index[position])
 
 
+@dataclass(frozen=True)
+class Curve:
+    """A table over one index, as Liberty gives a pulse width against the clock's slew."""
+    index_1: tuple
+    values:  tuple
+
+    def __post_init__(self):
+        if len(self.index_1) < 2 or any(b <= a for a, b in zip(self.index_1, self.index_1[1:])):
+            raise GridError(f"index_1 {self.index_1} does not increase")
+        if len(self.values) != len(self.index_1):
+            raise GridError(f"{len(self.values)} values do not fit an index of {len(self.index_1)}")
+
+
 def worst(tables):
     """Entry by entry, the greatest value of several tables on the same indices."""
     tables = list(tables)

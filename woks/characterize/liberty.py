@@ -5,10 +5,12 @@
 import re
 from dataclasses import dataclass, field
 
-from .grid import Table
+from .grid import Curve, GridError, Table
 
 TEMPLATE = "delay_7x7"
 ENERGY   = "energy_7x7"
+CONSTRAINT = "constraint_3x3"
+WIDTH    = "width_3"
 BIAS     = {"VGND": ("primary_ground", "VNB"), "VPWR": ("primary_power", "VPB"),
             "VNB": ("pwell", None), "VPB": ("nwell", None)}
 
@@ -51,6 +53,7 @@ class PinView:
     max_capacitance: float = 0.0         # pF, outputs
     arcs: list = field(default_factory=list)
     clock: str = ""                      # "true" or "false" on the inputs of a sequential cell
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -64,6 +67,14 @@ class ArcView:
     rise_power: Table
     fall_power: Table
     kind:      str = "combinational"     # timing_type
+
+
+@dataclass
+class ConstraintView:
+    related: str
+    kind:    str                         # timing_type, for example setup_rising or min_pulse_width
+    rise:    object = None               # Table, or Curve for a pulse width; ns
+    fall:    object = None
 
 
 @dataclass
@@ -82,8 +93,18 @@ class CellView:
         return sum(value for _, value in self.leakage) / len(self.leakage) if self.leakage else 0.0
 
 
-def write(name, corner, cells, index_1, index_2, note):
-    """Text of one Liberty library; `note` is a line saying what generated it."""
+def curve_lines(kind, template, curve, indent):
+    pad = " " * indent
+    return [f'{pad}{kind} ("{template}") {{', f"{pad}    {index_line('index_1', curve.index_1)}",
+            f'{pad}    values ("{", ".join(number(value) for value in curve.values)}");', f"{pad}}}"]
+
+
+def write(name, corner, cells, index_1, index_2, note, constraint_index=None):
+    """Text of one Liberty library; `note` is a line saying what generated it. The constraint templates are
+    written only with `constraint_index`, which every cell with a setup, hold or pulse width needs."""
+    constrained = [cell.name for cell in cells if any(pin.constraints for pin in cell.pins)]
+    if constrained and not constraint_index:
+        raise LibertyError(f"{', '.join(constrained)} have constraints and the library has no index for them")
     lines = [f"/* {note} */",
              f'library ("{name}") {{',
              '    technology ("cmos");',
@@ -134,6 +155,17 @@ def write(name, corner, cells, index_1, index_2, note):
               f"        {index_line('index_1', index_1)}",
               f"        {index_line('index_2', index_2)}",
               "    }"]
+    if constraint_index:
+        lines += [f'    lu_table_template ("{CONSTRAINT}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  '        variable_2 : "constrained_pin_transition";',
+                  f"        {index_line('index_1', constraint_index)}",
+                  f"        {index_line('index_2', constraint_index)}",
+                  "    }",
+                  f'    lu_table_template ("{WIDTH}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  f"        {index_line('index_1', constraint_index)}",
+                  "    }"]
     for cell in cells:
         lines += [""] + cell_lines(cell)
     lines += ["}", ""]
@@ -188,6 +220,16 @@ def pin_lines(pin, supplies):
     else:
         lines += [f'            function : "{pin.function}";',
                   f"            max_capacitance : {number(pin.max_capacitance)};"]
+    for constraint in pin.constraints:
+        lines += ["            timing () {", f'                related_pin : "{constraint.related}";',
+                  f'                timing_type : "{constraint.kind}";']
+        for kind in ("rise_constraint", "fall_constraint"):
+            table = getattr(constraint, kind.split("_")[0])
+            if isinstance(table, Curve):
+                lines += curve_lines(kind, WIDTH, table, 16)
+            elif table is not None:
+                lines += table_lines(kind, CONSTRAINT, table, 16)
+        lines.append("            }")
     for arc in pin.arcs:
         lines += ["            timing () {", f'                related_pin : "{arc.related}";',
                   f'                timing_sense : "{arc.sense}";', f'                timing_type : "{arc.kind}";']
@@ -229,6 +271,17 @@ class Group:
         if name not in self.attributes:
             raise LibertyError(f"{self.kind} {self.names}: no attribute {name}")
         return self.attributes[name]
+
+    def curve(self, kind):
+        group = self.one(kind)
+        try:
+            index_1 = floats(group.value("index_1")[0])
+            values = group.value("values")
+            if len(values) != 1:
+                raise ValueError(f"{len(values)} rows, a curve has one")
+            return Curve(index_1, floats(values[0]))
+        except (ValueError, IndexError, GridError) as error:
+            raise LibertyError(f"table {kind}: {error}") from error
 
     def table(self, kind):
         group = self.one(kind)

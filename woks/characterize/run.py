@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import logic
-from . import grid, jobs, liberty
+from . import constraints, grid, jobs, liberty
 from .jobs import CharacterizeError, Corner, Leakage, Opening, Point, Timing
 
 LIMITS = Path("signoff/woks.limits.toml")
@@ -51,8 +51,9 @@ def area(lef_path):
 
 def plan(cells, netlists, corner):
     # Each latch and flip-flop has a leakage job of its own, because any circuit added to a deck moves the other
-    # cells' operating points in the last digits.
-    work = []
+    # cells' operating points in the last digits. The constraint searches come first, because they take longest.
+    work = [constraints.Job(cell, kind, netlists[cell.name])
+            for cell in cells if cell.storage for kind in constraints.kinds(cell)]
     groups = [[cell for cell in cells if not cell.storage]] + [[cell] for cell in cells if cell.storage]
     for group in groups:
         if group:
@@ -75,6 +76,8 @@ def plan(cells, netlists, corner):
 
 
 def folder_name(job):
+    if isinstance(job, constraints.Job):
+        return f"constraints-{job.name}"
     if isinstance(job, Leakage):
         return f"leakage-{job.cells[0].name}" if job.cells[0].storage else "leakage"
     return job.name
@@ -82,6 +85,8 @@ def folder_name(job):
 
 def execute(item):
     corner, job, folder = item
+    if isinstance(job, constraints.Job):
+        return constraints.run_job(job, corner, folder)
     if isinstance(job, Leakage):
         return jobs.run_leakage(job, corner, folder)
     if isinstance(job, Opening):
@@ -89,9 +94,19 @@ def execute(item):
     return jobs.run_timing(job, corner, folder)
 
 
-def run_all(work, workers):
+def timed(item):
+    began = time.monotonic()
+    result = execute(item)
+    return result, time.monotonic() - began
+
+
+def run_all(work, workers, times=None):
+    """Results of every job in order; `times`, where given, gets each job's time in seconds."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(execute, work))
+        done = list(pool.map(timed, work))
+    if times is not None:
+        times.extend(seconds for _, seconds in done)
+    return [result for result, _ in done]
 
 
 # ---- tables ----------------------------------------------------------------------------------------------------
@@ -220,6 +235,57 @@ def cell_view(cell, timing, leakage, corner, cell_area):
     return view
 
 
+# ---- constraints -----------------------------------------------------------------------------------------------
+
+def constraint_table(points, slews):
+    """A table in ns from searched points by (row, column), rows by clock slew and columns by data slew."""
+    rows = len(slews)
+    columns = 1 + max(column for _, column in points)
+    expected = {(row, column) for row in range(rows) for column in range(columns)}
+    if set(points) != expected:
+        raise CharacterizeError(f"constraint points {sorted(points)} do not fill a {rows} x {columns} table")
+    values = tuple(tuple(points[(row, column)].value * 1e-3 for column in range(columns)) for row in range(rows))
+    if columns == 1:
+        return grid.Curve(tuple(slews), tuple(line[0] for line in values))
+    return grid.Table(tuple(slews), tuple(slews), values)
+
+
+def widest(first, second):
+    """Entry by entry, the greater of two pulse widths on one index."""
+    if first.index_1 != second.index_1:
+        raise CharacterizeError("pulse widths on different indices")
+    return grid.Curve(first.index_1, tuple(max(a, b) for a, b in zip(first.values, second.values)))
+
+
+def constraint_views(cell, view, found, slews=constraints.SLEWS):
+    """Attach setup and hold to the data pin and the pulse widths to the clock pin of a sequential cell's view.
+
+    `found` holds, by kind and then by the value that the cell captures, the searched points of each table. A
+    setup's rise constraint is the data rising into a 1, and a hold's is the data rising away from a 0.
+    """
+    storage = cell.storage
+    wanted = constraints.kinds(cell)
+    if set(found) != set(wanted):
+        raise CharacterizeError(f"{cell.name}: constraints {sorted(found)} searched, {sorted(wanted)} needed")
+    for kind in wanted:
+        if set(found[kind]) != {0, 1}:
+            raise CharacterizeError(f"{cell.name} {kind}: values {sorted(found[kind])} searched, 0 and 1 needed")
+    tables = {kind: {value: constraint_table(points, slews) for value, points in found[kind].items()}
+              for kind in wanted}
+
+    edge = "rising" if cell.flop else "falling"
+    pins = {pin.name: pin for pin in view.pins}
+    data, clock = pins[storage.data], pins[storage.clock]
+    data.constraints += [liberty.ConstraintView(storage.clock, f"setup_{edge}", tables["setup"][1],
+                                                tables["setup"][0]),
+                         liberty.ConstraintView(storage.clock, f"hold_{edge}", tables["hold"][0],
+                                                tables["hold"][1])]
+    low = widest(tables["width_low"][0], tables["width_low"][1]) if "width_low" in tables else None
+    clock.constraints.append(liberty.ConstraintView(storage.clock, "min_pulse_width",
+                                                    widest(tables["width_high"][0], tables["width_high"][1]), low))
+    return view
+
+
 # ---- library ---------------------------------------------------------------------------------------------------
 
 def library_name(corner):
@@ -245,25 +311,37 @@ def characterize(names, corners_wanted, extracted, lef, out, work_root, workers,
     for corner in corners_wanted:
         for job in plan(chosen, netlists, corner):
             work.append((corner, job, Path(work_root) / corner.name / folder_name(job)))
-    results = run_all(work, workers)
+    seconds = []
+    results = run_all(work, workers, seconds)
 
-    written = []
+    written, lines = [], []
     Path(out).mkdir(parents=True, exist_ok=True)
     for corner in corners_wanted:
-        mine = [(item[1], result) for item, result in zip(work, results) if item[0] == corner]
-        leakage = {}
-        for job, result in mine:
+        mine = [(item[1], result, length) for item, result, length in zip(work, results, seconds)
+                if item[0] == corner]
+        leakage, searched, transients = {}, {}, 0
+        for job, result, _ in mine:
             if isinstance(job, Leakage):
                 leakage.update(result)
-        timing = [(job, result) for job, result in mine if isinstance(job, (Timing, Opening))]
-        views = [cell_view(cell, timing, leakage, corner, areas[cell.name]) for cell in chosen]
+            if isinstance(job, constraints.Job):
+                searched.setdefault(job.cell.name, {})[job.kind] = result[0]
+                transients += result[1]
+        timing = [(job, result) for job, result, _ in mine if isinstance(job, (Timing, Opening))]
+        views = []
+        for cell in chosen:
+            view = cell_view(cell, timing, leakage, corner, areas[cell.name])
+            if cell.storage:
+                constraint_views(cell, view, searched.get(cell.name, {}))
+            views.append(view)
         slews, loads = grid.indices(1)
         note = f"{library_name(corner)}.lib: generated by python -m woks.characterize from extracted netlists"
-        text = liberty.write(library_name(corner), corner, views, slews, loads, note)
+        text = liberty.write(library_name(corner), corner, views, slews, loads, note, constraints.SLEWS)
         path = Path(out) / f"{library_name(corner)}.lib"
         path.write_text(text)
         written.append(path)
-    return written, len(work)
+        lines.append(f"{corner.name}: {len(mine)} ngspice processes, {transients} constraint transients, "
+                     f"{sum(length for _, _, length in mine):.0f} s of ngspice in all")
+    return written, len(work), lines
 
 
 def workers_available():
@@ -292,13 +370,15 @@ def main(argv=None):
         unknown = set(args.corner or ()) - {corner.name for corner in known}
         if unknown:
             raise CharacterizeError(f"unknown corners {sorted(unknown)}")
-        written, count = characterize(args.cells, wanted, args.extracted, args.lef, args.out, args.work,
-                                      max(args.jobs, 1))
+        written, count, lines = characterize(args.cells, wanted, args.extracted, args.lef, args.out, args.work,
+                                             max(args.jobs, 1))
     except (CharacterizeError, logic.LogicError, grid.GridError, liberty.LibertyError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"wrote {path}")
+    for line in lines:
+        print(line)
     print(f"{count} ngspice runs on {max(args.jobs, 1)} workers in {time.monotonic() - began:.0f} s")
     return 0
 

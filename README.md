@@ -8,7 +8,8 @@ flip-flop DFFDICE_1 (`doc/dffdice.rst`), TAP, FILL1 and FILL4, and they are plac
 the block `counter4_tmr` (`block/`), a triple-redundant ripple counter whose voted bits are held in snapshot
 latches. LATCH_REF, a plain latch with the write
 path of DLXDICE_1, is drawn as a block for the upset study (`doc/dlxdice.rst`). The study finds the critical charge
-of LATCH_REF and strikes every inner net of DLXDICE_1 with two and three times it (`doc/seu.rst`). The remaining
+of LATCH_REF, strikes every inner net of DLXDICE_1 with two and three times it, and every inner net of DFFDICE_1
+with twice it in both clock phases (`doc/seu.rst`). The remaining
 cells follow, and every cell, study and fault not built yet is listed in `signoff/pending`.
 
 The primitives also draw the thin-oxide `nfet_01v8` and `pfet_01v8`. With them the 1.8 V inverter of the Magic
@@ -22,7 +23,7 @@ On a fresh machine two commands are needed.
 
     make         # build every cell's GDS, LEF, Liberty at tt and ss, and Verilog model into build/
     make test    # unit tests, own layout checks, rule study, sizing study, both signoff runs, second
-                 # calculations, then the pending list
+                 # calculations and the constraint sweep, then the pending list
 
 The first `make` creates `.venv` and installs the package into it, and `make test` adds the test and lclayout
 extras. `.ci/run` installs any missing tools, then calls the same targets, and is what CI runs. After a change to a
@@ -30,9 +31,12 @@ cell or to the rule table, `make views` copies the rebuilt LEF, Liberty, Verilog
 and sizing study over the committed ones, which sign-off compares with fresh builds.
 
 The Liberty files are characterised by the project's own ngspice runs (`python -m woks.characterize`) on the
-netlists that `signoff extract` writes, and each Verilog model takes its `specify` delays from the tt Liberty
-(`python -m woks.verilog`). The method and the figures of INV_1 are in `doc/characterisation.rst`, and the
-pull-up to pull-down width ratio of the row in `doc/sizing.rst`.
+netlists that `signoff extract` writes, and each Verilog model takes its `specify` delays and its `$setup`, `$hold`
+and `$width` checks from the tt Liberty (`python -m woks.verilog`). The setup, hold and pulse widths of DLXDICE_1
+and DFFDICE_1 are found by bisection in ngspice sessions that stay open between transients, and `python -m
+woks.characterize.sweep` compares one setup and one hold entry of each with a sweep of D across the closing edge.
+The method and the figures of INV_1 are in `doc/characterisation.rst`, and the pull-up to pull-down width ratio of
+the row in `doc/sizing.rst`.
 
 `python -m woks.drc GDS CELL ...` runs Magic's full rules on cells of one GDS and prints each finding in the fix
 order of the tutorial (missing layer, enclosure, spacing, width). `python -m woks.checks.separation GDS --cell CELL
@@ -42,10 +46,11 @@ which sign-off judges as the row `dice_separation` over the DICE of DLXDICE_1 an
 node). `python3 -m woks.capture` clocks the extracted DFFDICE_1 with three clock slews and counts wrong captures
 (row `capture`).
 
-`python3 -m woks.seu` is the single-node upset bench that sign-off runs on the extracted LATCH_REF and DLXDICE_1 at
-tt and ss, for the rows `qcrit`, `strike`, `dice_hold` and `storage_strikes`. `make seu-study` runs the same bench
-with its margin study and measures the cost of hardening (`python3 -m woks.hardening`), neither of which gates
-anything.
+`python3 -m woks.seu` is the single-node upset bench that sign-off runs on the extracted LATCH_REF, DLXDICE_1 and
+DFFDICE_1 at tt and ss, for the rows `qcrit`, `strike`, `dice_hold` and `storage_strikes` and the project's own rows
+`dff_hold` and `dff_storage_strikes`, which strike the flip-flop in both clock phases. `make seu-study` runs the
+same bench with its margin study and measures the cost of hardening (`python3 -m woks.hardening`), neither of which
+gates anything.
 
 ## 2 Tools
 
