@@ -276,8 +276,10 @@ The next transient depends on the last, so each constraint of each cell runs in 
 models once and takes its transients through a pipe (``woks.characterize.session``). A session that prints an
 error, stops, or answers nothing within 600 s fails the run. The seven constraint jobs of each corner (setup, hold
 and the high pulse of both cells, and the low pulse of the flip-flop) share the pool with the other jobs and start
-first, because they take longest. The run ``python -m woks.characterize`` of ``make lib`` made 1138 constraint
-transients at tt and 1151 at ss.
+first, because they take longest. In a run of ``.ci/run`` held to two cores (``taskset -c 0,1``), ``python -m
+woks.characterize`` of ``make lib`` made 883 constraint transients at tt and 888 at ss. Its 40 ngspice processes
+took 597 s for both corners, and the fourteen constraint sessions took 266 s (tt) and 274 s (ss) of the 1102 s
+that the jobs ran in all.
 
 The figures at 0.2 ns are given in ``doc/dlxdice.rst`` and ``doc/dffdice.rst``. ``signoff run`` simulates each
 constraint again at one grid point, where the cell must work at the Liberty value and be disturbed 30 % short of it.

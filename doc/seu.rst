@@ -181,8 +181,9 @@ S3     0       high   1.629 V      1.957 V
 S4     1       high   1.494 V      1.756 V
 =====  ======  =====  ===========  ===========
 
-With the flip-flop the bench makes 25 ngspice runs at each corner. It took 73.7 s at tt and 76.5 s at ss, of which
-the flip-flop's decks took 51.1 s and 52.9 s, on a machine that was running other simulations at the same time.
+With the flip-flop the bench makes 25 ngspice runs at each corner. In a run of ``.ci/run`` held to two cores
+(``taskset -c 0,1``), with both corners at once, it took 77.8 s at tt and 82.4 s at ss, of which the flip-flop's 12
+decks took 52.5 s and 56.0 s. The figures of the table above were the same in that run.
 
 
 5 Node-short fault
