@@ -16,7 +16,6 @@ from woks.characterize.liberty import CellView, LibertyError, PinView
 from woks.characterize.measure import Waveforms
 from woks.characterize.session import Session, SessionError, problems
 from woks.characterize.sweep import SweepError
-from woks.verilog import VerilogError
 
 CASES = Path(__file__).parent / "cases" / "constraints"
 VDD   = 3.3
@@ -486,7 +485,7 @@ def test_latch_checks_are_against_the_falling_enable():
 
 def test_verilog_checks_without_a_hold_group_fail():
     text = library_text(FLOP).replace('timing_type : "hold_rising";', 'timing_type : "hold_falling";')
-    with pytest.raises(VerilogError, match="0 hold_rising groups"):
+    with pytest.raises(LibertyError, match="0 hold_rising groups from CLK"):
         verilog.timing_checks(liberty.read(text), FLOP)
 
 
@@ -525,6 +524,18 @@ def test_sweep_reads_its_entry_from_the_liberty_file():
     sweeps = sweep.sweeps_of(library, FLOP)
     assert sweeps[0].values[0] <= 511 - sweep.SPAN and sweeps[0].values[-1] >= 511 + sweep.SPAN
     assert all(later - earlier == sweep.STEP for earlier, later in zip(sweeps[0].values, sweeps[0].values[1:]))
+
+
+def test_sweep_without_the_setup_group_fails():
+    text = library_text(FLOP).replace('timing_type : "setup_rising";', 'timing_type : "setup_falling";')
+    with pytest.raises(SweepError, match="0 setup_rising groups from CLK"):
+        sweep.table_value(liberty.read(text), FLOP, "setup", 1)
+
+
+@pytest.mark.parametrize("kind, value, expected", [("setup", 1, "rise"), ("setup", 0, "fall"),
+                                                   ("hold", 0, "rise"), ("hold", 1, "fall")])
+def test_rise_constraint_is_the_data_rising_into_a_setup_and_out_of_a_hold(kind, value, expected):
+    assert constraints.side(kind, value) == expected
 
 
 def test_sweep_of_a_library_on_other_indices_fails():

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import logic
-from .characterize import liberty
+from .characterize import constraints, liberty
 from .characterize.liberty import LibertyError
 
 # Each specify delay is one entry of the tt tables, at the fourth input slew and the fourth load of the cell's drive
@@ -68,17 +68,13 @@ def timing_checks(library, cell):
     found = library.find("cell", cell.name)
     if len(found) != 1:
         raise VerilogError(f"the Liberty file holds {len(found)} cells {cell.name}, expected one")
-    edge = "posedge" if cell.flop else "negedge"
-    kind = "rising" if cell.flop else "falling"
+    kind = constraints.closing_edge(cell)
+    edge = "posedge" if kind == "rising" else "negedge"
     clock, data = storage.clock, storage.data
     row, column = CHECK_POINT
 
     def group(pin, timing_type):
-        groups = [item for item in found[0].one("pin", pin).find("timing")
-                  if item.attributes.get("related_pin") == clock and item.attributes.get("timing_type") == timing_type]
-        if len(groups) != 1:
-            raise VerilogError(f"{cell.name} {pin}: {len(groups)} {timing_type} groups from {clock}")
-        return groups[0]
+        return found[0].one("pin", pin).timing(clock, timing_type)
 
     def entry(timing, name):
         table = timing.table(name)

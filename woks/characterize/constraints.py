@@ -40,9 +40,23 @@ TIMEOUT    = 600           # s, a guard against a hung ngspice only
 
 KINDS      = ("setup", "hold", "width_high", "width_low")
 
+# The captured value whose table is Liberty's rise constraint: a setup's data rises into a 1, and a hold's data
+# rises away from a 0
+RISING     = {"setup": 1, "hold": 0}
+
 
 class ConstraintError(CharacterizeError):
     pass
+
+
+def closing_edge(cell):
+    """The edge of the clock pin that closes the cell, as Liberty names it in setup_ and hold_."""
+    return "rising" if cell.flop else "falling"
+
+
+def side(kind, value):
+    """rise or fall: the Liberty constraint of a setup or hold table in which the cell captures `value`."""
+    return "rise" if value == RISING[kind] else "fall"
 
 
 # ---- what is measured ------------------------------------------------------------------------------------------

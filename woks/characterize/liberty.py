@@ -272,6 +272,14 @@ class Group:
             raise LibertyError(f"{self.kind} {self.names}: no attribute {name}")
         return self.attributes[name]
 
+    def timing(self, related, timing_type):
+        """The one timing group of this pin from `related` of the given type."""
+        found = [group for group in self.find("timing") if group.attributes.get("related_pin") == related
+                 and group.attributes.get("timing_type") == timing_type]
+        if len(found) != 1:
+            raise LibertyError(f"{self.kind} {self.names}: {len(found)} {timing_type} groups from {related}")
+        return found[0]
+
     def curve(self, kind):
         group = self.one(kind)
         try:

@@ -260,8 +260,7 @@ def widest(first, second):
 def constraint_views(cell, view, found, slews=constraints.SLEWS):
     """Attach setup and hold to the data pin and the pulse widths to the clock pin of a sequential cell's view.
 
-    `found` holds, by kind and then by the value that the cell captures, the searched points of each table. A
-    setup's rise constraint is the data rising into a 1, and a hold's is the data rising away from a 0.
+    `found` holds, by kind and then by the value that the cell captures, the searched points of each table.
     """
     storage = cell.storage
     wanted = constraints.kinds(cell)
@@ -273,13 +272,13 @@ def constraint_views(cell, view, found, slews=constraints.SLEWS):
     tables = {kind: {value: constraint_table(points, slews) for value, points in found[kind].items()}
               for kind in wanted}
 
-    edge = "rising" if cell.flop else "falling"
+    edge = constraints.closing_edge(cell)
     pins = {pin.name: pin for pin in view.pins}
     data, clock = pins[storage.data], pins[storage.clock]
-    data.constraints += [liberty.ConstraintView(storage.clock, f"setup_{edge}", tables["setup"][1],
-                                                tables["setup"][0]),
-                         liberty.ConstraintView(storage.clock, f"hold_{edge}", tables["hold"][0],
-                                                tables["hold"][1])]
+    for kind in ("setup", "hold"):
+        rising = constraints.RISING[kind]
+        data.constraints.append(liberty.ConstraintView(storage.clock, f"{kind}_{edge}", tables[kind][rising],
+                                                       tables[kind][1 - rising]))
     low = widest(tables["width_low"][0], tables["width_low"][1]) if "width_low" in tables else None
     clock.constraints.append(liberty.ConstraintView(storage.clock, "min_pulse_width",
                                                     widest(tables["width_high"][0], tables["width_high"][1]), low))

@@ -68,16 +68,10 @@ def boundary(values, outcomes):
 def table_value(library, cell, kind, value, point=POINT):
     """The Liberty entry, in ps, of the constraint that `kind` and the captured `value` name."""
     storage = cell.storage
-    edge = "rising" if cell.flop else "falling"
-    side = {("setup", 1): "rise", ("setup", 0): "fall", ("hold", 0): "rise", ("hold", 1): "fall"}[(kind, value)]
+    edge, side = constraints.closing_edge(cell), constraints.side(kind, value)
     try:
         pin = library.one("cell", cell.name).one("pin", storage.data)
-        groups = [group for group in pin.find("timing")
-                  if group.attributes.get("related_pin") == storage.clock
-                  and group.attributes.get("timing_type") == f"{kind}_{edge}"]
-        if len(groups) != 1:
-            raise SweepError(f"{cell.name} {storage.data}: {len(groups)} {kind}_{edge} groups from {storage.clock}")
-        table = groups[0].table(f"{side}_constraint")
+        table = pin.timing(storage.clock, f"{kind}_{edge}").table(f"{side}_constraint")
     except LibertyError as error:
         raise SweepError(f"{cell.name}: {error}") from error
     slews = tuple(slew for slew in constraints.SLEWS)
