@@ -243,22 +243,38 @@ bench. The bench's own test compares each of its delays with a plain ``.meas`` d
 =============
 
 DLXDICE_1 and DFFDICE_1 carry the setup and hold of D to the edge that closes them (GATE falling, CLK rising) and
-the least pulse widths of that pin (GATE high, CLK high and low). Setup and hold tables are 3 x 3, by the clock's
-slew in rows and the data's slew in columns, and the pulse widths have one row over the clock's slew. Both indices
-are 0.01, 0.2 and 1.2 ns. The tables stop short of the 3 ns of the delay tables because a 3 ns clock edge is still
-moving 2 ns after its 50 % point, where the pass rule below reads the cell. OpenSTA extends the tables beyond
-1.2 ns.
+the least pulse widths of that pin (GATE high, CLK high and low). Setup and hold tables are 7 x 5, by the clock's
+slew in rows (0.01, 0.1, 0.2, 0.4, 0.7, 1.2 and 3 ns) and the data's slew in columns (0.01, 0.2, 0.6, 1.2 and
+3 ns), and the pulse widths have one row over the clock's slews. Both indices end at the 3 ns ``max_transition`` of
+the pins, so a timer interpolates between entries at every slew that the Liberty allows and never extends a table,
+and the characteriser stops on an index that ends short of a pin's ``max_transition``. The flip-flop's setup falls
+from a sharp clock to a minimum near 0.7 ns and then rises, because its clock inverters switch ever earlier before
+the clock's 50 % point as the edge slows, and the clock's index has entries on both sides of that minimum.
 
 Each transient first stores the old value with sharp edges and then applies the edges under test at the table's
 slews, with 10 fF on Q. A setup moves D into the new value that long before the 50 % point of the closing edge, a
 hold takes it away that long after, and a pulse width is the time between the 50 % points of the clock pulse. A
 pulse narrower than its ramp turns back before it reaches the other rail, and one of no width only touches VDD / 2.
 A point passes only when Q and every storage node of the cell (X1 to X4, or M1 to M4 and S1 to S4) lie within 10 %
-of VDD of the new value's rail 2 ns after the closing edge, and the delay into Q has grown by no more than 10 % over
-its value at the long end of the bracket. The delay is CLK to Q for the flip-flop, D to Q for the latch's setup and
-GATE to Q for its pulse. The latch's hold has no such delay, because Q took the new value long before GATE fell, so
-it is judged on the levels alone. A pair of nodes that is written and then pulled back by the other pair fails the
-levels, whatever Q did in between (finding R10).
+of VDD of the new value's rail 2 ns after the last input ramp has ended, and the delay into Q has grown by no more
+than 10 % over its value at the long end of the bracket. The delay is CLK to Q for the flip-flop, D to Q for the
+latch's setup and GATE to Q for its pulse. The latch's hold has no such delay, because Q took the new value long
+before GATE fell, so Q must instead stay within 10 % of VDD of its rail from the start of the closing ramp on. A pair
+of nodes that is written and then pulled back by the other pair fails the levels, whatever Q did in between
+(finding R10). Each transient stops 25 ps after the judging moment, half a maximum step off the whole steps counted
+from the last ramp's corner, and a stop time that ngspice writes twice with the same voltages is read once.
+
+A timer reads a table along straight lines between entries, and where the constraint bends down between two
+entries that line lies below it. So each table is searched once more halfway along every interval of the clock's
+index, with 0.2 ns on the data, and of the data's index, with 0.2 ns on the clock. Where the least passing time
+there lies above the mean of the two entries, the entries at both ends of that interval are raised by the
+difference, rounded up to a whole picosecond, in every row or column. An entry beside two intervals takes the
+greater of their differences, and an entry's clock and data allowances add. The Liberty's entries are the searched
+values plus these allowances. Where the pass rule reads a delay, its 10 % push-out leaves the cell some time to
+spare at the table's value, and an allowance measured in one column or row serves them all. The latch's hold is
+read on levels alone and fails at the very time the cell flips, so its halfway points are searched in every row
+and every column, each raising its own entries. The ``constraint_slews`` row below tries the Liberty between
+entries.
 
 Every entry is searched with ``woks.characterize.bisect`` on a grid of whole picoseconds, to 1 ps, and the table
 holds the passing end. The long end of the bracket (2 ns between the ramps, for example 2333 ps of setup at 0.2 ns)
@@ -266,7 +282,7 @@ is simulated first and gives the reference delay, and the short end is the same 
 edge, or a pulse of no width. The entries are taken in rows, each row in the other direction to the last, so that
 each one follows its neighbour. An entry's search starts from its neighbour's result, moved by the change that the
 same step of slew made in the row or column beside it, or else by the last change along its own line scaled to the
-slews. It tries 16 ps either side of that start and widens by doubling until one end passes and the other fails.
+slews. It tries 8 ps either side of that start and widens by doubling until one end passes and the other fails.
 The first entry of the table in which the cell captures a 1 starts from both ends of the whole bracket, and the
 first entry of the table that captures a 0 starts from it. A search that needs more than 40 transients for one
 entry fails, and so does a long end that fails or a short end that passes. Because every step lies on the grid, an
@@ -276,10 +292,8 @@ The next transient depends on the last, so each constraint of each cell runs in 
 models once and takes its transients through a pipe (``woks.characterize.session``). A session that prints an
 error, stops, or answers nothing within 600 s fails the run. The seven constraint jobs of each corner (setup, hold
 and the high pulse of both cells, and the low pulse of the flip-flop) share the pool with the other jobs and start
-first, because they take longest. In a run of ``.ci/run`` held to two cores (``taskset -c 0,1``), ``python -m
-woks.characterize`` of ``make lib`` made 883 constraint transients at tt and 888 at ss. Its 40 ngspice processes
-took 597 s for both corners, and the fourteen constraint sessions took 266 s (tt) and 274 s (ss) of the 1102 s
-that the jobs ran in all.
+first, because they take longest. A run of ``make lib`` with eight workers made 4169 constraint transients at tt and
+4167 at ss, bends included; its 40 ngspice processes ran 1089 s (tt) and 993 s (ss) in all and ended in 347 s.
 
 The figures at 0.2 ns are given in ``doc/dlxdice.rst`` and ``doc/dffdice.rst``. ``signoff run`` simulates each
 constraint again at one grid point, where the cell must work at the Liberty value and be disturbed 30 % short of it.
@@ -292,8 +306,24 @@ falling D at 0.2 ns, so that a swapped rise and fall table or a wrong row fails.
 ==========  ========================  ===============  ===============
 Cell        Entry                     Liberty (ps)     sweep (ps)
 ==========  ========================  ===============  ===============
-DLXDICE_1   setup, D rising           463              465
-DLXDICE_1   hold, D falling           -515             -515
-DFFDICE_1   setup, D rising           563              565
-DFFDICE_1   hold, D falling           -414             -410
+DLXDICE_1   setup, D rising           466              465
+DLXDICE_1   hold, D falling           -510             -515
+DFFDICE_1   setup, D rising           564              565
+DFFDICE_1   hold, D falling           -407             -410
 ==========  ========================  ===============  ===============
+
+Each Liberty entry here includes its bend allowance, so it may lie a few picoseconds above the sweep's boundary.
+
+The sign-off row ``constraint_slews`` (``python3 -m woks.constraint_slews``, a command bench of ``signoff run``)
+reads the committed Liberty as a timer does, bilinear between entries and along the last two entries beyond an
+index, and tries each figure on the extracted cell at tt and ss. Its pairs of clock and data slews are a clock of
+1.6 and 3 ns with 0.2 ns on D, 3 ns on D with 0.2 ns on the clock, and eight pairs between the index entries on one
+or both pins (0.3, 0.9, 2.1 and 1.6 ns on the clock, 0.1, 0.6, 2.1 and 1.6 ns on D, and 0.5 with 0.4 ns). At each
+pair it tries the setup and hold of both values and each least pulse width of both values, a setup as D moved that
+long before the closing edge, a hold as D taken away that long after it, and a pulse of that width. Q and every
+storage node must hold the new value 6 ns after the last ramp has ended, at least 8 ns after the clock's 50 % point.
+A slew past a pin's ``max_transition`` is listed and not tried. ``signoff sim signoff/woks.toml constraint_slews``
+on the Liberty files of the run above tried 130 figures at each corner and all held. The same bench on the earlier
+files, whose tables stopped at 1.2 ns, failed 31 of 108 at ss. The bench's own reading of a table agrees with
+OpenSTA's ``report_checks`` and ``report_check_types -min_pulse_width`` to 0.1 ps, beyond and between entries
+(``tests/test_constraint_slews.py``).

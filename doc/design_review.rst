@@ -7,7 +7,7 @@ they could show, and the plan was fixed. The table in
 section 1 keeps each finding with the test or run that covers it in this repository. Section 2 holds cases of a
 second reading of the plan, section 3 the faults found while the first cells were drawn, which changed the row
 template, section 4 the review of that template, section 5 the faults found by the rule table study and section 6
-the review of the amended plan. "Not yet built" means that the part which carries the fix has not been drawn or
+the review of the amended plan and section 7 the faults found in the committed views. "Not yet built" means that the part which carries the fix has not been drawn or
 written yet, and the item is on ``signoff/pending``.
 
 
@@ -54,7 +54,7 @@ The findings of the first review are listed below.
      - 7 x 7 constraint tables need about 70 minutes
      - high
      - 3 x 3 constraint tables, warm-started bisection, 10 ps step
-     - characterisation time on two cores in each closing note; 3 x 3 setup and hold tables and three-point pulse widths of DLXDICE_1 and DFFDICE_1, searched on a 1 ps grid in ngspice sessions that load the models once, each entry started from its neighbour (about 890 constraint transients a corner, ``doc/characterisation.rst``); ``woks.characterize.bisect`` with tests of both bracket ends, the count limit, the warm start and the grid
+     - characterisation time on two cores in each closing note; 7 x 4 setup and hold tables and seven-point pulse widths of DLXDICE_1 and DFFDICE_1 (finding L1), searched on a 1 ps grid in ngspice sessions that load the models once, each entry started from its neighbour (``doc/characterisation.rst``, section 9); ``woks.characterize.bisect`` with tests of both bracket ends, the count limit, the warm start and the grid
    * - R7
      - a whole-Qcrit margin sweep fills the sign-off time
      - medium
@@ -74,7 +74,7 @@ The findings of the first review are listed below.
      - setup taken from Q's arrival misses a DICE whose written pair is pulled back
      - medium
      - a constraint point passes only when Q and all four nodes hold the new value and Q's delay pushes out by at most 10 %
-     - ``woks.characterize.constraints``, whose pass rule reads Q and every storage node 2 ns after the closing edge and the delay into Q, with tests of a node written and pulled back, Q 9 % and 11 % late and a missing or garbled waveform file; ``signoff run`` arcs at one grid point of every constraint at tt and ss; a sweep of D in 5 ps steps (``python -m woks.characterize.sweep`` in ``make test``) within 10 ps of one setup and one hold entry of each cell
+     - ``woks.characterize.constraints``, whose pass rule reads Q and every storage node 2 ns after the last input ramp ends and the delay into Q, with tests of a node written and pulled back, Q 9 % and 11 % late and a missing or garbled waveform file; ``signoff run`` arcs at one grid point of every constraint at tt and ss; a sweep of D in 5 ps steps (``python -m woks.characterize.sweep`` in ``make test``) within 10 ps of one setup and one hold entry of each cell
    * - R11
      - with the strike polarity swapped nothing upsets, and the bound passes as Qcrit
      - medium
@@ -292,3 +292,22 @@ specification, the plan, the template document, this table and the rule table. T
      - medium
      - a core 29.76k + 2.40 um wide with the flow's own taps, so every row starts and ends with TAP and every segment is 57 sites (case V5), and a core area that counts every tap
      - ``python -m woks.arrangements`` fails a row that does not start and end with TAP; stage 3 of the block routed by ``signoff run``
+
+
+7 Faults found in the committed views
+=====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - constraint tables ending at 1.2 ns, below the 3 ns max_transition, are extended by the timer, and with a 3 ns clock the extended setup loses D
+     - high
+     - tables to 3 ns, read after the ramps end
+     - row ``constraint_slews``

@@ -138,26 +138,30 @@ D capacitance (fF)              13.28              13.07
 leakage, eight states (pW)      95.4 to 213.4      1300 to 2856
 ==============================  =================  =================
 
-The constraints are found by the search of ``doc/characterisation.rst`` (section 9). A point passes only when Q
-and all eight storage nodes hold the new value 2 ns after the edge that closes the capturing DICE (the rising edge
-for setup, hold and the low pulse, the falling edge for the high pulse) and the CLK to Q delay has grown by no more
-than 10 % over its value with a long setup, hold or pulse. The same run gave the entries below at 0.2 ns on CLK and
-on D, into 10 fF, with the PDK's plain 3.3 V flip-flop beside them from its own Liberty at tt and the same slews.
+The constraints are found by the search of ``doc/characterisation.rst`` (section 9). A point passes only when Q and
+all eight storage nodes hold the new value 2 ns after the last input ramp has ended and the CLK to Q delay has grown
+by no more than 10 % over its value with a long setup, hold or pulse. The same run gave the entries below at 0.2 ns
+on CLK and on D, into 10 fF, with the PDK's plain 3.3 V flip-flop beside them from its own Liberty at tt and the
+same slews.
 
 ==============================  =================  =================  =================
 Figure                          tt                 ss                 PDK flip-flop, tt
 ==============================  =================  =================  =================
-setup, D rise / fall (ps)       563 / 713          833 / 1008         118 / 172
-hold, D rise / fall (ps)        -258 / -414        -304 / -476        -63 / -59
+setup, D rise / fall (ps)       564 / 715          833 / 1014         118 / 172
+hold, D rise / fall (ps)        -253 / -407        -297 / -468        -63 / -59
 CLK high / low pulse (ps)       409 / 593          529 / 875          not given
 ==============================  =================  =================  =================
 
 D reaches the master through two data inverters and a pass device, while the master closes one clock inverter
 after CLK rises, so the setup is long and the hold negative. The least low pulse is the time the master needs to be
-written, and the least high pulse the time the slave needs. The tables run from 0.01 to
-1.2 ns on both pins. A sweep of D in 5 ps steps across the rising edge (``python -m woks.characterize.sweep`` in
-``make test``), read by the same pass rule, put the setup of a rising D at 565 ps and the hold of a falling D at
--410 ps, against 563 and -414 ps in the table.
+written, and the least high pulse the time the slave needs. The tables run from 0.01 to 3 ns on both pins, the
+pins' ``max_transition``. The setup is least near a 0.7 ns clock and grows with slower clocks, because the clock
+inverters switch ever earlier before the 50 % point of CLK: with a 3 ns clock and 0.2 ns on D, the same run gave a
+setup of a rising / falling D of 897 / 1044 ps at tt and 962 / 1149 ps at ss, and a least low pulse of 1592 and
+1656 ps. A sweep of D in 5 ps steps across the rising edge (``python -m woks.characterize.sweep`` in ``make
+test``), read by the same pass rule, put the setup of a rising D at 565 ps and the hold of a falling D at -410 ps,
+against 564 and -407 ps in the table. The row ``constraint_slews`` of ``signoff run`` tries the Liberty's figures on
+the cell at slews up to 3 ns and between the entries (section 9 of ``doc/characterisation.rst``).
 
 The ``capture`` bench of ``signoff run`` clocks the extracted cell with straight ramps of 0.1, 0.5 and 1.5 ns, with
 D moving in the high phase, and checks Q and all eight storage nodes after every rising edge and through the low

@@ -117,26 +117,29 @@ GATE capacitance (fF)           7.64               7.56
 leakage, six states (pW)        47.6 to 118.5      647 to 1581
 ==============================  =================  =================
 
-The constraints are found by the search of ``doc/characterisation.rst`` (section 9). A point passes only when Q
-and X1 to X4 hold the new value 2 ns after GATE has fallen, and for the setup only when the D to Q delay has grown by
-no more than 10 % over its value with a long setup. The same run gave the entries below at 0.2 ns on GATE and on D,
-into 10 fF, with the PDK's plain 3.3 V latch beside them from its own Liberty at tt and the same slews.
+The constraints are found by the search of ``doc/characterisation.rst`` (section 9). A point passes only when Q and
+X1 to X4 hold the new value 2 ns after the last input ramp has ended, for the setup only when the D to Q delay has
+grown by no more than 10 % over its value with a long setup, and for the hold only when Q has stayed within 10 % of
+VDD of its rail from the start of GATE's fall. The same run gave the entries below at 0.2 ns on GATE and on D, into
+10 fF, with the PDK's plain 3.3 V latch beside them from its own Liberty at tt and the same slews.
 
 ==============================  =================  =================  =================
 Figure                          tt                 ss                 PDK latch, tt
 ==============================  =================  =================  =================
-setup, D rise / fall (ps)       463 / 554          609 / 692          93 / 278
-hold, D rise / fall (ps)        -432 / -515        -567 / -645        -50 / -172
-GATE high pulse (ps)            374                461                not given
+setup, D rise / fall (ps)       466 / 554          610 / 692          93 / 278
+hold, D rise / fall (ps)        -427 / -510        -561 / -639        -50 / -172
+GATE high pulse (ps)            381                461                not given
 ==============================  =================  =================  =================
 
 The setup is long and the hold deeply negative because D reaches the storage nodes only through the two data
 inverters and a pass device, while GATE closes the pass devices directly. The window in which D must be steady,
-setup plus hold, is 31 to 39 ps at tt. A late D edge can write one pair of nodes and see it pulled back by the other
-pair (finding R10), so every node is judged and not Q alone. The tables run from 0.01 to 1.2 ns on both pins, and
-the setup at a GATE slew of 1.2 ns is 1.12 / 1.21 ns at tt. A sweep of D in 5 ps steps across the closing edge
-(``python -m woks.characterize.sweep`` in ``make test``), read by the same pass rule, put the setup of a rising D at
-465 ps and the hold of a falling D at -515 ps, against 463 and -515 ps in the table.
+setup plus hold, is 39 to 44 ps at tt. A late D edge can write one pair of nodes and see it pulled back by the other
+pair (finding R10), so every node is judged and not Q alone. The tables run from 0.01 to 3 ns on both pins, the
+pins' ``max_transition``, and the setup of a rising / falling D at a GATE slew of 3 ns is 2354 / 2371 ps at tt. A
+sweep of D in 5 ps steps across the closing edge (``python -m woks.characterize.sweep`` in ``make test``), read by
+the same pass rule, put the setup of a rising D at 465 ps and the hold of a falling D at -515 ps, against 466 and
+-510 ps in the table. The row ``constraint_slews`` of ``signoff run`` tries the Liberty's figures on the cell at
+slews up to 3 ns and between the entries (section 9 of ``doc/characterisation.rst``).
 
 Into four INV_1 inputs, driven by an INV_1, the ``rise_fall`` bench of ``signoff run`` gave the delays below. The
 ratio farthest from 1 over both arcs is D to Q, 0.915 at tt, within the specification's 0.8 to 1.25. With a plain

@@ -222,12 +222,21 @@ def test_wrdata_file_is_read():
         waves["i(vpwr)"]
 
 
+def test_stop_time_written_twice_with_the_same_voltages_is_read_once():
+    # the last row repeats the stop time with v(y) 0.9 uV away, inside the 1 uV allowed
+    waves = measure.read_wrdata(CASES / "wrdata_stop_twice.txt")
+    assert list(waves.time) == [0.0, 1e-10, 2e-10]
+    assert waves["v(y)"][-1] == pytest.approx(0.1)
+
+
 @pytest.mark.parametrize("name, message", [("missing.txt", "cannot read"),
                                            ("wrdata_empty.txt", "empty"),
                                            ("wrdata_header.txt", "does not start with time"),
                                            ("wrdata_short_row.txt", "line 3: 2 fields for 3 vectors"),
                                            ("wrdata_not_a_number.txt", "line 3: not a number"),
                                            ("wrdata_time_stalls.txt", "time does not increase"),
+                                           ("wrdata_time_repeats.txt", "time does not increase"),
+                                           ("wrdata_stop_twice_moved.txt", "time does not increase"),
                                            ("wrdata_not_finite.txt", "not finite")])
 def test_bad_wrdata_file_fails(name, message):
     with pytest.raises(MeasureError, match=message):

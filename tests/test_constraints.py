@@ -2,6 +2,7 @@
 # test_constraints.py                   constraint search, pass rule, views and sweep
 # ---------------------------------------------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import numpy
@@ -28,6 +29,7 @@ LATCH = logic.Cell("DLXDICE_1", inputs=("D", "GATE"), outputs={"Q": "IQ"}, latch
 FLOP  = logic.Cell("DFFDICE_1", inputs=("CLK", "D"), outputs={"Q": "IQ"}, flop=logic.Flop("CLK", "D", "IQ"),
                    nodes={"M1": "IQ", "M2": "IQ_N", "S1": "IQ", "S2": "IQ_N"})
 SLEW  = 0.2 * NS
+THREE = (0.01, 0.2, 1.2)       # a small index for the tests of the search and the views, ns
 
 
 # ---- helpers ---------------------------------------------------------------------------------------------------
@@ -82,10 +84,15 @@ def stepped(boundaries, calls=None):
     return simulate
 
 
-def grid_of(values, slews=constraints.SLEWS):
+def grid_of(values, slews=THREE):
     """Boundaries by (clock slew, data slew) in ps from rows of values."""
     return {(round(slews[row] * 1e3), round(slews[column] * 1e3)): value
             for row, line in enumerate(values) for column, value in enumerate(line)}
+
+
+def last_ramp_end(plan):
+    """Where the last corner of any input's ramps lies before the transient's end."""
+    return max(max(time for time in points[0::2] if time < plan.end) for points in plan.waveforms.values())
 
 
 # ---- stimulus --------------------------------------------------------------------------------------------------
@@ -101,7 +108,21 @@ def test_setup_moves_the_data_that_long_before_the_closing_edge(cell, constraint
     assert closing == pytest.approx(plan.closing, abs=1e-15)
     assert len(moved) == 1
     assert plan.closing - moved[0] == pytest.approx(constraint * PS, abs=1e-15)
-    assert plan.judge == pytest.approx(plan.closing + 2 * NS)
+    assert plan.judge == pytest.approx(last_ramp_end(plan) + constraints.JUDGE)
+
+
+@pytest.mark.parametrize("kind, constraint, last", [("setup", 300, "CLK"), ("setup", -200, "D"), ("hold", -400, "CLK"),
+                                                    ("hold", 150, "D"), ("width_high", 500, "CLK")])
+def test_trial_is_judged_two_nanoseconds_after_its_last_ramp_ends(kind, constraint, last):
+    check = Check(FLOP, kind, 1, 3.0 * NS if last == "CLK" else SLEW, 3.0 * NS if last == "D" else SLEW)
+    plan = constraints.stimulus(check, constraint * PS, VDD)
+    points = plan.waveforms[last]
+    ended = max(time for time in points[0::2] if time < plan.end)
+    assert ended == pytest.approx(last_ramp_end(plan))
+    assert plan.judge == pytest.approx(ended + constraints.JUDGE)
+    assert ended - plan.closing >= measure.ramp_time(3.0 * NS) / 2 - 1e-15
+    later = constraints.stimulus(check, constraint * PS, VDD, settle=6 * NS)
+    assert later.judge == pytest.approx(ended + 6 * NS)
 
 
 @pytest.mark.parametrize("cell", [LATCH, FLOP], ids=["latch", "flop"])
@@ -151,8 +172,8 @@ def test_latch_has_no_low_pulse_width():
 def test_time_never_runs_back_at_either_end_of_a_bracket(cell, kind):
     if kind not in constraints.kinds(cell):
         return
-    for slew in constraints.SLEWS:
-        check = Check(cell, kind, 0, slew * NS, slew * NS)
+    for clock, data in zip(constraints.CLOCK_SLEWS, constraints.DATA_SLEWS * 2):
+        check = Check(cell, kind, 0, clock * NS, data * NS)
         for constraint in (check.passing, check.failing):
             plan = constraints.stimulus(check, constraint * PS, VDD)
             for points in plan.waveforms.values():
@@ -160,6 +181,9 @@ def test_time_never_runs_back_at_either_end_of_a_bracket(cell, kind):
                 assert all(later >= earlier for earlier, later in zip(times, times[1:]))
                 # no source ends exactly where the transient does, which stalls ngspice's step there
                 assert times[-1] > plan.end
+            # nor a whole number of maximum steps after the last ramp's corner
+            steps = (plan.end - last_ramp_end(plan)) / constraints.MAX_STEP
+            assert steps % 1 == pytest.approx(0.5)
 
 
 # ---- pass rule -------------------------------------------------------------------------------------------------
@@ -217,11 +241,25 @@ def test_latch_setup_delay_is_taken_from_the_data_edge():
     assert plan.trigger[0] == "D" and plan.trigger[2] == pytest.approx(plan.closing - 300 * PS)
 
 
-def test_latch_hold_is_judged_on_the_levels_alone():
+def test_latch_hold_is_judged_on_the_levels_and_a_steady_q():
     check = Check(LATCH, "hold", 1, SLEW, SLEW)
     plan = constraints.stimulus(check, -100 * PS, VDD)
     assert plan.trigger is None and not check.delayed
+    assert plan.watch == pytest.approx(plan.closing - measure.ramp_time(SLEW) / 2)
     assert constraints.judge(waveforms(check, plan), check, plan, VDD, None).passed
+
+
+@pytest.mark.parametrize("dip, moment, passed", [(0.09, "after", True), (0.11, "after", False),
+                                                 (0.5, "before", True)])
+def test_latch_hold_whose_q_dips_past_ten_percent_after_the_closing_ramp_starts_fails(dip, moment, passed):
+    check = Check(LATCH, "hold", 1, SLEW, SLEW)
+    plan = constraints.stimulus(check, -100 * PS, VDD)
+    middle = plan.watch + (200 * PS if moment == "after" else -200 * PS)
+    glitch = [(0.0, 1), (middle - 50 * PS, 1), (middle, 1 - dip), (middle + 50 * PS, 1)]
+    verdict = constraints.judge(waveforms(check, plan, output=glitch), check, plan, VDD, None)
+    assert verdict.passed is passed
+    if not passed:
+        assert verdict.wrong == [f"Q strays to {VDD * (1 - dip):.3f} V"]
 
 
 def test_q_that_never_crosses_fails():
@@ -302,18 +340,18 @@ def test_every_search_step_uses_the_delay_of_the_passing_end():
                          ids=["rising", "falling"])
 def test_unequal_neighbouring_points_in_both_orders_give_the_same_table(values):
     boundaries = grid_of(values)
-    points = constraints.table(stepped(boundaries), FLOP, "setup", 1)
+    points = constraints.table(stepped(boundaries), FLOP, "setup", 1, THREE, THREE, bends=False)
     found = [[points[(row, column)].value for column in range(3)] for row in range(3)]
     assert found == values
     cold = [[constraints.search(stepped(boundaries), Check(FLOP, "setup", 1, row * NS, column * NS)).value
-             for column in constraints.SLEWS] for row in constraints.SLEWS]
+             for column in THREE] for row in THREE]
     assert cold == values
 
 
 def test_table_starts_each_point_from_its_neighbour():
     calls = []
     constraints.table(stepped(grid_of([[500, 520, 540], [560, 580, 600], [620, 640, 660]]), calls), FLOP,
-                      "setup", 1)
+                      "setup", 1, THREE, THREE, bends=False)
     second = [call for call in calls if (call[0], call[1]) == (0.01 * NS, 0.2 * NS)]
     # after the passing end, the first step lies on the passing side of the first point's 500 ps
     assert second[1][2] == 500 + constraints.WIDTH
@@ -328,13 +366,130 @@ def test_table_starts_each_point_from_its_neighbour():
     ({(0, 0): 231, (1, 0): 374}, (1, 0), (2, 0), 374 + round(143 * 1.0 / 0.19))],
     ids=["neighbour", "line", "row_before", "column_beside", "pulse_line"])
 def test_each_search_starts_from_its_neighbour_moved_by_the_step_beside_it(found, previous, position, expected):
-    assert constraints.start(found, constraints.SLEWS, previous, position) == expected
+    assert constraints.start(found, (THREE, THREE), previous, position) == expected
+
+
+def test_start_scales_a_line_by_the_slews_of_its_own_axis():
+    found = {(0, 0): 300, (0, 1): 400}
+    # a step of 100 ps over the data's 0.01 to 0.2 ns, carried on to 1.2 ns of the data's index
+    assert constraints.start(found, ((0.01, 0.5, 3.0), (0.01, 0.2, 1.2)), (0, 1), (0, 2)) == 400 + round(100 / 0.19)
+    found = {(0, 0): 300, (1, 0): 400}
+    assert constraints.start(found, ((0.01, 0.5, 3.0), (0.01, 0.2, 1.2)), (1, 0), (2, 0)) == 400 + round(
+        100 * 2.5 / 0.49)
+
+
+def test_table_runs_over_the_clock_index_by_rows_and_the_data_index_by_columns():
+    clock, data = (0.01, 0.4, 3.0), (0.01, 3.0)
+    boundaries = {(round(row * 1e3), round(column * 1e3)): 100 * number + 10 * other
+                  for number, row in enumerate(clock) for other, column in enumerate(data)}
+    points = constraints.table(stepped(boundaries), FLOP, "setup", 1, clock, data, bends=False)
+    assert {position: point.value for position, point in points.items()} == {
+        (0, 0): 0, (0, 1): 10, (1, 0): 100, (1, 1): 110, (2, 0): 200, (2, 1): 210}
+    assert points[(2, 1)].check.clock_slew == pytest.approx(3.0 * NS)
+    assert points[(2, 1)].check.data_slew == pytest.approx(3.0 * NS)
+
+
+def smooth(function, calls=None):
+    """A stand-in for the simulator whose check passes from ceil(function(clock ns, data ns)) ps upwards."""
+    def simulate(check, constraint, reference):
+        if calls is not None:
+            calls.append((check.clock_slew, check.data_slew, constraint))
+        need = math.ceil(function(check.clock_slew * 1e9, check.data_slew * 1e9) - 1e-9)
+        return Verdict(constraint >= need, 400 * PS if check.delayed else None)
+    return simulate
+
+
+def read_at(points, rows, columns, clock, data):
+    """The table's entry as a timer reads it, in ps."""
+    values = tuple(tuple(points[(row, column)].entry for column in range(len(columns))) for row in range(len(rows)))
+    return grid.Table(rows, columns, values).extended(clock, data)
+
+
+def test_constraint_that_bends_down_between_entries_raises_them_to_meet_it_halfway():
+    rows, columns = (0.01, 0.2, 1.2, 3.0), (0.01, 0.2, 3.0)
+
+    def bending(clock, data):
+        return 400 + 300 * math.sqrt(clock) + 200 * math.sqrt(data)
+
+    points = constraints.table(smooth(bending), FLOP, "setup", 1, rows, columns)
+    # every interval's middle, on the 0.2 ns row and column, now reads at or above the constraint
+    for low, high in zip(rows, rows[1:]):
+        middle = (low + high) / 2
+        assert read_at(points, rows, columns, middle, 0.2) >= math.ceil(bending(middle, 0.2) - 1e-9)
+    for low, high in zip(columns, columns[1:]):
+        middle = (low + high) / 2
+        assert read_at(points, rows, columns, 0.2, middle) >= math.ceil(bending(0.2, middle) - 1e-9)
+    assert points[(0, 0)].value == math.ceil(bending(0.01, 0.01) - 1e-9)
+    assert all(point.allowance > 0 for point in points.values())
+
+
+def test_constraint_that_bends_up_keeps_its_entries():
+    points = constraints.table(smooth(lambda clock, data: 400 + 50 * clock ** 2 + 30 * data ** 2), FLOP, "hold",
+                               0, THREE, THREE)
+    assert all(point.allowance == 0 for point in points.values())
+    assert points[(2, 2)].entry == points[(2, 2)].value
+
+
+@pytest.mark.parametrize("need, line, expected", [(500, 500.0, 0), (500, 499.5, 1), (500, 499.0, 1),
+                                                  (500, 498.9, 2), (500, 510.0, 0)])
+def test_shortfall_is_rounded_up_to_a_whole_picosecond(need, line, expected):
+    simulate = smooth(lambda clock, data: need)
+    assert constraints.shortfall(simulate, Check(FLOP, "setup", 1, SLEW, SLEW), line) == expected
+
+
+@pytest.mark.parametrize("clock", [[3, 7], [7, 3]], ids=["rising", "falling"])
+def test_entry_between_two_intervals_takes_the_greater_shortfall_in_either_order(clock):
+    check = Check(FLOP, "setup", 1, SLEW, SLEW)
+    points = {(row, column): constraints.Point(check, 500, 499, None, 1) for row in range(3) for column in range(2)}
+    bends = {(number, column): clock[number] for number in range(2) for column in range(2)}
+    constraints.allow(points, (bends, {(row, 0): 2 for row in range(3)}))
+    assert [points[(row, 0)].allowance for row in range(3)] == [clock[0] + 2, 7 + 2, clock[1] + 2]
+    assert points[(1, 1)].entry == 500 + 7 + 2
+
+
+@pytest.mark.parametrize("cell, kind, measured", [(FLOP, "setup", 2 + 2), (LATCH, "setup", 2 + 2),
+                                                  (LATCH, "hold", 3 * 2 + 3 * 2)])
+def test_latch_hold_measures_its_bends_in_every_row_and_column(cell, kind, measured):
+    calls = []
+    constraints.table(smooth(lambda clock, data: -400 - 300 * math.sqrt(clock) - 200 * math.sqrt(data), calls),
+                      cell, kind, 0, THREE, THREE)
+    entries = {(round(slew * 1e3), round(other * 1e3)) for slew in THREE for other in THREE}
+    halfway = {(round(call[0] * 1e12), round(call[1] * 1e12)) for call in calls} - entries
+    assert len(halfway) == measured
+
+
+def test_bend_of_one_column_raises_that_column_alone_in_a_latch_hold():
+    # the hold bends down along the clock only where the data is slow
+    def bending(clock, data):
+        return -500 - 100 * clock + (60 * math.sqrt(clock) if data > 1 else 0)
+
+    points = constraints.table(smooth(bending), LATCH, "hold", 0, THREE, THREE)
+    # a straight column can still fall half a picosecond short between entries rounded up to whole ones
+    assert all(points[(row, 0)].allowance <= 1 for row in range(3))
+    assert points[(1, 2)].allowance > 3
+    rows = columns = THREE
+    assert read_at(points, rows, columns, 0.7, 1.2) >= math.ceil(bending(0.7, 1.2) - 1e-9)
+
+
+def test_pulse_width_has_clock_bends_only():
+    calls = []
+    points = constraints.table(smooth(lambda clock, data: 200 + 300 * math.sqrt(clock), calls), LATCH,
+                               "width_high", 1, THREE)
+    middles = {round(call[0] * 1e12) for call in calls} - {round(slew * 1e3) for slew in THREE}
+    assert middles == {105, 700}
+    assert all(call[1] == pytest.approx(constraints.SHARP) for call in calls)
+    assert points[(1, 0)].allowance > 0
+
+
+def test_index_without_the_bend_slew_fails():
+    with pytest.raises(ConstraintError, match="no entry at 0.2 ns"):
+        constraints.table(smooth(lambda clock, data: 500), FLOP, "setup", 1, (0.01, 0.3, 1.2), THREE)
 
 
 def test_pulse_width_table_has_one_column():
-    boundaries = {(round(slew * 1e3), round(constraints.SHARP * 1e12)): 300 for slew in constraints.SLEWS}
-    points = constraints.table(stepped(boundaries), LATCH, "width_high", 1)
-    assert sorted(points) == [(0, 0), (1, 0), (2, 0)]
+    boundaries = {(round(slew * 1e3), round(constraints.SHARP * 1e12)): 300 for slew in constraints.CLOCK_SLEWS}
+    points = constraints.table(stepped(boundaries), LATCH, "width_high", 1, bends=False)
+    assert sorted(points) == [(row, 0) for row in range(len(constraints.CLOCK_SLEWS))]
 
 
 def test_passing_end_that_fails_is_an_error():
@@ -373,25 +528,25 @@ def test_search_that_cannot_decide_within_its_limit_fails(monkeypatch):
 
 # ---- Liberty and Verilog views ---------------------------------------------------------------------------------
 
-def point_table(offset, columns=3):
+def point_table(offset, columns=3, rows=3):
     check = Check(FLOP, "setup", 1, SLEW, SLEW)
     return {(row, column): constraints.Point(check, offset + 10 * row + column, 0, None, 1)
-            for row in range(3) for column in range(columns)}
+            for row in range(rows) for column in range(columns)}
 
 
-def searched(cell):
-    found = {"setup": {1: point_table(500), 0: point_table(600)}, "hold": {0: point_table(-300),
-                                                                          1: point_table(-400)},
-             "width_high": {0: point_table(200, 1), 1: point_table(250, 1)}}
+def searched(cell, rows=3, columns=3):
+    found = {"setup": {1: point_table(500, columns, rows), 0: point_table(600, columns, rows)},
+             "hold": {0: point_table(-300, columns, rows), 1: point_table(-400, columns, rows)},
+             "width_high": {0: point_table(200, 1, rows), 1: point_table(250, 1, rows)}}
     if cell.flop:
-        found["width_low"] = {0: point_table(350, 1), 1: point_table(300, 1)}
+        found["width_low"] = {0: point_table(350, 1, rows), 1: point_table(300, 1, rows)}
     return found
 
 
-def views(cell):
+def views(cell, clock=THREE, data=THREE, limit=0.0):
     view = CellView(cell.name, 10.0, logic.SUPPLIES)
-    view.pins = [PinView(pin, "input") for pin in cell.inputs]
-    return run.constraint_views(cell, view, searched(cell))
+    view.pins = [PinView(pin, "input", max_transition=limit) for pin in cell.inputs]
+    return run.constraint_views(cell, view, searched(cell, len(clock), len(data)), clock, data)
 
 
 def test_setup_rise_is_the_data_rising_into_a_one_and_hold_rise_the_data_leaving_a_zero():
@@ -415,7 +570,8 @@ def test_pulse_width_is_the_greater_of_both_values_in_either_order(high):
     found = searched(FLOP)
     found["width_high"] = {0: point_table(high[0], 1), 1: point_table(high[1], 1)}
     view = CellView(FLOP.name, 10.0, logic.SUPPLIES, pins=[PinView(pin, "input") for pin in FLOP.inputs])
-    width = {pin.name: pin for pin in run.constraint_views(FLOP, view, found).pins}["CLK"].constraints[0]
+    width = {pin.name: pin for pin in run.constraint_views(FLOP, view, found, THREE, THREE).pins}["CLK"]
+    width = width.constraints[0]
     assert width.rise.values == pytest.approx((0.25, 0.26, 0.27))
     assert width.fall.values == pytest.approx((0.35, 0.36, 0.37))
 
@@ -432,14 +588,42 @@ def test_missing_constraint_kind_or_value_or_point_fails():
     table = point_table(500)
     del table[(2, 1)]
     with pytest.raises(CharacterizeError, match="do not fill"):
-        run.constraint_table(table, constraints.SLEWS)
+        run.constraint_table(table, THREE, THREE)
+    with pytest.raises(CharacterizeError, match="the data index has 4"):
+        run.constraint_table(point_table(500), THREE, (0.01, 0.2, 1.2, 3.0))
 
 
-def library_text(cell):
-    view = views(cell)
+@pytest.mark.parametrize("limit, fails", [(1.2, False), (1.21, True)])
+def test_tables_that_end_below_the_pins_max_transition_fail(limit, fails):
+    if not fails:
+        views(FLOP, limit=limit)
+        return
+    with pytest.raises(CharacterizeError, match="below the pin's max_transition of 1.21 ns"):
+        views(FLOP, limit=limit)
+
+
+def test_characteriser_indices_reach_the_max_transition_of_the_pins():
+    assert constraints.CLOCK_SLEWS[-1] == constraints.DATA_SLEWS[-1] == grid.SLEWS[-1]
+
+
+def library_text(cell, clock=THREE, data=THREE):
+    view = views(cell, clock, data)
     view.pins.append(PinView("Q", "output", function="IQ"))
     return liberty.write("woks__tt_025C_3v30", TT, [view], (0.01, 3.0), (0.001, 0.1), "test library",
-                         constraints.SLEWS)
+                         (clock, data))
+
+
+def test_library_with_a_table_off_its_constraint_index_fails():
+    view = views(FLOP)
+    with pytest.raises(LibertyError, match="the library's are"):
+        liberty.write("woks__tt_025C_3v30", TT, [view], (0.01, 3.0), (0.001, 0.1), "test library",
+                      (THREE, (0.01, 0.2, 3.0)))
+
+
+def test_templates_are_named_by_the_sizes_of_the_two_indices():
+    text = library_text(FLOP, (0.01, 0.2, 1.2, 3.0), (0.01, 3.0))
+    assert 'lu_table_template ("constraint_4x2")' in text and 'lu_table_template ("width_4")' in text
+    assert 'rise_constraint ("constraint_4x2")' in text and 'rise_constraint ("width_4")' in text
 
 
 def test_constraint_groups_survive_a_round_trip():
@@ -448,7 +632,7 @@ def test_constraint_groups_survive_a_round_trip():
     setup = [group for group in pin.find("timing") if group.attributes["timing_type"] == "setup_rising"][0]
     assert setup.attributes["related_pin"] == "CLK"
     table = setup.table("rise_constraint")
-    assert table.index_1 == constraints.SLEWS and table.values[2][1] == pytest.approx(0.521)
+    assert table.index_1 == THREE and table.values[2][1] == pytest.approx(0.521)
     clock = library.one("cell", "DFFDICE_1").one("pin", "CLK")
     width = clock.one("timing")
     assert width.curve("fall_constraint").values == pytest.approx((0.35, 0.36, 0.37))
@@ -466,7 +650,7 @@ def test_curve_with_two_rows_fails():
         width.curve("rise_constraint")
 
 
-def test_verilog_checks_take_the_middle_entries():
+def test_verilog_checks_take_the_entries_at_a_fifth_of_a_nanosecond():
     lines = verilog.timing_checks(liberty.read(library_text(FLOP)), FLOP)
     assert lines == ["        $setup(posedge D, posedge CLK, 0.511);",
                      "        $setup(negedge D, posedge CLK, 0.611);",
@@ -481,6 +665,12 @@ def test_latch_checks_are_against_the_falling_enable():
     assert lines[0] == "        $setup(posedge D, negedge GATE, 0.511);"
     assert lines[2] == "        $hold(negedge GATE, posedge D, -0.289);"
     assert lines[-1] == "        $width(posedge GATE, 0.260);"
+
+
+def test_verilog_checks_from_tables_without_a_fifth_of_a_nanosecond_fail():
+    text = library_text(FLOP, (0.01, 0.3, 1.2))
+    with pytest.raises(verilog.VerilogError, match="no entry at 0.2 ns"):
+        verilog.timing_checks(liberty.read(text), FLOP)
 
 
 def test_verilog_checks_without_a_hold_group_fail():
@@ -517,17 +707,22 @@ def test_sweep_agreement_just_past_ten_picoseconds_fails(offset, agrees):
     assert found.agrees is agrees
 
 
+def full_library_text(cell):
+    return library_text(cell, constraints.CLOCK_SLEWS, constraints.DATA_SLEWS)
+
+
 def test_sweep_reads_its_entry_from_the_liberty_file():
-    library = liberty.read(library_text(FLOP))
-    assert sweep.table_value(library, FLOP, "setup", 1) == 511
-    assert sweep.table_value(library, FLOP, "hold", 1) == -389
+    library = liberty.read(full_library_text(FLOP))
+    # the entry at 0.2 ns on both pins, the third row and the second column
+    assert sweep.table_value(library, FLOP, "setup", 1) == 521
+    assert sweep.table_value(library, FLOP, "hold", 1) == -379
     sweeps = sweep.sweeps_of(library, FLOP)
-    assert sweeps[0].values[0] <= 511 - sweep.SPAN and sweeps[0].values[-1] >= 511 + sweep.SPAN
+    assert sweeps[0].values[0] <= 521 - sweep.SPAN and sweeps[0].values[-1] >= 521 + sweep.SPAN
     assert all(later - earlier == sweep.STEP for earlier, later in zip(sweeps[0].values, sweeps[0].values[1:]))
 
 
 def test_sweep_without_the_setup_group_fails():
-    text = library_text(FLOP).replace('timing_type : "setup_rising";', 'timing_type : "setup_falling";')
+    text = full_library_text(FLOP).replace('timing_type : "setup_rising";', 'timing_type : "setup_falling";')
     with pytest.raises(SweepError, match="0 setup_rising groups from CLK"):
         sweep.table_value(liberty.read(text), FLOP, "setup", 1)
 
@@ -539,14 +734,14 @@ def test_rise_constraint_is_the_data_rising_into_a_setup_and_out_of_a_hold(kind,
 
 
 def test_sweep_of_a_library_on_other_indices_fails():
-    text = library_text(FLOP).replace('index_1 ("0.01, 0.2, 1.2");', 'index_1 ("0.01, 0.3, 1.2");')
+    text = library_text(FLOP)
     with pytest.raises(SweepError, match="the search used"):
         sweep.table_value(liberty.read(text), FLOP, "setup", 1)
 
 
 def test_sweep_of_a_garbled_liberty_file_fails(tmp_path, capsys):
     path = tmp_path / "garbled.lib"
-    path.write_text(library_text(FLOP)[:-40])
+    path.write_text(full_library_text(FLOP)[:-40])
     assert sweep.main(["DFFDICE_1", "--lib", str(path)]) == 1
     assert "sweep:" in capsys.readouterr().err
 
@@ -587,17 +782,28 @@ def test_only_an_abort_on_the_last_step_past_the_judging_time_is_no_error(lines,
     assert len(problems(lines, after)) == wrong
 
 
-def test_sweep_log_with_an_error_in_one_transient_fails():
-    library = liberty.read(library_text(FLOP))
-    sweeps = sweep.sweeps_of(library, FLOP)
-    count = len(sweep.runs(sweeps))
-    clean = "\n".join(f"No. of Data Rows : 400\n{sweep.MARK} {number}" for number in range(count))
-    sweep.check_log(clean, sweeps, VDD)
-    with pytest.raises(SweepError, match="holds 3 transients"):
-        sweep.check_log("\n".join(f"{sweep.MARK} {number}" for number in range(3)), sweeps, VDD)
-    broken = clean.replace(f"{sweep.MARK} 5", f"Error: bad PWL\n{sweep.MARK} 5")
-    with pytest.raises(SweepError, match="Error: bad PWL"):
-        sweep.check_log(broken, sweeps, VDD)
+def test_batch_log_with_an_error_in_one_transient_fails():
+    library = liberty.read(full_library_text(FLOP))
+    runs = sweep.plans(sweep.sweeps_of(library, FLOP), VDD)
+    mark, done = constraints.MARK, constraints.DONE
+    clean = "\n".join(f"No. of Data Rows : 400\n{mark} {number}" for number in range(len(runs))) + f"\n{done}"
+    constraints.batch_log(clean, runs)
+    with pytest.raises(ConstraintError, match="holds 3 transients"):
+        constraints.batch_log("\n".join(f"{mark} {number}" for number in range(3)) + f"\n{done}", runs)
+    broken = clean.replace(f"{mark} 5", f"Error: bad PWL\n{mark} 5")
+    with pytest.raises(ConstraintError, match="Error: bad PWL"):
+        constraints.batch_log(broken, runs)
+    with pytest.raises(ConstraintError, match="did not finish"):
+        constraints.batch_log(clean.replace(done, ""), runs)
+
+
+def test_batch_deck_runs_each_transient_and_marks_it():
+    library = liberty.read(full_library_text(FLOP))
+    runs = sweep.plans(sweep.sweeps_of(library, FLOP), VDD)
+    text = constraints.batch("* title\nv1 a 0 1\n.end\n", runs)
+    assert text.count("\ntran ") == len(runs) and text.count(f"echo {constraints.MARK} ") == len(runs)
+    assert text.rstrip().endswith(f"echo {constraints.DONE}\nquit\n.endc\n.end")
+    assert text.count(".end\n") == 1
 
 
 def test_session_that_ends_early_is_an_error(tmp_path):

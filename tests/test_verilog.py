@@ -59,15 +59,17 @@ def inverter_view(name="INV_1", arcs=True):
     return CellView(name, 5.8608, logic.SUPPLIES, leakage=[("!A", 1.5), ("A", 2.5)], pins=pins)
 
 
+THREE = (0.01, 0.2, 1.2)
+
+
 def constraint(offset):
-    """A constraint table whose middle entry is offset + 0.11 ns."""
-    slews = constraints.SLEWS
-    return Table(slews, slews, tuple(tuple(round(offset + row / 10 + column / 100, 6) for column in range(3))
+    """A constraint table whose entry at 0.2 ns on both pins is offset + 0.11 ns."""
+    return Table(THREE, THREE, tuple(tuple(round(offset + row / 10 + column / 100, 6) for column in range(3))
                                      for row in range(3)))
 
 
 def width(offset):
-    return Curve(constraints.SLEWS, (offset, offset + 0.1, offset + 0.2))
+    return Curve(THREE, (offset, offset + 0.1, offset + 0.2))
 
 
 def checked(view, clock, edge, low=None):
@@ -82,7 +84,7 @@ def checked(view, clock, edge, low=None):
 def write_liberty(path, view):
     slews, loads = grid.indices(1)
     path.write_text(liberty.write("woks__tt_025C_3v30", TT, [view], slews, loads, "test library",
-                                  constraints.SLEWS))
+                                  (THREE, THREE)))
     return path
 
 

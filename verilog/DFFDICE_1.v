@@ -25,10 +25,10 @@ module DFFDICE_1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.458, 0.465);
-        $setup(posedge D, posedge CLK, 0.563);
-        $setup(negedge D, posedge CLK, 0.713);
-        $hold(posedge CLK, posedge D, -0.258);
-        $hold(posedge CLK, negedge D, -0.414);
+        $setup(posedge D, posedge CLK, 0.564);
+        $setup(negedge D, posedge CLK, 0.715);
+        $hold(posedge CLK, posedge D, -0.253);
+        $hold(posedge CLK, negedge D, -0.407);
         $width(posedge CLK, 0.409);
         $width(negedge CLK, 0.593);
     endspecify

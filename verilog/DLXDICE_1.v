@@ -27,11 +27,11 @@ module DLXDICE_1 (
     specify
         (D => Q) = (0.503, 0.604);
         (posedge GATE => (Q +: D)) = (0.401, 0.407);
-        $setup(posedge D, negedge GATE, 0.463);
+        $setup(posedge D, negedge GATE, 0.466);
         $setup(negedge D, negedge GATE, 0.554);
-        $hold(negedge GATE, posedge D, -0.432);
-        $hold(negedge GATE, negedge D, -0.515);
-        $width(posedge GATE, 0.374);
+        $hold(negedge GATE, posedge D, -0.427);
+        $hold(negedge GATE, negedge D, -0.510);
+        $width(posedge GATE, 0.381);
     endspecify
 
 endmodule

@@ -11,10 +11,10 @@ from .characterize import constraints, liberty
 from .characterize.liberty import LibertyError
 
 # Each specify delay is one entry of the tt tables, at the fourth input slew and the fourth load of the cell's drive
-# (0.2 ns and 0.01 pF for drive 1). Each timing check is the middle entry of its constraint table, 0.2 ns on the
+# (0.2 ns and 0.01 pF for drive 1). Each timing check is the entry of its constraint table at CHECK_SLEW ns on the
 # clock and on the data.
 SPECIFY_POINT = (3, 3)
-CHECK_POINT   = (1, 1)
+CHECK_SLEW    = 0.2
 OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^"}
 
 
@@ -71,15 +71,19 @@ def timing_checks(library, cell):
     kind = constraints.closing_edge(cell)
     edge = "posedge" if kind == "rising" else "negedge"
     clock, data = storage.clock, storage.data
-    row, column = CHECK_POINT
 
     def group(pin, timing_type):
         return found[0].one("pin", pin).timing(clock, timing_type)
 
+    def position(index, pin, name):
+        places = [number for number, slew in enumerate(index) if abs(slew - CHECK_SLEW) < 1e-9]
+        if len(places) != 1:
+            raise VerilogError(f"{cell.name} {pin} {name}: no entry at {CHECK_SLEW:g} ns in index {index}")
+        return places[0]
+
     def entry(timing, name):
         table = timing.table(name)
-        if len(table.index_1) <= row or len(table.index_2) <= column:
-            raise VerilogError(f"{cell.name} {data} {name}: table smaller than the check point")
+        row, column = position(table.index_1, data, name), position(table.index_2, data, name)
         return table.values[row][column]
 
     setup, hold = group(data, f"setup_{kind}"), group(data, f"hold_{kind}")
@@ -92,9 +96,7 @@ def timing_checks(library, cell):
     sides = [("rise_constraint", "posedge")] + ([("fall_constraint", "negedge")] if cell.flop else [])
     for name, level in sides:
         curve = width.curve(name)
-        if len(curve.index_1) <= row:
-            raise VerilogError(f"{cell.name} {clock} {name}: table smaller than the check point")
-        lines.append(f"        $width({level} {clock}, {curve.values[row]:.3f});")
+        lines.append(f"        $width({level} {clock}, {curve.values[position(curve.index_1, clock, name)]:.3f});")
     return lines
 
 

@@ -2,6 +2,7 @@
 # constraints.py                        setup, hold and pulse width of sequential cells
 # ---------------------------------------------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,13 +12,27 @@ from . import measure
 from .bisect import BisectError, bisect
 from .jobs import MAX_STEP, PDK_ROOT, CharacterizeError, dut_nets, header, ports, source_name
 from .measure import MeasureError
-from .session import Session, SessionError
+from .session import Session, SessionError, problems
 
-# Table indices in ns, the clock's slew by rows and the data's by columns
-SLEWS      = (0.01, 0.2, 1.2)
+# Table indices in ns: the clock's slew by rows and the data's by columns, each up to the 3 ns max_transition of
+# the pins. The clock's index follows the flip-flop's setup down into its dip near 0.7 ns and up again past it,
+# where the clock inverters inside switch ever earlier before the clock's 50 % point, and it is densest below
+# 0.4 ns, where the latch's hold bends most.
+CLOCK_SLEWS = (0.01, 0.1, 0.2, 0.4, 0.7, 1.2, 3.0)
+DATA_SLEWS  = (0.01, 0.2, 0.6, 1.2, 3.0)
 
-# Pass rule. Q and every storage node must sit within HELD of the new value's rail JUDGE after the closing edge,
-# and the delay into Q may exceed its value at the passing end of the bracket by at most PUSHOUT.
+# Bend allowance. A timer reads a table along straight lines between entries, which lie below a constraint that
+# bends down between them. The constraint is also searched halfway along every interval of the clock's index at
+# BENT ns of data slew, and of the data's index at BENT ns of clock slew, and the entries at both ends of each
+# interval, in every row or column, are raised by the most that the line falls short there. A check whose pass
+# rule has no delay to push out (a latch's hold) fails at the very time the cell flips, so its halfway points are
+# searched in every row and column, each raising only its own.
+BENT        = 0.2
+
+# Pass rule. Q and every storage node must sit within HELD of the new value's rail JUDGE after the last input ramp
+# has ended, and the delay into Q may exceed its value at the passing end of the bracket by at most PUSHOUT. Where no
+# edge under test moves Q (a latch's hold), Q must instead stay within HELD of its rail from the start of the closing
+# ramp on.
 JUDGE      = 2e-9          # s
 HELD       = 0.1           # share of VDD
 PUSHOUT    = 0.10
@@ -25,7 +40,7 @@ PUSHOUT    = 0.10
 # Search, in whole picoseconds so that every point lies on one grid and the result is the same from any start
 RESOLUTION = 1             # ps
 LONG       = 2000          # ps between the ramps at the passing end of a setup, hold or pulse width bracket
-WIDTH      = 16            # ps either side of a neighbour's result
+WIDTH      = 8             # ps either side of a neighbour's result
 LIMIT      = 40            # simulations of one point, both ends included
 
 # Stimulus in s. A flip-flop first stores the old value with sharp edges, and a latch, open at the start, has it
@@ -34,11 +49,17 @@ SHARP      = 0.01e-9       # s, 20 % to 80 %
 START      = 0.1e-9
 STORE      = 0.8e-9        # s for a sharp write of the flip-flop's slave to settle
 GAP        = 0.1e-9
-TAIL       = 20e-12
+# The transient stops TAIL past the judging moment. Settling times are whole maximum steps, so the stop lies half a
+# step off the whole steps counted from the last ramp's corner, where ngspice's last step can shrink to nothing.
+TAIL       = 25e-12
 LOAD       = 10e-15        # F on each output, the load of the Verilog delays
 TIMEOUT    = 600           # s, a guard against a hung ngspice only
 
 KINDS      = ("setup", "hold", "width_high", "width_low")
+
+# Marks of a batch deck's log
+MARK       = "CONSTRAINT_RUN"
+DONE       = "CONSTRAINT_DONE"
 
 # The captured value whose table is Liberty's rise constraint: a setup's data rises into a 1, and a hold's data
 # rises away from a 0
@@ -93,7 +114,7 @@ class Check:
     @property
     def delayed(self):
         """Whether the output moves after the data or clock edge under test. A latch's hold has no such edge,
-        because its output took the new value long before it closed."""
+        because its output took the new value long before it closed, so its output is watched for a glitch."""
         return not (self.kind == "hold" and self.cell.latch)
 
     def label(self):
@@ -108,6 +129,7 @@ class Stimulus:
     judge:     float            # s
     end:       float            # s
     trigger:   tuple = None     # (pin, rising, 50 % point, ramp) of the edge that the delay is taken from
+    watch:     float = None     # s, from which the output must stay at its rail, where no trigger moves it
 
 
 class Waves:
@@ -117,6 +139,7 @@ class Waves:
         self.vdd = vdd
         self.points = {pin: [0.0, level * vdd] for pin, level in levels.items()}
         self.levels = dict(levels)
+        self.last = 0.0             # s, where the last ramp of any pin ends
 
     def ramp(self, pin, level, middle, length):
         """Move `pin` to `level` with a straight ramp of `length` centred on `middle`."""
@@ -125,6 +148,7 @@ class Waves:
             raise ConstraintError(f"{pin} ramp at {start:.4g} s starts before its last point")
         self.points[pin] += [start, self.levels[pin] * self.vdd, start + length, level * self.vdd]
         self.levels[pin] = level
+        self.last = max(self.last, start + length)
 
     def pulse(self, pin, middle, width, length):
         """A pulse of `pin` to the other rail and back, with ramps of `length`, whose first 50 % point lies at
@@ -145,18 +169,20 @@ class Waves:
             level = rest + (away - rest) * peak / length
             self.points[pin] += [start, rest * self.vdd, start + peak, level * self.vdd,
                                  start + 2 * peak, rest * self.vdd]
+        self.last = max(self.last, self.points[pin][-2])
 
     def finish(self, end):
-        """The PWL values of every pin, held one sharp ramp past `end`. An edge past the end (the data of a long
-        hold) keeps its points, because ngspice never reaches them."""
+        """The PWL values of every pin, held one sharp ramp past `end`, which lies after every ramp."""
+        if end <= self.last:
+            raise ConstraintError(f"the transient ends at {end:.4g} s, before the last ramp ends at {self.last:.4g} s")
         for pin, points in self.points.items():
-            if points[-2] < end:
-                points += [end + measure.ramp_time(SHARP), self.levels[pin] * self.vdd]
+            points += [end + measure.ramp_time(SHARP), self.levels[pin] * self.vdd]
         return self.points
 
 
-def stimulus(check, constraint, vdd):
-    """Inputs of one transient for `check` with the constraint `constraint` (s)."""
+def stimulus(check, constraint, vdd, settle=JUDGE):
+    """Inputs of one transient for `check` with the constraint `constraint` (s), judged `settle` after the last
+    ramp of any input ends."""
     storage = check.cell.storage
     clock, data = storage.clock, storage.data
     clock_ramp, data_ramp = measure.ramp_time(check.clock_slew), measure.ramp_time(check.data_slew)
@@ -219,8 +245,9 @@ def stimulus(check, constraint, vdd):
     else:
         raise ConstraintError(f"{check.cell.name} has no {check.kind} constraint")
 
-    moment = closing + JUDGE
-    return Stimulus(waves.finish(moment + TAIL), closing, moment, moment + TAIL, trigger)
+    moment = waves.last + settle
+    watch = None if trigger else closing - clock_ramp / 2
+    return Stimulus(waves.finish(moment + TAIL), closing, moment, moment + TAIL, trigger, watch)
 
 
 # ---- pass rule -------------------------------------------------------------------------------------------------
@@ -253,18 +280,25 @@ def probe(cell, net):
     return f"v({net.lower()})" if net in cell.outputs or net in cell.inputs else f"v(xdut.{net.lower()})"
 
 
+def held(waves, check, plan, vdd):
+    """The nets among Q and the storage nodes that are not within HELD of the new value's rail at the judging
+    moment, each with its voltage."""
+    wrong = []
+    for net, level in levels(check.cell, check.value).items():
+        voltage = float(numpy.interp(plan.judge, waves.time, waves[probe(check.cell, net)]))
+        if abs(voltage - level * vdd) > HELD * vdd:
+            wrong.append(f"{net} at {voltage:.3f} V")
+    return wrong
+
+
 def judge(waves, check, plan, vdd, reference):
     """Apply the pass rule to one transient. `reference` is the delay at the passing end, and None only in the
     run that finds it, where no push-out is judged."""
     cell = check.cell
-    verdict = Verdict(True)
-    for net, level in levels(cell, check.value).items():
-        voltage = float(numpy.interp(plan.judge, waves.time, waves[probe(cell, net)]))
-        if abs(voltage - level * vdd) > HELD * vdd:
-            verdict.passed = False
-            verdict.wrong.append(f"{net} at {voltage:.3f} V")
+    wrong = held(waves, check, plan, vdd)
+    verdict = Verdict(not wrong, wrong=wrong)
     if plan.trigger is None:
-        return verdict
+        return steady(waves, check, plan, vdd, verdict)
 
     pin, rising, middle, length = plan.trigger
     output = next(iter(cell.outputs))
@@ -285,19 +319,69 @@ def judge(waves, check, plan, vdd, reference):
     return verdict
 
 
+def steady(waves, check, plan, vdd, verdict):
+    """The output of a check that no edge moves must stay within HELD of its rail from `plan.watch` to the
+    judging moment."""
+    output = next(iter(check.cell.outputs))
+    rail = levels(check.cell, check.value)[output] * vdd
+    inside = (waves.time >= plan.watch) & (waves.time <= plan.judge)
+    if not inside.any():
+        raise MeasureError(f"no time point between {plan.watch:.4g} s and {plan.judge:.4g} s")
+    voltages = numpy.asarray(waves[probe(check.cell, output)])[inside]
+    worst = float(voltages[numpy.argmax(numpy.abs(voltages - rail))])
+    if abs(worst - rail) > HELD * vdd:
+        verdict.passed = False
+        verdict.wrong.append(f"{output} strays to {worst:.3f} V")
+    return verdict
+
+
 # ---- simulation ------------------------------------------------------------------------------------------------
 
-def deck(cell, netlist, corner):
-    """The cell under test with a PWL source on every input and a load on every output; the sources' values are
-    set before each transient."""
+def circuit(cell, netlist):
+    """Supplies, a PWL source on every input and a load on every output of the cell under test, in the port order
+    of `netlist`; the sources' values are set before each transient."""
     pins = ports(netlist, cell.name)
-    lines = [f"* {cell.name} constraints at {corner.name}"]
-    lines += header(corner, [netlist])
-    lines += ["vpwr vpwr 0 {vdd}", "vpb vpb 0 {vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0"]
+    lines = ["vpwr vpwr 0 {vdd}", "vpb vpb 0 {vdd}", "vgnd vgnd 0 0", "vnb vnb 0 0"]
     lines += [f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"cload_{pin.lower()} {pin.lower()} 0 {LOAD:g}" for pin in cell.outputs]
-    lines += [f"xdut {' '.join(dut_nets(cell, pins))} {cell.name}", ".end", ""]
-    return "\n".join(lines)
+    return lines + [f"xdut {' '.join(dut_nets(cell, pins))} {cell.name}"]
+
+
+def deck(cell, netlist, corner):
+    """The characteriser's deck of the cell under test, with no analysis."""
+    lines = [f"* {cell.name} constraints at {corner.name}"] + header(corner, [netlist]) + circuit(cell, netlist)
+    return "\n".join(lines + [".end", ""])
+
+
+def batch(text, runs):
+    """A deck that runs every (check, plan, wrdata file) of `runs` in turn in batch mode, each followed by an
+    echoed mark, from `text`, a deck with no analysis."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, (check, plan, name) in enumerate(runs):
+        lines += commands(check, plan, name) + [f"echo {MARK} {number}"]
+    lines += [f"echo {DONE}", "quit", ".endc", ".end", ""]
+    return text[:text.rindex(".end")] + "\n".join(lines)
+
+
+def batch_log(text, runs):
+    """Check the log of a batch deck: it must end with its closing line, and each transient's part, up to its
+    own mark, must be free of errors."""
+    lines = [line.strip() for line in text.splitlines()]
+    if DONE not in lines:
+        raise ConstraintError(f"the batch log has no {DONE} line, the run did not finish")
+    parts, current = [], []
+    for line in lines[:lines.index(DONE)]:
+        if line.startswith(f"{MARK} "):
+            parts.append(current)
+            current = []
+            continue
+        current.append(line)
+    if len(parts) != len(runs):
+        raise ConstraintError(f"the batch log holds {len(parts)} transients of {len(runs)}")
+    for part, (check, plan, _) in zip(parts, runs):
+        wrong = problems(part, plan.judge)
+        if wrong:
+            raise ConstraintError(f"{check.label()}: ngspice: {wrong[0]}")
 
 
 def vectors(cell):
@@ -305,18 +389,21 @@ def vectors(cell):
 
 
 def commands(check, plan, path):
+    """ngspice commands of one transient. Times keep every digit of a double: rounded to twelve, a ramp's corner
+    can land a few zeptoseconds off a time that the steps from another corner reach, and ngspice stops there with
+    too small a timestep."""
     lines = []
     for pin in check.cell.inputs:
-        values = " ".join(f"{value:.12g}" for value in plan.waveforms[pin])
+        values = " ".join(f"{value:.17g}" for value in plan.waveforms[pin])
         lines.append(f"alter @{source_name(pin)}[pwl] = [ {values} ]")
-    lines += [f"tran {MAX_STEP:.3g} {plan.end:.12g} 0 {MAX_STEP:.3g}",
+    lines += [f"tran {MAX_STEP:.3g} {plan.end:.17g} 0 {MAX_STEP:.3g}",
               f"wrdata {path} {' '.join(vectors(check.cell))}",
               "destroy all"]
     return lines
 
 
-def read(path, check, plan, vdd, reference):
-    """Judge one wrdata file, which must hold every vector of the cell."""
+def load(path, check, plan):
+    """The waveforms of one wrdata file, which must hold every vector of the cell up to the judging moment."""
     try:
         waves = measure.read_wrdata(path)
         missing = sorted(set(vectors(check.cell)) - set(waves.vectors))
@@ -324,6 +411,15 @@ def read(path, check, plan, vdd, reference):
             raise MeasureError(f"{path} has no {', '.join(missing)}")
         if waves.time[-1] < plan.judge:
             raise MeasureError(f"{path} ends at {waves.time[-1]:.4g} s, before {plan.judge:.4g} s")
+        return waves
+    except MeasureError as error:
+        raise ConstraintError(f"{check.label()}: {error}") from error
+
+
+def read(path, check, plan, vdd, reference):
+    """Judge one wrdata file by the pass rule."""
+    waves = load(path, check, plan)
+    try:
         return judge(waves, check, plan, vdd, reference)
     except MeasureError as error:
         raise ConstraintError(f"{check.label()}: {error}") from error
@@ -371,6 +467,12 @@ class Point:
     failing:   int              # ps, the failing end of the last bracket
     reference: float            # s, delay at the passing end, None where the check has none
     runs:      int
+    allowance: int = 0          # ps added for the bends of the constraint on either side
+
+    @property
+    def entry(self):
+        """The table's entry in ps."""
+        return self.value + self.allowance
 
 
 def snake(rows, columns):
@@ -409,10 +511,10 @@ def search(simulate, check, guess=None):
     return Point(check, int(result.value), int(result.failing), reference, len(found))
 
 
-def start(found, slews, previous, position):
+def start(found, indices, previous, position):
     """Where the search of `position` starts: its neighbour's result at `previous`, moved by the change that the
     same step made one row or column over, or else by the last step along the same line, scaled to the slews.
-    `found` holds the results so far by position, in ps."""
+    `found` holds the results so far by position, in ps, and `indices` the slews of the rows and the columns."""
     base = found[previous]
     step = (position[0] - previous[0], position[1] - previous[1])
     across = (1, 0) if step[0] == 0 else (0, 1)
@@ -424,24 +526,84 @@ def start(found, slews, previous, position):
     behind = (previous[0] - step[0], previous[1] - step[1])
     if behind in found:
         axis = 0 if step[0] else 1
+        slews = indices[axis]
         near, far = slews[previous[axis]] - slews[behind[axis]], slews[position[axis]] - slews[previous[axis]]
         return base + round((base - found[behind]) * far / near)
     return base
 
 
-def table(simulate, cell, kind, value, slews=SLEWS, guess=None):
+def table(simulate, cell, kind, value, rows=CLOCK_SLEWS, columns=DATA_SLEWS, guess=None, bends=True):
     """Every entry of one constraint table by (row, column), rows by clock slew and columns by data slew; a pulse
-    width has one column. `guess` starts the first entry, else it starts from both ends of its bracket."""
-    columns = len(slews) if kind in ("setup", "hold") else 1
+    width has one column, whose data edges are sharp. `guess` starts the first entry, else it starts from both
+    ends of its bracket. With `bends`, each entry carries the bend allowance of its row and column."""
+    if kind not in ("setup", "hold"):
+        columns = (SHARP * 1e9,)
     points, previous = {}, None
-    for position in snake(len(slews), columns):
+    for position in snake(len(rows), len(columns)):
         row, column = position
         if previous is not None:
-            guess = start({key: point.value for key, point in points.items()}, slews, previous, position)
-        data = slews[column] if columns > 1 else SHARP * 1e9
-        points[position] = search(simulate, Check(cell, kind, value, slews[row] * 1e-9, data * 1e-9), guess)
+            guess = start({key: point.value for key, point in points.items()}, (rows, columns), previous, position)
+        check = Check(cell, kind, value, rows[row] * 1e-9, columns[column] * 1e-9)
+        points[position] = search(simulate, check, guess)
         previous = position
+    if bends:
+        allow(points, allowances(simulate, cell, kind, value, points, rows, columns))
     return points
+
+
+def bent(index):
+    """The position of BENT in `index`, or of its only entry."""
+    if len(index) == 1:
+        return 0
+    places = [number for number, slew in enumerate(index) if abs(slew - BENT) < 1e-9]
+    if len(places) != 1:
+        raise ConstraintError(f"index {index} has no entry at {BENT:g} ns, where the bends are measured")
+    return places[0]
+
+
+def shortfall(simulate, check, line):
+    """How far, in whole ps, the least passing constraint of `check` lies above `line`, the mean of the entries on
+    either side, or 0 where it lies on or below it."""
+    point = search(simulate, check, math.floor(line))
+    return max(0, math.ceil(point.value - line))
+
+
+def allowances(simulate, cell, kind, value, points, rows, columns):
+    """The shortfalls halfway along the intervals of the clock's index, by (interval, column), and of the data's
+    index, by (row, interval), in ps. A check with a delay is measured in the BENT column and row only, and
+    every column and row takes those figures."""
+    data_slews = columns if len(columns) > 1 else (SHARP * 1e9,)
+    every = not Check(cell, kind, value, rows[0] * 1e-9, data_slews[0] * 1e-9).delayed
+    measured_columns = range(len(columns)) if every else [bent(columns)]
+    measured_rows = range(len(rows)) if every else [bent(rows)]
+    clock, across = {}, {}
+    for column in measured_columns:
+        for number, (low, high) in enumerate(zip(rows, rows[1:])):
+            line = (points[(number, column)].value + points[(number + 1, column)].value) / 2
+            check = Check(cell, kind, value, (low + high) / 2 * 1e-9, data_slews[column] * 1e-9)
+            clock[(number, column)] = shortfall(simulate, check, line)
+    if len(columns) > 1:
+        for row in measured_rows:
+            for number, (low, high) in enumerate(zip(columns, columns[1:])):
+                line = (points[(row, number)].value + points[(row, number + 1)].value) / 2
+                check = Check(cell, kind, value, rows[row] * 1e-9, (low + high) / 2 * 1e-9)
+                across[(row, number)] = shortfall(simulate, check, line)
+    if not every:
+        clock = {(number, column): clock[(number, bent(columns))] for number in range(len(rows) - 1)
+                 for column in range(len(columns))}
+        across = {(row, number): across[(bent(rows), number)] for row in range(len(rows))
+                  for number in range(len(columns) - 1)}
+    return clock, across
+
+
+def allow(points, found):
+    """Raise every entry by the greatest shortfall of the clock intervals beside it in its column plus that of the
+    data intervals beside it in its row."""
+    clock, across = found
+    for (row, column), point in points.items():
+        up = max([clock[(number, column)] for number in (row - 1, row) if (number, column) in clock], default=0)
+        side = max([across[(row, number)] for number in (column - 1, column) if (row, number) in across], default=0)
+        point.allowance = up + side
 
 
 # ---- jobs ------------------------------------------------------------------------------------------------------

@@ -44,12 +44,28 @@ class Table:
         high = corners[1][0] + (corners[1][1] - corners[1][0]) * column_share
         return low + (high - low) * row_share
 
+    def extended(self, first, second):
+        """Bilinear interpolation as a timer reads the table: a point beyond either end of an index takes the
+        straight line through the last two entries of that index."""
+        row, row_share = place(self.index_1, first)
+        column, column_share = place(self.index_2, second)
+        corners = [[self.values[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
+        low = corners[0][0] + (corners[0][1] - corners[0][0]) * column_share
+        high = corners[1][0] + (corners[1][1] - corners[1][0]) * column_share
+        return low + (high - low) * row_share
+
     @staticmethod
     def _place(index, value, name):
         if not index[0] <= value <= index[-1]:
             raise GridError(f"{name} {value:g} lies outside the table's {index[0]:g} to {index[-1]:g}")
-        position = min(max(sorted_search.bisect_right(index, value) - 1, 0), len(index) - 2)
-        return position, (value - index[position]) / (index[position + 1] - index[position])
+        return place(index, value)
+
+
+def place(index, value):
+    """The interval of `index` that holds `value`, or the outermost one on its side, and the share of the way
+    along it, which lies outside 0 to 1 beyond the ends."""
+    position = min(max(sorted_search.bisect_right(index, value) - 1, 0), len(index) - 2)
+    return position, (value - index[position]) / (index[position + 1] - index[position])
 
 
 @dataclass(frozen=True)
@@ -63,6 +79,11 @@ class Curve:
             raise GridError(f"index_1 {self.index_1} does not increase")
         if len(self.values) != len(self.index_1):
             raise GridError(f"{len(self.values)} values do not fit an index of {len(self.index_1)}")
+
+    def extended(self, value):
+        """Linear interpolation, and beyond either end the straight line through the last two entries."""
+        position, share = place(self.index_1, value)
+        return self.values[position] + (self.values[position + 1] - self.values[position]) * share
 
 
 def worst(tables):

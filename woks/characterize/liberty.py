@@ -9,8 +9,6 @@ from .grid import Curve, GridError, Table
 
 TEMPLATE = "delay_7x7"
 ENERGY   = "energy_7x7"
-CONSTRAINT = "constraint_3x3"
-WIDTH    = "width_3"
 BIAS     = {"VGND": ("primary_ground", "VNB"), "VPWR": ("primary_power", "VPB"),
             "VNB": ("pwell", None), "VPB": ("nwell", None)}
 
@@ -99,12 +97,33 @@ def curve_lines(kind, template, curve, indent):
             f'{pad}    values ("{", ".join(number(value) for value in curve.values)}");', f"{pad}}}"]
 
 
+def constraint_template(clock, data):
+    return f"constraint_{len(clock)}x{len(data)}"
+
+
+def width_template(clock):
+    return f"width_{len(clock)}"
+
+
 def write(name, corner, cells, index_1, index_2, note, constraint_index=None):
     """Text of one Liberty library; `note` is a line saying what generated it. The constraint templates are
-    written only with `constraint_index`, which every cell with a setup, hold or pulse width needs."""
+    written only with `constraint_index`, the clock's and the data's slews, which every cell with a setup, hold or
+    pulse width needs, and every such table must lie on them."""
     constrained = [cell.name for cell in cells if any(pin.constraints for pin in cell.pins)]
     if constrained and not constraint_index:
         raise LibertyError(f"{', '.join(constrained)} have constraints and the library has no index for them")
+    clock, data = constraint_index or ((), ())
+    for cell in cells:
+        for pin in cell.pins:
+            for constraint in pin.constraints:
+                for table in (constraint.rise, constraint.fall):
+                    if table is None:
+                        continue
+                    wanted = (tuple(clock),) if isinstance(table, Curve) else (tuple(clock), tuple(data))
+                    found = (table.index_1,) if isinstance(table, Curve) else (table.index_1, table.index_2)
+                    if found != wanted:
+                        raise LibertyError(f"{cell.name} {pin.name} {constraint.kind}: indices {found}, the "
+                                           f"library's are {wanted}")
     lines = [f"/* {note} */",
              f'library ("{name}") {{',
              '    technology ("cmos");',
@@ -156,15 +175,15 @@ def write(name, corner, cells, index_1, index_2, note, constraint_index=None):
               f"        {index_line('index_2', index_2)}",
               "    }"]
     if constraint_index:
-        lines += [f'    lu_table_template ("{CONSTRAINT}") {{',
+        lines += [f'    lu_table_template ("{constraint_template(clock, data)}") {{',
                   '        variable_1 : "related_pin_transition";',
                   '        variable_2 : "constrained_pin_transition";',
-                  f"        {index_line('index_1', constraint_index)}",
-                  f"        {index_line('index_2', constraint_index)}",
+                  f"        {index_line('index_1', clock)}",
+                  f"        {index_line('index_2', data)}",
                   "    }",
-                  f'    lu_table_template ("{WIDTH}") {{',
+                  f'    lu_table_template ("{width_template(clock)}") {{',
                   '        variable_1 : "related_pin_transition";',
-                  f"        {index_line('index_1', constraint_index)}",
+                  f"        {index_line('index_1', clock)}",
                   "    }"]
     for cell in cells:
         lines += [""] + cell_lines(cell)
@@ -226,9 +245,9 @@ def pin_lines(pin, supplies):
         for kind in ("rise_constraint", "fall_constraint"):
             table = getattr(constraint, kind.split("_")[0])
             if isinstance(table, Curve):
-                lines += curve_lines(kind, WIDTH, table, 16)
+                lines += curve_lines(kind, width_template(table.index_1), table, 16)
             elif table is not None:
-                lines += table_lines(kind, CONSTRAINT, table, 16)
+                lines += table_lines(kind, constraint_template(table.index_1, table.index_2), table, 16)
         lines.append("            }")
     for arc in pin.arcs:
         lines += ["            timing () {", f'                related_pin : "{arc.related}";',

@@ -12,6 +12,7 @@ SLEW_LOW    = 0.2
 SLEW_HIGH   = 0.8
 SLEW_SPAN   = SLEW_HIGH - SLEW_LOW
 SETTLED     = 0.02           # share of VDD an output may still be from its rail at the end of a window
+REPEAT      = 1e-6           # V or A between the two rows of a stop time that ngspice wrote twice
 
 
 class MeasureError(Exception):
@@ -57,6 +58,11 @@ def read_wrdata(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
 
+    # ngspice may write the stop time twice when its last step lands on it, with the same voltages; that second row
+    # is dropped, and any other repeated time fails below
+    if len(rows) > 2 and rows[-1][0] == rows[-2][0] and all(
+            abs(last - before) <= REPEAT for last, before in zip(rows[-1][1:], rows[-2][1:])):
+        rows.pop()
     data = numpy.array(rows)
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")

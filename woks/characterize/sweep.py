@@ -13,17 +13,14 @@ from . import constraints, liberty
 from .constraints import ConstraintError, Check
 from .jobs import PDK_ROOT, CharacterizeError, Corner
 from .liberty import LibertyError
-from .session import problems
 
 # One setup and one hold entry of each cell, at 0.2 ns on the clock and the data, each swept across the closing
 # edge in STEP from SPAN below the Liberty value to SPAN above it
-POINT     = (1, 1)
+POINT     = (constraints.CLOCK_SLEWS.index(0.2), constraints.DATA_SLEWS.index(0.2))
 STEP      = 5              # ps
 SPAN      = 50             # ps
 AGREEMENT = 10             # ps
 SWEPT     = (("setup", 1), ("hold", 1))    # (kind, captured value): D rising, then D falling
-DONE      = "SWEEP_DONE"
-MARK      = "SWEEP_RUN"
 
 
 class SweepError(CharacterizeError):
@@ -74,10 +71,9 @@ def table_value(library, cell, kind, value, point=POINT):
         table = pin.timing(storage.clock, f"{kind}_{edge}").table(f"{side}_constraint")
     except LibertyError as error:
         raise SweepError(f"{cell.name}: {error}") from error
-    slews = tuple(slew for slew in constraints.SLEWS)
-    if table.index_1 != slews or table.index_2 != slews:
-        raise SweepError(f"{cell.name} {kind} {side}: indices {table.index_1} and {table.index_2}, "
-                         f"the search used {slews}")
+    if table.index_1 != constraints.CLOCK_SLEWS or table.index_2 != constraints.DATA_SLEWS:
+        raise SweepError(f"{cell.name} {kind} {side}: indices {table.index_1} and {table.index_2}, the search "
+                         f"used {constraints.CLOCK_SLEWS} and {constraints.DATA_SLEWS}")
     row, column = point
     return round(table.values[row][column] * 1e3)
 
@@ -86,7 +82,7 @@ def sweeps_of(library, cell):
     row, column = POINT
     found = []
     for kind, value in SWEPT:
-        check = Check(cell, kind, value, constraints.SLEWS[row] * 1e-9, constraints.SLEWS[column] * 1e-9)
+        check = Check(cell, kind, value, constraints.CLOCK_SLEWS[row] * 1e-9, constraints.DATA_SLEWS[column] * 1e-9)
         middle = table_value(library, cell, kind, value)
         start = (middle - SPAN) // STEP * STEP
         found.append(Sweep(check, middle, list(range(start, middle + SPAN + STEP, STEP))))
@@ -104,36 +100,15 @@ def runs(sweeps):
     return found
 
 
+def plans(sweeps, vdd):
+    """(check, plan, file) of every transient of the sweeps, in the order of `runs`."""
+    return [(sweep.check, constraints.stimulus(sweep.check, value * 1e-12, vdd), name)
+            for sweep, value, name in runs(sweeps)]
+
+
 def deck(cell, netlist, corner, sweeps):
     """One batch deck that runs every transient of the sweeps in turn."""
-    text = constraints.deck(cell, netlist, corner)
-    body = text[:text.rindex(".end")]
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for number, (sweep, value, name) in enumerate(runs(sweeps)):
-        plan = constraints.stimulus(sweep.check, value * 1e-12, corner.vdd)
-        lines += constraints.commands(sweep.check, plan, name) + [f"echo {MARK} {number}"]
-    lines += [f"echo {DONE}", "quit", ".endc", ".end", ""]
-    return body + "\n".join(lines)
-
-
-def check_log(text, sweeps, vdd):
-    """Every transient's part of the log must be free of errors, each part ending at its own mark."""
-    parts, current = [], []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith(f"{MARK} "):
-            parts.append(current)
-            current = []
-            continue
-        current.append(stripped)
-    found = runs(sweeps)
-    if len(parts) != len(found):
-        raise SweepError(f"the log holds {len(parts)} transients of {len(found)}")
-    for lines, (sweep, value, _) in zip(parts, found):
-        plan = constraints.stimulus(sweep.check, value * 1e-12, vdd)
-        wrong = problems(lines, plan.judge)
-        if wrong:
-            raise SweepError(f"{sweep.check.label()} at {value} ps: ngspice: {wrong[0]}")
+    return constraints.batch(constraints.deck(cell, netlist, corner), plans(sweeps, corner.vdd))
 
 
 def simulate(cell, netlist, corner, sweeps, folder):
@@ -143,9 +118,10 @@ def simulate(cell, netlist, corner, sweeps, folder):
         stale.unlink()
     output = tools.run_ngspice(deck(cell, netlist, corner, sweeps), folder, "sweep", constraints.TIMEOUT,
                                SweepError, PDK_ROOT)
-    if DONE not in (line.strip() for line in output.splitlines()):
-        raise SweepError(f"{folder / 'sweep.log'} has no {DONE} line, the run did not finish")
-    check_log(output[:output.index(DONE)], sweeps, corner.vdd)
+    try:
+        constraints.batch_log(output, plans(sweeps, corner.vdd))
+    except ConstraintError as error:
+        raise SweepError(f"{folder / 'sweep.log'}: {error}") from error
     judge(sweeps, folder, corner.vdd)
     return sweeps
 

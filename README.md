@@ -44,7 +44,9 @@ order of the tutorial (missing layer, enclosure, spacing, width). `python -m wok
 which sign-off judges as the row `dice_separation` over the DICE of DLXDICE_1 and both of DFFDICE_1
 (`--dice CELL:N1,N2,N3,N4` with a GDS path holding `{cell}`, and `--clock CELL:NODE=NET` for the nets that write a
 node). `python3 -m woks.capture` clocks the extracted DFFDICE_1 with three clock slews and counts wrong captures
-(row `capture`).
+(row `capture`). `python3 -m woks.constraint_slews` reads the committed Liberty's setup, hold and least pulse
+widths as a timer does, at slews up to the pins' `max_transition` and between the tables' entries, and tries each
+on the extracted DLXDICE_1 and DFFDICE_1 (row `constraint_slews`).
 
 `python3 -m woks.seu` is the single-node upset bench that sign-off runs on the extracted LATCH_REF, DLXDICE_1 and
 DFFDICE_1 at tt and ss, for the rows `qcrit`, `strike`, `dice_hold` and `storage_strikes` and the project's own rows
@@ -55,8 +57,9 @@ gates anything.
 ## 2 Tools
 
 The build needs Python 3.11 with gdstk, klayout and numpy, and the SKY130A process kit under `$PDK_ROOT`. The checks
-need Magic, Netgen, KLayout, ngspice and Icarus Verilog, and the sign-off command `signoff`, whose `signoff extract`
-also writes the netlists that `make` characterises.
+need Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenROAD and OpenSTA (`sta`, which the tests use to read
+the Liberty as a timer does), and the sign-off command `signoff`, whose `signoff extract` also writes the netlists
+that `make` characterises.
 
 `signoff` is the project's sign-off. It is installed on the machine and configured by `signoff/woks.toml` for the
 library and `signoff/tutorial_inverter.toml` for the tutorial inverter, each including its locked limits
