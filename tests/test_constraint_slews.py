@@ -142,11 +142,13 @@ def test_cell_without_storage_fails():
         constraint_slews.trials(library(view(LATCH)), CELLS["INV_1"])
 
 
-@pytest.mark.parametrize("vdd, temp", [(3.3, 25), (3.0, 25), (3.3, 100)])
-def test_library_at_another_voltage_or_temperature_fails(tmp_path, vdd, temp):
+@pytest.mark.parametrize("vdd, temp, fails", [(3.3, 25, False), (3.3 + 0.9e-6, 25 - 0.9e-6, False),
+                                               (3.3 + 1.1e-6, 25, True), (3.3 - 1.1e-6, 25, True),
+                                               (3.3, 25 + 1.1e-6, True), (3.0, 25, True), (3.3, 100, True)])
+def test_library_at_another_voltage_or_temperature_fails(tmp_path, vdd, temp, fails):
     path = tmp_path / "tt.lib"
     path.write_text(library_text(view(LATCH)))
-    if (vdd, temp) == (3.3, 25):
+    if not fails:
         constraint_slews.read_library(path, "tt", vdd, temp)
         return
     with pytest.raises(SlewError, match="corner tt at"):

@@ -572,15 +572,14 @@ def allowances(simulate, cell, kind, value, points, rows, columns):
     """The shortfalls halfway along the intervals of the clock's index, by (interval, column), and of the data's
     index, by (row, interval), in ps. A check with a delay is measured in the BENT column and row only, and
     every column and row takes those figures."""
-    data_slews = columns if len(columns) > 1 else (SHARP * 1e9,)
-    every = not Check(cell, kind, value, rows[0] * 1e-9, data_slews[0] * 1e-9).delayed
+    every = not Check(cell, kind, value, rows[0] * 1e-9, columns[0] * 1e-9).delayed
     measured_columns = range(len(columns)) if every else [bent(columns)]
     measured_rows = range(len(rows)) if every else [bent(rows)]
     clock, across = {}, {}
     for column in measured_columns:
         for number, (low, high) in enumerate(zip(rows, rows[1:])):
             line = (points[(number, column)].value + points[(number + 1, column)].value) / 2
-            check = Check(cell, kind, value, (low + high) / 2 * 1e-9, data_slews[column] * 1e-9)
+            check = Check(cell, kind, value, (low + high) / 2 * 1e-9, columns[column] * 1e-9)
             clock[(number, column)] = shortfall(simulate, check, line)
     if len(columns) > 1:
         for row in measured_rows:
