@@ -276,8 +276,8 @@ read on levels alone and fails at the very time the cell flips, so its halfway p
 and every column, each raising its own entries. The ``constraint_slews`` row below tries the Liberty between
 entries.
 
-Every entry is searched with ``woks.characterize.bisect`` on a grid of whole picoseconds, to 1 ps, and the table
-holds the passing end. The long end of the bracket (2 ns between the ramps, for example 2333 ps of setup at 0.2 ns)
+Every entry is searched with ``woks.characterize.bisect`` on a grid of whole picoseconds, to 1 ps, and its result
+is the passing end. The long end of the bracket (2 ns between the ramps, for example 2333 ps of setup at 0.2 ns)
 is simulated first and gives the reference delay, and the short end is the same time on the other side of the
 edge, or a pulse of no width. The entries are taken in rows, each row in the other direction to the last, so that
 each one follows its neighbour. An entry's search starts from its neighbour's result, moved by the change that the
