@@ -292,8 +292,10 @@ The next transient depends on the last, so each constraint of each cell runs in 
 models once and takes its transients through a pipe (``woks.characterize.session``). A session that prints an
 error, stops, or answers nothing within 600 s fails the run. The seven constraint jobs of each corner (setup, hold
 and the high pulse of both cells, and the low pulse of the flip-flop) share the pool with the other jobs and start
-first, because they take longest. A run of ``make lib`` with eight workers made 4169 constraint transients at tt and
-4167 at ss, bends included; its 40 ngspice processes ran 1089 s (tt) and 993 s (ss) in all and ended in 347 s.
+first, because they take longest. In a run of ``.ci/run`` held to two cores (``taskset -c 0,1``), ``python -m
+woks.characterize`` of ``make lib`` made 4169 constraint transients at tt and 4167 at ss, bend searches included.
+Its 40 ngspice processes ran 968 s (tt) and 969 s (ss) in all and ended in 994 s, over the 12 minutes that the
+plan's time budget gives characterisation. The whole ``.ci/run`` took 1407 s.
 
 The figures at 0.2 ns are given in ``doc/dlxdice.rst`` and ``doc/dffdice.rst``. ``signoff run`` simulates each
 constraint again at one grid point, where the cell must work at the Liberty value and be disturbed 30 % short of it.
