@@ -84,20 +84,15 @@ def template_axes(library, group):
 
 def figure(library, check):
     """The Liberty's setup, hold or least pulse width of `check`, in ns, read as a timer reads it."""
-    cell, storage = check.cell, check.cell.storage
     clock, data = check.clock_slew * 1e9, check.data_slew * 1e9
     try:
-        view = library.one("cell", cell.name)
+        timing, name = constraints.liberty_group(library, check.cell, check.kind, check.value)
         if check.kind in ("setup", "hold"):
-            timing = view.one("pin", storage.data).timing(
-                storage.clock, f"{check.kind}_{constraints.closing_edge(cell)}")
-            name = f"{constraints.side(check.kind, check.value)}_constraint"
             template_axes(library, timing.one(name))
             return timing.table(name).extended(clock, data)
-        timing = view.one("pin", storage.clock).timing(storage.clock, "min_pulse_width")
-        return timing.curve("rise_constraint" if check.kind == "width_high" else "fall_constraint").extended(clock)
+        return timing.curve(name).extended(clock)
     except (LibertyError, GridError) as error:
-        raise SlewError(f"{cell.name} {check.kind}: {error}") from error
+        raise SlewError(f"{check.cell.name} {check.kind}: {error}") from error
 
 
 def max_transition(library, cell, pin):

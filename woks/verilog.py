@@ -11,8 +11,8 @@ from .characterize import constraints, liberty
 from .characterize.liberty import LibertyError
 
 # Each specify delay is one entry of the tt tables, at the fourth input slew and the fourth load of the cell's drive
-# (0.2 ns and 0.01 pF for drive 1). Each timing check is the entry of its constraint table at CHECK_SLEW ns on the
-# clock and on the data.
+# (0.2 ns and 0.01 pF for drive 1). Each timing check is the entry of its constraint table at 0.2 ns on the clock
+# and on the data.
 SPECIFY_POINT = (3, 3)
 CHECK_SLEW    = 0.2
 OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^"}
@@ -76,10 +76,10 @@ def timing_checks(library, cell):
         return found[0].one("pin", pin).timing(clock, timing_type)
 
     def position(index, pin, name):
-        places = [number for number, slew in enumerate(index) if abs(slew - CHECK_SLEW) < 1e-9]
-        if len(places) != 1:
-            raise VerilogError(f"{cell.name} {pin} {name}: no entry at {CHECK_SLEW:g} ns in index {index}")
-        return places[0]
+        try:
+            return constraints.position(index, CHECK_SLEW)
+        except constraints.ConstraintError as error:
+            raise VerilogError(f"{cell.name} {pin} {name}: {error}") from error
 
     def entry(timing, name):
         table = timing.table(name)

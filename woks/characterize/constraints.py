@@ -80,6 +80,26 @@ def side(kind, value):
     return "rise" if value == RISING[kind] else "fall"
 
 
+def liberty_group(library, cell, kind, value):
+    """The timing group of a parsed Liberty library that holds `kind` of `cell` for the captured `value`, and the
+    name of its table: a setup or hold of the data pin, or a pulse width of the clock pin (rise for high)."""
+    storage = cell.storage
+    view = library.one("cell", cell.name)
+    if kind in ("setup", "hold"):
+        timing = view.one("pin", storage.data).timing(storage.clock, f"{kind}_{closing_edge(cell)}")
+        return timing, f"{side(kind, value)}_constraint"
+    timing = view.one("pin", storage.clock).timing(storage.clock, "min_pulse_width")
+    return timing, "rise_constraint" if kind == "width_high" else "fall_constraint"
+
+
+def position(index, slew=BENT):
+    """Where `slew` (ns) stands in `index`."""
+    places = [number for number, entry in enumerate(index) if abs(entry - slew) < 1e-9]
+    if len(places) != 1:
+        raise ConstraintError(f"index {index} has no entry at {slew:g} ns")
+    return places[0]
+
+
 # ---- what is measured ------------------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -552,13 +572,8 @@ def table(simulate, cell, kind, value, rows=CLOCK_SLEWS, columns=DATA_SLEWS, gue
 
 
 def bent(index):
-    """The position of BENT in `index`, or of its only entry."""
-    if len(index) == 1:
-        return 0
-    places = [number for number, slew in enumerate(index) if abs(slew - BENT) < 1e-9]
-    if len(places) != 1:
-        raise ConstraintError(f"index {index} has no entry at {BENT:g} ns, where the bends are measured")
-    return places[0]
+    """Where the bends are measured along `index`: at BENT, or at its only entry."""
+    return 0 if len(index) == 1 else position(index)
 
 
 def shortfall(simulate, check, line):

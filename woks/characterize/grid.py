@@ -37,12 +37,10 @@ class Table:
 
     def lookup(self, slew, load):
         """Bilinear interpolation inside the table; a point outside either index is an error."""
-        row, row_share = self._place(self.index_1, slew, "slew")
-        column, column_share = self._place(self.index_2, load, "load")
-        corners = [[self.values[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
-        low = corners[0][0] + (corners[0][1] - corners[0][0]) * column_share
-        high = corners[1][0] + (corners[1][1] - corners[1][0]) * column_share
-        return low + (high - low) * row_share
+        for index, value, name in ((self.index_1, slew, "slew"), (self.index_2, load, "load")):
+            if not index[0] <= value <= index[-1]:
+                raise GridError(f"{name} {value:g} lies outside the table's {index[0]:g} to {index[-1]:g}")
+        return self.extended(slew, load)
 
     def extended(self, first, second):
         """Bilinear interpolation as a timer reads the table: a point beyond either end of an index takes the
@@ -53,12 +51,6 @@ class Table:
         low = corners[0][0] + (corners[0][1] - corners[0][0]) * column_share
         high = corners[1][0] + (corners[1][1] - corners[1][0]) * column_share
         return low + (high - low) * row_share
-
-    @staticmethod
-    def _place(index, value, name):
-        if not index[0] <= value <= index[-1]:
-            raise GridError(f"{name} {value:g} lies outside the table's {index[0]:g} to {index[-1]:g}")
-        return place(index, value)
 
 
 def place(index, value):

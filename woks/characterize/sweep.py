@@ -16,7 +16,7 @@ from .liberty import LibertyError
 
 # One setup and one hold entry of each cell, at 0.2 ns on the clock and the data, each swept across the closing
 # edge in STEP from SPAN below the Liberty value to SPAN above it
-POINT     = (constraints.CLOCK_SLEWS.index(0.2), constraints.DATA_SLEWS.index(0.2))
+POINT     = (constraints.position(constraints.CLOCK_SLEWS), constraints.position(constraints.DATA_SLEWS))
 STEP      = 5              # ps
 SPAN      = 50             # ps
 AGREEMENT = 10             # ps
@@ -64,15 +64,13 @@ def boundary(values, outcomes):
 
 def table_value(library, cell, kind, value, point=POINT):
     """The Liberty entry, in ps, of the constraint that `kind` and the captured `value` name."""
-    storage = cell.storage
-    edge, side = constraints.closing_edge(cell), constraints.side(kind, value)
     try:
-        pin = library.one("cell", cell.name).one("pin", storage.data)
-        table = pin.timing(storage.clock, f"{kind}_{edge}").table(f"{side}_constraint")
+        timing, name = constraints.liberty_group(library, cell, kind, value)
+        table = timing.table(name)
     except LibertyError as error:
         raise SweepError(f"{cell.name}: {error}") from error
     if table.index_1 != constraints.CLOCK_SLEWS or table.index_2 != constraints.DATA_SLEWS:
-        raise SweepError(f"{cell.name} {kind} {side}: indices {table.index_1} and {table.index_2}, the search "
+        raise SweepError(f"{cell.name} {kind} {name}: indices {table.index_1} and {table.index_2}, the search "
                          f"used {constraints.CLOCK_SLEWS} and {constraints.DATA_SLEWS}")
     row, column = point
     return round(table.values[row][column] * 1e3)
